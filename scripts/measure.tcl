@@ -1,0 +1,141 @@
+# Waveform measurements
+namespace eval measure {
+    namespace export read_wave crossings period duty first_edge worst
+}
+
+# Read a wrdata file: time in the first column, the signal in the second
+proc measure::read_wave {path} {
+    if {![file exists $path]} {
+        error "measure: no waveform file $path"
+    }
+    set wave {}
+    set number 0
+    set handle [open $path r]
+    while {[gets $handle line] >= 0} {
+        incr number
+        set line [string trim $line]
+        if {$line eq ""} continue
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] < 2} {
+            close $handle
+            error "measure: $path line $number has no signal column: $line"
+        }
+        lassign $fields time value
+        if {![string is double -strict $time] || ![string is double -strict $value]} {
+            close $handle
+            error "measure: $path line $number is not numeric: $line"
+        }
+        lappend wave $time $value
+    }
+    close $handle
+    if {[llength $wave] < 4} {
+        error "measure: $path holds fewer than two samples"
+    }
+    return $wave
+}
+
+# List the interpolated times where the signal crosses level on the given edge
+proc measure::crossings {wave level edge {from 0.0}} {
+    if {$edge ni {rise fall}} {
+        error "measure: edge must be rise or fall, not $edge"
+    }
+    set times {}
+    set previous_time {}
+    foreach {time value} $wave {
+        if {$previous_time ne "" && $time >= $from} {
+            set rising [expr {$previous_value < $level && $value >= $level}]
+            set falling [expr {$previous_value > $level && $value <= $level}]
+            if {($edge eq "rise" && $rising) || ($edge eq "fall" && $falling)} {
+                set share [expr {($level - $previous_value) / double($value - $previous_value)}]
+                lappend times [expr {$previous_time + $share * ($time - $previous_time)}]
+            }
+        }
+        set previous_time $time
+        set previous_value $value
+    }
+    return $times
+}
+
+# Average the period over count whole periods of rising crossings after from
+proc measure::period {wave level count {from 0.0}} {
+    set edges [crossings $wave $level rise $from]
+    if {[llength $edges] < $count + 1} {
+        error "measure: [llength $edges] rising edges after $from, need [expr {$count + 1}] for $count periods"
+    }
+    set first [lindex $edges 0]
+    set last [lindex $edges $count]
+    return [expr {($last - $first) / double($count)}]
+}
+
+# Take the high share of count whole periods after from, in percent
+proc measure::duty {wave level count {from 0.0}} {
+    set rises [crossings $wave $level rise $from]
+    if {[llength $rises] < $count + 1} {
+        error "measure: [llength $rises] rising edges after $from, need [expr {$count + 1}] for $count periods"
+    }
+    set start [lindex $rises 0]
+    set stop [lindex $rises $count]
+    set falls [crossings $wave $level fall $start]
+    set high 0.0
+    for {set index 0} {$index < $count} {incr index} {
+        set rise [lindex $rises $index]
+        set next [lindex $rises [expr {$index + 1}]]
+        set fall {}
+        foreach candidate $falls {
+            if {$candidate > $rise && $candidate < $next} {
+                set fall $candidate
+                break
+            }
+        }
+        if {$fall eq ""} {
+            error "measure: no falling edge between rises at $rise and $next"
+        }
+        set high [expr {$high + $fall - $rise}]
+    }
+    return [expr {100.0 * $high / ($stop - $start)}]
+}
+
+# Find the first rising edge after from that swings from below low to above high
+proc measure::first_edge {wave low high {from 0.0}} {
+    if {$low >= $high} {
+        error "measure: the low level $low must lie below the high level $high"
+    }
+    set armed 0
+    set previous_time {}
+    foreach {time value} $wave {
+        if {$time >= $from} {
+            if {$armed && $previous_time ne "" && $previous_value < $high && $value >= $high} {
+                set share [expr {($high - $previous_value) / double($value - $previous_value)}]
+                return [expr {$previous_time + $share * ($time - $previous_time)}]
+            }
+            if {$value < $low} {
+                set armed 1
+            }
+        }
+        set previous_time $time
+        set previous_value $value
+    }
+    error "measure: no full-swing rising edge from below $low to above $high after $from"
+}
+
+# Pick the value farthest from reference, returning it and its index
+proc measure::worst {values reference} {
+    if {[llength $values] == 0} {
+        error "measure: no values to pick a worst from"
+    }
+    set best_index 0
+    set best_distance -1.0
+    set index 0
+    foreach value $values {
+        if {![string is double -strict $value]} {
+            error "measure: $value is not a number"
+        }
+        set distance [expr {abs($value - $reference)}]
+        if {$distance > $best_distance} {
+            set best_distance $distance
+            set best_index $index
+        }
+        incr index
+    }
+    return [list [lindex $values $best_index] $best_index]
+}

@@ -1,0 +1,95 @@
+# Tests of the waveform measurements
+package require tcltest
+namespace import ::tcltest::*
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. scripts measure.tcl]
+source [file join $here helpers.tcl]
+
+# Period of a 20 MHz clock
+test period-known {50 ns clock measures 50 ns, not 25 or 100} -body {
+    set wave [trapezoid 50e-9 25e-9 1e-9 0.0 1.2 8]
+    format %.3f [expr {[measure::period $wave 0.6 5 10e-9] * 1e9}]
+} -result 50.000
+
+test period-delayed {the from time skips the edges before it} -body {
+    set wave [trapezoid 40e-9 20e-9 1e-9 0.0 1.2 10 30e-9]
+    format %.3f [expr {[measure::period $wave 0.6 5 100e-9] * 1e9}]
+} -result 40.000
+
+test period-short {too few edges for the count is an error} -body {
+    set wave [trapezoid 50e-9 25e-9 1e-9 0.0 1.2 3]
+    measure::period $wave 0.6 5
+} -returnCodes error -match glob -result {*need 6 for 5 periods*}
+
+# Duty cycle, which a swapped edge turns from 30 into 70
+test duty-known {30% high clock measures 30%} -body {
+    set wave [trapezoid 50e-9 15e-9 1e-9 0.0 1.2 8]
+    format %.2f [measure::duty $wave 0.6 5 5e-9]
+} -result 30.00
+
+test duty-inverted {the complement of a 30% clock measures 70%} -body {
+    set wave {}
+    foreach {time value} [trapezoid 50e-9 15e-9 1e-9 0.0 1.2 8] {
+        lappend wave $time [expr {1.2 - $value}]
+    }
+    format %.2f [measure::duty $wave 0.6 5 5e-9]
+} -result 70.00
+
+# First full-swing edge
+test first-edge-skips-partial {a pulse that reaches only 0.7 V does not count} -body {
+    set wave {0 0 100e-9 0 101e-9 0.7 110e-9 0.7 111e-9 0 300e-9 0 302e-9 1.2 400e-9 1.2}
+    format %.3f [expr {[measure::first_edge $wave 0.12 1.08] * 1e9}]
+} -result 301.800
+
+test first-edge-falling {a falling edge is not a rising one} -body {
+    set wave {0 1.2 100e-9 1.2 102e-9 0 200e-9 0 201e-9 1.2 300e-9 1.2}
+    format %.3f [expr {[measure::first_edge $wave 0.12 1.08] * 1e9}]
+} -result 200.900
+
+test first-edge-none {a signal that never swings fully is an error} -body {
+    measure::first_edge {0 0 1e-9 0.5 2e-9 0} 0.12 1.08
+} -returnCodes error -match glob -result {*no full-swing rising edge*}
+
+# Worst of a list, in both orders
+test worst-order-one {the farthest value wins whatever its sign} -body {
+    measure::worst {1.0 -3.0 2.0} 0.0
+} -result {-3.0 1}
+
+test worst-order-two {the same values in the other order} -body {
+    measure::worst {2.0 -3.0 1.0} 0.0
+} -result {-3.0 1}
+
+test worst-unequal-a {larger positive deviation first} -body {
+    measure::worst {20.5 19.8} 20.0
+} -result {20.5 0}
+
+test worst-unequal-b {larger negative deviation first} -body {
+    measure::worst {19.4 20.5} 20.0
+} -result {19.4 0}
+
+test worst-empty {an empty list is an error} -body {
+    measure::worst {} 0
+} -returnCodes error -match glob -result {*no values*}
+
+# Bad inputs
+test read-missing {a missing waveform file is an error} -body {
+    measure::read_wave [file join $here cases no_such_wave.txt]
+} -returnCodes error -match glob -result {*no waveform file*}
+
+test read-garbled {a garbled number is an error} -body {
+    measure::read_wave [file join $here cases wave_garbled.txt]
+} -returnCodes error -match glob -result {*line 2 is not numeric*}
+
+test read-one-column {a file with no signal column is an error} -body {
+    measure::read_wave [file join $here cases wave_one_column.txt]
+} -returnCodes error -match glob -result {*no signal column*}
+
+test read-round-trip {a written wave reads back with its period} -body {
+    set path [file join [temporaryDirectory] measure_round_trip.txt]
+    write_wave $path [trapezoid 50e-9 25e-9 1e-9 0.0 1.2 8]
+    set wave [measure::read_wave $path]
+    file delete $path
+    format %.3f [expr {[measure::period $wave 0.6 5 10e-9] * 1e9}]
+} -result 50.000
+
+cleanupTests

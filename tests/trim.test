@@ -1,0 +1,70 @@
+# Tests of the production trim search
+package require tcltest
+namespace import ::tcltest::*
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. scripts trim.tcl]
+
+# Made-up laws of frequency against code
+proc hyperbolic {code} {
+    # 20 MHz falls exactly at code 73 with N = 339, as the plan's code law
+    return [expr {20e6 * (339 - 73) / double(339 - $code)}]
+}
+proc linear {code} {
+    return [expr {14e6 + 0.09e6 * $code}]
+}
+proc counted {law code} {
+    global calls
+    lappend calls $code
+    return [$law $code]
+}
+proc failing {bad code} {
+    global calls
+    lappend calls $code
+    if {$code == $bad} {
+        error "ngspice stopped"
+    }
+    return [linear $code]
+}
+
+test known-best {the hyperbolic law finds code 73} -body {
+    trim::search hyperbolic 20e6
+} -result 73 -output {*} -match glob
+
+test between-upper {target 20.00 MHz between 19.94 (66) and 20.03 (67): 67 is nearer} -body {
+    trim::search linear 20.0e6
+} -result 67 -match glob -output {*}
+
+test between-lower {target 19.97 MHz between 19.94 (66) and 20.03 (67): 66 is nearer} -body {
+    trim::search linear 19.97e6
+} -result 66 -match glob -output {*}
+
+test below-range {a target below code 0 gives code 0} -body {
+    trim::search linear 10e6
+} -result 0 -match glob -output {*}
+
+test above-range {a target above code 127 gives code 127} -body {
+    trim::search linear 30e6
+} -result 127 -match glob -output {*}
+
+test measurements-bounded {at most nine measurements, each code once} -body {
+    set calls {}
+    trim::search {counted hyperbolic} 20e6
+    list [expr {[llength $calls] <= 9}] [expr {[llength [lsort -unique $calls]] == [llength $calls]}]
+} -result {1 1} -match glob -output {*}
+
+test failed-measurement {a failed measurement stops the search with an error} -body {
+    set calls {}
+    trim::search {failing 96} 20e6
+} -returnCodes error -match glob -result {trim: measurement of code 96 failed, search stopped: ngspice stopped} -output {*}
+
+test failed-stops {no code is measured after the failure} -body {
+    set calls {}
+    catch {trim::search {failing 96} 20e6}
+    set calls
+} -result {64 96} -match glob -output {*}
+
+test garbled-measurement {a measurement that is no number fails} -body {
+    trim::search {apply {{code} {return "nan"}}} 20e6
+} -returnCodes error -match glob -result {trim: measurement of code 64 gave no frequency*} -output {*}
+
+cleanupTests
