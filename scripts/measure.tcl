@@ -139,3 +139,50 @@ proc measure::worst {values reference} {
     }
     return [list [lindex $values $best_index] $best_index]
 }
+
+# Take the time average of the signal between two times, by trapezoids
+proc measure::average {wave start stop} {
+    if {$stop <= $start} {
+        error "measure: the window $start to $stop is empty"
+    }
+    set sum 0.0
+    set previous_time {}
+    foreach {time value} $wave {
+        if {$previous_time ne ""} {
+            set left [expr {max($previous_time, $start)}]
+            set right [expr {min($time, $stop)}]
+            if {$right > $left} {
+                set slope [expr {($value - $previous_value) / double($time - $previous_time)}]
+                set at_left [expr {$previous_value + $slope * ($left - $previous_time)}]
+                set at_right [expr {$previous_value + $slope * ($right - $previous_time)}]
+                set sum [expr {$sum + 0.5 * ($at_left + $at_right) * ($right - $left)}]
+            }
+        }
+        set previous_time $time
+        set previous_value $value
+    }
+    lassign [lrange $wave 0 0] first
+    if {$first > $start || $previous_time < $stop} {
+        error "measure: the wave spans $first to $previous_time, not the window $start to $stop"
+    }
+    return [expr {$sum / ($stop - $start)}]
+}
+
+# Return the lowest and highest value between two times
+proc measure::extremes {wave start stop} {
+    set low {}
+    set high {}
+    foreach {time value} $wave {
+        if {$time < $start || $time > $stop} continue
+        if {$low eq "" || $value < $low} {
+            set low $value
+        }
+        if {$high eq "" || $value > $high} {
+            set high $value
+        }
+    }
+    if {$low eq ""} {
+        error "measure: no samples between $start and $stop"
+    }
+    return [list $low $high]
+}

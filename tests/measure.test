@@ -92,4 +92,18 @@ test read-round-trip {a written wave reads back with its period} -body {
     format %.3f [expr {[measure::period $wave 0.6 5 10e-9] * 1e9}]
 } -result 50.000
 
+# Averages and extremes
+test average-known {a 30% clock from 0 to 1.2 V averages 0.36 V over whole periods} -body {
+    set wave [trapezoid 50e-9 15e-9 1e-9 0.0 1.2 8]
+    format %.4f [measure::average $wave 50e-9 300e-9]
+} -result 0.3600
+
+test average-outside {a window beyond the wave is an error} -body {
+    measure::average {0 1 1e-9 1} 0 2e-9
+} -returnCodes error -match glob -result {*not the window*}
+
+test extremes-known {a 0.1 to 1.1 V clock gives its rails} -body {
+    lmap value [measure::extremes [trapezoid 50e-9 25e-9 1e-9 0.1 1.1 4] 0 200e-9] {format %.2f $value}
+} -result {0.10 1.10}
+
 cleanupTests

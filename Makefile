@@ -1,0 +1,35 @@
+# Andolin make targets
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+TCLSH ?= tclsh
+
+.PHONY: all sim test check signoff pending lock clean
+
+all: check
+
+# Run the oscillator at typical and print its frequency
+sim:
+	signoff sim signoff/andolin.toml osc --corner typical
+
+# Run the script tests
+test:
+	$(TCLSH) tests/run.tcl
+
+# Run the tests, then the whole sign-off of every configuration
+check: test signoff
+
+signoff:
+	@status=0; for config in $(CONFIGS); do \
+	    echo "signoff run $$config"; \
+	    signoff run $$config || status=1; \
+	done; exit $$status
+
+# Print the open items
+pending:
+	@cat signoff/pending
+
+lock:
+	signoff lock
+
+clean:
+	rm -rf build

@@ -1,0 +1,84 @@
+* Phase latch and clock buffer
+.subckt latch VDD VSS EN READY TRIPA TRIPB PHA PHB CLK
+
+* combine EN and READY
+* minimum NAND, logic only
+XRP1 run_n EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XRP2 run_n READY VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XRN1 run_n EN run_x VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XRN2 run_x READY VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+* fans out to three gates
+XRP3 run run_n VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XRN3 run run_n VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+
+* gate each trip with its own phase
+* An A trip sets half B and a B trip sets half A. The set pulse ends when the
+* phase falls, which is after the pair has already flipped, so a trip level
+* that stays high cannot count twice.
+* series NMOS at 1.5 um so that the fall matches an inverter
+XSBP1 setb_n TRIPA VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XSBP2 setb_n PHA VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XSBN1 setb_n TRIPA setb_x VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
+XSBN2 setb_x PHA VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
+XSAP1 seta_n TRIPB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XSAP2 seta_n PHB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XSAN1 seta_n TRIPB seta_x VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
+XSAN2 seta_x PHB VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
+
+* hold the phase in a NAND pair
+* The A side has a third input on run, so a low run forces qa high and half
+* A goes first. Its three series NMOS are 1.5 times as wide to match the
+* fall time of the B side.
+XQAP1 qa seta_n VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1
+XQAP2 qa qb VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1
+XQAP3 qa run VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1
+XQAN1 qa seta_n qa_x VSS sg13_lv_nmos w=2.25u l=0.13u ng=1
+XQAN2 qa_x qb qa_y VSS sg13_lv_nmos w=2.25u l=0.13u ng=1
+XQAN3 qa_y run VSS VSS sg13_lv_nmos w=2.25u l=0.13u ng=1
+* twice the minimum for the phase and clock gates on each output
+XQBP1 qb setb_n VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1
+XQBP2 qb qa VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1
+XQBN1 qb setb_n qb_x VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
+XQBN2 qb_x qa VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
+
+* gate the phases with run
+* NAND sized like the pair, inverter for 30 fF of trimdrv input
+XPAP1 pha_n qa VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1
+XPAP2 pha_n run VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1
+XPAN1 pha_n qa pha_x VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
+XPAN2 pha_x run VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
+XPAP3 PHA pha_n VDD VDD sg13_lv_pmos w=3u l=0.13u ng=2
+XPAN3 PHA pha_n VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
+XPBP1 phb_n qb VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1
+XPBP2 phb_n run VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1
+XPBN1 phb_n qb phb_x VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
+XPBN2 phb_x run VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
+XPBP3 PHB phb_n VDD VDD sg13_lv_pmos w=3u l=0.13u ng=2
+XPBN3 PHB phb_n VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
+
+* merge both latch sides into clk_n
+* A buffer on qb alone would be one NAND transition late on B trips, since
+* qb only falls after qa has risen. Two equal inverters, fed from qb and from
+* a copy of qa, share clk_n and fight until both have switched. clk_n then
+* follows the second latch transition on either trip, and the skew left is
+* the one inverter of the qa copy.
+* minimum size, the fight lasts about 200 ps per edge
+XCZP qa_n qa VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XCZN qa_n qa VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XCXP clk_n qb VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XCXN clk_n qb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XCYP clk_n qa_n VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XCYN clk_n qa_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* buffer the clock
+* taper of about 3 into 50 fF
+XB1P clk_1 clk_n VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XB1N clk_1 clk_n VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XB2P clk_2 clk_1 VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2
+XB2N clk_2 clk_1 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1
+XB3P CLK clk_2 VDD VDD sg13_lv_pmos w=16u l=0.13u ng=4
+XB3N CLK clk_2 VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2
+* estimated wire load of CLK
+XCW CLK VSS cparasitic c=20f
+
+.ends latch

@@ -1,0 +1,118 @@
+* V-to-I converter
+
+* Reference resistor R, 10 kOhm at 27 C
+* The rhigh section is 7.2% of R at typ. That share gives the least deviation of
+* R(T)/R(27 C) over the typ, wcs and bcs corners together, once the heads of
+* the two rppd bars (TC1 -950 ppm/K) are counted.
+.subckt vtoi_rref TOP BOT SUB
+xbar1 TOP bar SUB rppd w=1u l=17.8u
+xbar2 bar split SUB rppd w=1u l=17.8u
+xtc split BOT SUB rhigh w=2u l=0.9u
+.ends vtoi_rref
+
+.subckt vtoi VDD VSS VREF EN IRA IRB VB NBIAS READY
+
+* Invert enable
+xenp enb EN VDD VDD sg13_lv_pmos w=1u l=0.13u
+xenn enb EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+
+* Filter VREF for the OTA
+xlp VREF vrefin VSS rppd w=0.5u l=48.5u
+xclp vrefin VSS cap_cmim w=50u l=50u
+
+* Force VREF across R
+xrsr VDD sr VSS rppd w=1u l=12.5u
+xm1r dr pg sr VDD sg13_lv_pmos w=40u l=1u ng=4
+xmcr x pc dr VDD sg13_lv_pmos w=40u l=0.5u ng=4
+xr x VSS VSS vtoi_rref
+
+* Mirror I to the ramps
+xrsa VDD sa VSS rppd w=1u l=12.5u
+xm1a da pg sa VDD sg13_lv_pmos w=40u l=1u ng=4
+xmca IRA pc da VDD sg13_lv_pmos w=40u l=0.5u ng=4
+xrsb VDD sb VSS rppd w=1u l=12.5u
+xm1b db pg sb VDD sg13_lv_pmos w=40u l=1u ng=4
+xmcb IRB pc db VDD sg13_lv_pmos w=40u l=0.5u ng=4
+
+* Set NBIAS from I/4
+xrsn1 VDD sn1 VSS rppd w=1u l=12.5u
+xrsn2 sn1 sn2 VSS rppd w=1u l=12.5u
+xrsn3 sn2 sn3 VSS rppd w=1u l=12.5u
+xrsn4 sn3 sn VSS rppd w=1u l=12.5u
+xm1n NBIAS pg sn VDD sg13_lv_pmos w=10u l=1u
+xnb NBIAS NBIAS VSS VSS sg13_lv_nmos w=2u l=1u
+
+* Copy the comparator input branch for VB
+* Two copies of R in parallel put VREF/2 under the replica, as the tail does.
+xrsv VDD sv VSS rppd w=1u l=12.5u
+xm1v VB pg sv VDD sg13_lv_pmos w=40u l=1u ng=4
+xvb VB VB vs VSS sg13_lv_nmos w=16u l=1u ng=4
+xrv1 vs VSS VSS vtoi_rref
+xrv2 vs VSS VSS vtoi_rref
+xcvb VB VSS cap_cmim w=50u l=50u
+
+* Bias the cascode gates
+xrsc1 VDD sc1 VSS rppd w=1u l=12.5u
+xrsc2 sc1 sc2 VSS rppd w=1u l=12.5u
+xrsc3 sc2 sc3 VSS rppd w=1u l=12.5u
+xrsc4 sc3 sc VSS rppd w=1u l=12.5u
+xmpc pc pc sc VDD sg13_lv_pmos w=1u l=1u
+xnpc pc NBIAS VSS VSS sg13_lv_nmos w=2u l=1u
+
+* Bias the OTA from NBIAS
+xmpt pt pt VDD VDD sg13_lv_pmos w=10u l=1u
+xnpt pt NBIAS VSS VSS sg13_lv_nmos w=2u l=1u
+
+* Compare x with VREF
+xmtail tail pt VDD VDD sg13_lv_pmos w=10u l=1u
+xinp o1m vrefin tail tail sg13_lv_pmos w=10u l=1u
+xinn o1 x tail tail sg13_lv_pmos w=10u l=1u
+xld1 o1m o1m VSS VSS sg13_lv_nmos w=2u l=2u
+xld2 o1 o1m VSS VSS sg13_lv_nmos w=2u l=2u
+
+* Drive the mirror gates
+* M6 and M7 use the finger widths of xld1 and xmpt. The model shifts with
+* finger width, and wider single fingers gave over 1 mV of systematic offset.
+xm6 pg o1 VSS VSS sg13_lv_nmos w=8u l=2u ng=4
+xm7 pg pt VDD VDD sg13_lv_pmos w=20u l=1u ng=2
+xrz o1 cz VSS rppd w=0.5u l=5u
+xcc cz pg cap_cmim w=40u l=40u
+
+* Start the loop from zero current
+* With no current in the mirror, xsdn holds st low and xsk lifts o1, so the
+* second stage pulls the mirror gates down. The copy xsup then lifts st.
+xsdn st EN VSS VSS sg13_lv_nmos w=0.5u l=20u
+xsup st pg VDD VDD sg13_lv_pmos w=4u l=1u
+xsrs st EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+xsk o1 st VDD VDD sg13_lv_pmos w=1u l=0.5u
+
+* Switch off while EN is low
+xoffpg pg EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+xoffpt pt EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+xoffpc pc EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+xoffnb NBIAS enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xoffo1 o1 enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+
+* Delay READY
+* A small copy of the tail current charges rc all the way to VDD, so the
+* inverters draw no current once READY is high.
+xrdp rc pt VDD VDD sg13_lv_pmos w=1u l=1u
+xrdc rc VSS cap_cmim w=22u l=22u
+xrdr rc enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xri1p rdb rc VDD VDD sg13_lv_pmos w=1u l=0.13u
+xri1n rdb rc VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xri2p READY rdb VDD VDD sg13_lv_pmos w=1u l=0.13u
+xri2n READY rdb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+
+* Estimated wire loads
+xwpg pg VSS cparasitic c=20f
+xwpc pc VSS cparasitic c=10f
+xwx x VSS cparasitic c=10f
+xwo1 o1 VSS cparasitic c=5f
+xwpt pt VSS cparasitic c=10f
+xwnb NBIAS VSS cparasitic c=10f
+xwvb VB VSS cparasitic c=10f
+xwia IRA VSS cparasitic c=10f
+xwib IRB VSS cparasitic c=10f
+
+.ends vtoi

@@ -1,0 +1,81 @@
+# ngspice decks for the command benches
+
+namespace eval decks {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+}
+
+proc decks::environment {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "decks: $name is not set, so this must run under signoff"
+    }
+    return $::env($name)
+}
+
+# Lines that start every deck: models, corner, cells and testbench drivers
+proc decks::preamble {title vdd temp} {
+    variable root
+    set header [environment SIGNOFF_HEADER]
+    set netlist [environment SIGNOFF_NETLIST]
+    return [join [list $title \
+        ".include $header" \
+        ".include $netlist" \
+        ".include [file join $root cells andolin.spice]" \
+        ".include [file join $root benches fixture.spice]" \
+        ".temp $temp" \
+        ".param vdd=$vdd" \
+        ".option method=gear reltol=1e-4"] \n]
+}
+
+# Write a deck into the run folder, run it and return its log
+proc decks::run {name text} {
+    set folder [environment SIGNOFF_DIR]
+    set deck [file join $folder $name.sp]
+    set handle [open $deck w]
+    puts $handle $text
+    puts $handle ".end"
+    close $handle
+    set previous [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b $name.sp > $name.log 2>@1} message]
+    cd $previous
+    set handle [open [file join $folder $name.log] r]
+    set log [read $handle]
+    close $handle
+    foreach line [split $log \n] {
+        if {[regexp -nocase {^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|interrupted due to error} $line]} {
+            error "decks: ngspice failed in $name: [string trim $line]"
+        }
+    }
+    if {$status} {
+        error "decks: ngspice exited with an error in $name: $message"
+    }
+    return $log
+}
+
+# Find a printed value name = number in a log
+proc decks::value {log name} {
+    set found {}
+    foreach line [split $log \n] {
+        if {[regexp -nocase "^\\s*${name}\\s*=\\s*(\\S+)" $line -> value]} {
+            set found $value
+        }
+    }
+    if {$found eq "" || ![string is double -strict $found]} {
+        error "decks: no value of $name in the log"
+    }
+    return $found
+}
+
+# Supplies, reference through 1 kOhm, enable held high and the code through drivers
+proc decks::stimulus {code} {
+    return [join [list \
+        ".param code=$code" \
+        "VDD vdd 0 {vdd}" \
+        "VREFIN vrefin 0 {vref}" \
+        "RREF vrefin vref 1k" \
+        "VENIN enin 0 {vdd}" \
+        "XEN enin en vdd 0 driver" \
+        "XCODE trim0 trim1 trim2 trim3 trim4 trim5 trim6 vdd 0 codebus" \
+        "XDUT vdd 0 vref en trim0 trim1 trim2 trim3 trim4 trim5 trim6 clk andolin" \
+        "CLOAD clk 0 50f"] \n]
+}
