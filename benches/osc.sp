@@ -16,6 +16,6 @@ CLOAD clk 0 50f
 
 .control
 save v(clk)
-tran 0.2n 1.2u
+tran 0.2n 1.4u
 wrdata clk.txt v(clk)
 .endc

@@ -17,7 +17,10 @@ xenp enb EN VDD VDD sg13_lv_pmos w=1u l=0.13u
 xenn enb EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * Filter VREF for the OTA
-xlp VREF vrefin VSS rppd w=0.5u l=48.5u
+* About 5 kOhm with 3.8 pF, a 19 ns time constant close to that of VREF's own
+* reservoir behind 1 kOhm. Both ends of the threshold-to-current ratio then move
+* together while the drivers' average load settles after enable.
+xlp VREF vrefin VSS rppd w=0.5u l=9.5u
 xclp vrefin VSS cap_cmim w=50u l=50u
 
 * Force VREF across R

@@ -26,7 +26,7 @@ figure is on the pending list), or *not yet built*.
        slow_cold and fast_hot
      - coderange bench at every corner, printing the 20 MHz code; trim bench printing
        each sample's code
-     - STATE1
+     - run; code_range rows as in the pending list
    * - 2
      - C_U of 4 um2 with C_R of 1 pF puts the code-0 threshold at 0.82 V, which drives
        the mirror into triode at slow_cold for codes below 77.
@@ -35,7 +35,7 @@ figure is on the pending list), or *not yet built*.
        1.1 pF, code-0 threshold under 0.57 V
      - headroom bench (slow_cold, code 0, ramp peak and each mirror device's
        VDS - VDSAT); coderange step at slow_cold
-     - STATE2
+     - run, as ramp peak and slope droop; VDS - VDSAT of each mirror device is not printed
    * - 3
      - Input-referred comparator noise integrated to 10 GHz gives about 90 ps for any
        circuit, and FG had no DC point for .noise.
@@ -43,14 +43,14 @@ figure is on the pending list), or *not yet built*.
      - comparator term as the first stage's output noise over that node's slope at the
        crossing, FG held at the pair's balance found by a DC sweep
      - jitter bench printing each term; estimator tests (kT/C, single pole, doubled pole)
-     - STATE3
+     - run; period_jitter pending
    * - 4
      - The jitter budget was set at the typical slope. At slow_cold's 15.4 mV/ns,
        0.34 mV a crossing is 31 ps a period.
      - blocks period_jitter at slow_cold
      - 0.27 mV a crossing at slow_cold's slope, split 0.20, 0.10, 0.095 and 0.053 mV
      - jitter bench at slow_cold and fast_hot, each term in mV and ps
-     - STATE4
+     - run; period_jitter pending
    * - 5
      - The gain stage trips at the inverter's switching point, not at FG = VB, which
        moves 2 to 6 mV at the ramp from 1.2 to 1.08 V.
@@ -59,7 +59,7 @@ figure is on the pending list), or *not yet built*.
        own budget line of 0.2%
      - fgtrip bench at 1.08, 1.2 and 1.32 V by -40, 27 and 125 C, printing the trip
        shift in ps
-     - STATE5
+     - run; comparator_trip_shift pending
    * - 6
      - A 10% rhigh share and rhigh's wider corner spread leave up to 0.9% of resistor
        residual at fast_hot, 125 C.
@@ -67,20 +67,20 @@ figure is on the pending list), or *not yet built*.
      - rhigh share of 7 to 8%, t_d small and biased from I, production trim aimed at the
        centring offset, resistor line 0.45%
      - resistor bench printing R(T)/R(27 C) at each corner; trim bench's 125 C column
-     - STATE6
+     - run; the centring offset is not measured yet (trim target is 20 MHz)
    * - 7
      - Discharge switch leakage rises about 140 times to 125 C and drops the frequency
        up to 0.36% there.
      - costs margin
      - off leakage under 10 nA at 125 C with two NMOS in series, own budget line 0.1%
      - rampleak bench at fast_hot; trim bench's 125 C column
-     - STATE7
+     - run
    * - 8
      - A step of 0.463% at code 127 plus 0.1 LSB of DNL fails trim_step from code 123.
      - blocks trim_step
      - N - 127 = 212 and DNL under 0.06 LSB from code 112 up (common-centroid array)
      - coderange at every corner, on the schematic and again on the extracted fgcomp
-     - STATE8
+     - run on the schematic; extracted not yet built
    * - 9
      - The CI time left out the fault reruns and the model bench, and cycle counting on
        transistors needs about 140 us a run.
@@ -88,10 +88,10 @@ figure is on the pending list), or *not yet built*.
      - period by interpolated crossings over five periods from .ic starts; cycle counting
        on the model
      - one trim run timed with signoff sim; the whole sign-off timed in CI
-     - STATE9
+     - run; the 30 minute aim is missed (pending)
    * - 10
      - The NMOS pass devices to VREF have about 0.1 V of overdrive at slow_cold.
      - minor
      - wide pass devices
      - drvsettle bench at slow_cold, settling within the blanking delay
-     - STATE10
+     - run

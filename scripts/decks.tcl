@@ -22,8 +22,7 @@ proc decks::preamble {title vdd temp} {
         ".include [file join $root cells andolin.spice]" \
         ".include [file join $root benches fixture.spice]" \
         ".temp $temp" \
-        ".param vdd=$vdd" \
-        ".option method=gear reltol=1e-4"] \n]
+        ".param vdd=$vdd"] \n]
 }
 
 # Write a deck into the run folder, run it and return its log

@@ -117,6 +117,15 @@ proc fgic::parameter {parameters key line {default {}}} {
     return $value
 }
 
+# Add a capacitance to a node's sum
+proc fgic::add {name node value} {
+    upvar 1 $name found
+    if {[dict exists $found $node]} {
+        set value [expr {[dict get $found $node] + $value}]
+    }
+    dict set found $node $value
+}
+
 # Sum the capacitance from node to each other node of a subcircuit body
 proc fgic::couplings {body node} {
     variable carea
@@ -145,8 +154,7 @@ proc fgic::couplings {body node} {
                     error "fgic: capacitor value is no number in: $line"
                 }
                 set other [expr {$plus eq $node ? $minus : $plus}]
-                dict incr found $other 0
-                dict set found $other [expr {[dict get $found $other] + $value}]
+                add found $other $value
             }
             x {
                 lassign [instance $line] nodes model parameters
@@ -160,8 +168,7 @@ proc fgic::couplings {body node} {
                         set value [expr {$carea * $width * $length + $cedge * 2.0 * ($width + $length)}]
                         lassign $nodes plus minus
                         set other [expr {$plus eq $node ? $minus : $plus}]
-                        dict incr found $other 0
-                        dict set found $other [expr {[dict get $found $other] + $value}]
+                        add found $other $value
                     }
                     cparasitic {
                         if {[llength $nodes] != 2} {
@@ -170,8 +177,7 @@ proc fgic::couplings {body node} {
                         set value [parameter $parameters c $line]
                         lassign $nodes plus minus
                         set other [expr {$plus eq $node ? $minus : $plus}]
-                        dict incr found $other 0
-                        dict set found $other [expr {[dict get $found $other] + $value}]
+                        add found $other $value
                     }
                     sg13_lv_nmos - sg13_lv_pmos {
                         if {[llength $nodes] != 4} {
@@ -182,14 +188,12 @@ proc fgic::couplings {body node} {
                         set length [parameter $parameters l $line]
                         if {$gate eq $node} {
                             set value [expr {$cgate_area * $width * $length + 2.0 * $cgate_overlap * $width}]
-                            dict incr found $source 0
-                            dict set found $source [expr {[dict get $found $source] + $value}]
+                            add found $source $value
                         }
                         foreach terminal [list $drain $source] {
                             if {$terminal eq $node} {
                                 set value [expr {$cjunction_area * $width * $diffusion_length}]
-                                dict incr found $bulk 0
-                                dict set found $bulk [expr {[dict get $found $bulk] + $value}]
+                                add found $bulk $value
                             }
                         }
                     }

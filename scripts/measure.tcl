@@ -186,3 +186,85 @@ proc measure::extremes {wave start stop} {
     }
     return [list $low $high]
 }
+
+# Frequency of each code window of a stepped code
+# A code change moves only the half-period in progress, so each window's clean
+# periods start at the first rising edge on or after the first edge of either
+# sense that follows the change.
+proc measure::code_frequencies {wave level start window count} {
+    set rises [crossings $wave $level rise $start]
+    set falls [crossings $wave $level fall $start]
+    set result {}
+    for {set code 0} {$code < $count} {incr code} {
+        set begin [expr {$start + $code * $window}]
+        set end [expr {$begin + $window}]
+        set first {}
+        foreach edge [lsort -real [concat $rises $falls]] {
+            if {$edge > $begin} {
+                set first $edge
+                break
+            }
+        }
+        set clean {}
+        foreach edge $rises {
+            if {$first ne "" && $edge >= $first && $edge <= $end} {
+                lappend clean $edge
+            }
+        }
+        if {[llength $clean] < 2} {
+            error "measure: window $code from $begin to $end holds no clean period"
+        }
+        set periods [expr {[llength $clean] - 1}]
+        lappend result [expr {$periods / ([lindex $clean end] - [lindex $clean 0])}]
+    }
+    return $result
+}
+
+# Interpolated value of the signal at a time
+proc measure::value_at {wave at} {
+    set previous_time {}
+    foreach {time value} $wave {
+        if {$time >= $at} {
+            if {$previous_time eq ""} {
+                return $value
+            }
+            set share [expr {($at - $previous_time) / double($time - $previous_time)}]
+            return [expr {$previous_value + $share * ($value - $previous_value)}]
+        }
+        set previous_time $time
+        set previous_value $value
+    }
+    error "measure: the wave ends before $at"
+}
+
+# Slope droop of the last ramp before stop, from its early slope to its slope near the peak
+# Ramps are told apart by their fast discharge edges. Returns the peak and the droop in percent.
+proc measure::ramp_droop {wave start stop} {
+    lassign [extremes $wave $start $stop] low high
+    set ends {}
+    foreach time [crossings $wave [expr {0.5 * $high}] fall $start] {
+        if {$time < $stop} {
+            lappend ends $time
+        }
+    }
+    if {[llength $ends] < 2} {
+        error "measure: fewer than two ramps between $start and $stop"
+    }
+
+    # Take the last complete ramp, between the last two discharges
+    set begin [lindex $ends end-1]
+    set end [lindex $ends end]
+    lassign [extremes $wave $begin $end] low peak
+    set points {}
+    foreach share {0.2 0.4 0.8 0.95} {
+        set time [lindex [crossings $wave [expr {$share * $peak}] rise $begin] 0]
+        if {$time eq "" || $time > $end} {
+            error "measure: the ramp from $begin never reaches [expr {$share * 100}]% of its peak"
+        }
+        lappend points $time
+    }
+    lassign $points early_low early_high late_low late_high
+    set early [expr {0.2 * $peak / ($early_high - $early_low)}]
+    set late [expr {0.15 * $peak / ($late_high - $late_low)}]
+    return [list $peak [expr {100.0 * (1.0 - $late / $early)}]]
+}

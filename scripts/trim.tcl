@@ -4,13 +4,13 @@ namespace eval trim {
 }
 
 # Measure one code through the caller's command, caching and checking the result
-proc trim::frequency {measure code cache_name} {
+proc trim::measured {measure code cache_name} {
     upvar 1 $cache_name cache
     if {[dict exists $cache $code]} {
         return [dict get $cache $code]
     }
     puts "trim: measuring code $code"
-    if {[catch {{*}$measure $code} value]} {
+    if {[catch {uplevel #0 [list {*}$measure $code]} value]} {
         error "trim: measurement of code $code failed, search stopped: $value"
     }
     if {![string is double -strict $value] || [catch {expr {$value > 0}} positive] || !$positive} {
@@ -30,16 +30,16 @@ proc trim::search {measure target} {
     set code 0
     for {set bit [expr {$bits - 1}]} {$bit >= 0} {incr bit -1} {
         set trial [expr {$code | (1 << $bit)}]
-        if {[frequency $measure $trial cache] <= $target} {
+        if {[measured $measure $trial cache] <= $target} {
             set code $trial
         }
     }
 
     # Compare with the next code up
     set top [expr {(1 << $bits) - 1}]
-    set low [frequency $measure $code cache]
+    set low [measured $measure $code cache]
     if {$code < $top && $low < $target} {
-        set high [frequency $measure [expr {$code + 1}] cache]
+        set high [measured $measure [expr {$code + 1}] cache]
         if {abs($high - $target) < abs($low - $target)} {
             incr code
         }

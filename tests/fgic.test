@@ -20,6 +20,12 @@ test three-inputs-refresh {charge kept from a refresh} -body {
         -inputs {A B C} -voltages {A 1.0 B 0 C 0} -refresh {A 0 B 0 C 0} -vb 0.6 -instance xdut]] 1
 } -result {.ic v(xdut.fg)=0.766667}
 
+# The same case with A split into 60 + 40 fF and B into 100 + 100 fF gives 0.433333 V again
+test split-inputs {capacitors in parallel add up} -body {
+    lindex [fgic::main [list -netlist [file join $cases fg_split_inputs.spice] -subckt split \
+        -inputs {A B C} -voltages {A 1.0 B 0.5 C 0.0} -q0 60e-15]] 1
+} -result {.ic v(fg)=0.433333}
+
 test missing-capacitance {an input with no capacitor to the gate fails by name} -body {
     fgic::main [list -netlist [file join $cases fg_missing_input.spice] -subckt three \
         -inputs {A B C} -voltages {A 1.0 B 0.5 C 0.0} -q0 0]

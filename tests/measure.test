@@ -106,4 +106,55 @@ test extremes-known {a 0.1 to 1.1 V clock gives its rails} -body {
     lmap value [measure::extremes [trapezoid 50e-9 25e-9 1e-9 0.1 1.1 4] 0 200e-9] {format %.2f $value}
 } -result {0.10 1.10}
 
+# Stepped code: 16 MHz plus 50 kHz a code, 200 ns a code
+proc stepped_law {code} {
+    return [expr {16e6 + 0.05e6 * $code}]
+}
+
+test code-frequencies {each window gives its own code's frequency} -body {
+    set wave [stepped_clock 100e-9 200e-9 128 stepped_law]
+    set values [measure::code_frequencies $wave 0.6 100e-9 200e-9 128]
+    set worst 0.0
+    for {set code 0} {$code < 128} {incr code} {
+        set error [expr {abs([lindex $values $code] / [stepped_law $code] - 1.0)}]
+        set worst [expr {max($worst, $error)}]
+    }
+    list [llength $values] [expr {$worst < 1e-3}]
+} -result {128 1}
+
+test code-frequencies-short {a window too short for a clean period fails} -body {
+    set wave [stepped_clock 100e-9 60e-9 8 stepped_law]
+    measure::code_frequencies $wave 0.6 100e-9 60e-9 8
+} -returnCodes error -match glob -result {*holds no clean period}
+
+# Ramps of 40 ns to 0.5 V, reset for 10 ns
+proc ramps {bend} {
+    set wave {}
+    for {set cycle 0} {$cycle < 3} {incr cycle} {
+        set base [expr {$cycle * 50e-9}]
+        for {set step 0} {$step <= 40} {incr step} {
+            set share [expr {$step / 40.0}]
+            # The slope falls by the bend over the last quarter
+            set value [expr {$share <= 0.75 ? 0.5 * $share : 0.375 + 0.5 * ($share - 0.75) * (1.0 - $bend)}]
+            lappend wave [expr {$base + $step * 1e-9}] $value
+        }
+        lappend wave [expr {$base + 41e-9}] 0.0 [expr {$base + 49.9e-9}] 0.0
+    }
+    return $wave
+}
+
+test ramp-droop-none {a straight ramp shows no droop} -body {
+    lassign [measure::ramp_droop [ramps 0.0] 0 150e-9] peak droop
+    list [format %.3f $peak] [format %.1f $droop]
+} -result {0.500 0.0}
+
+test ramp-droop-known {a slope that falls 20% near the top shows 20%} -body {
+    lassign [measure::ramp_droop [ramps 0.2] 0 150e-9] peak droop
+    list [format %.3f $peak] [format %.1f $droop]
+} -result {0.475 20.0}
+
+test value-at {interpolation between samples} -body {
+    measure::value_at {0 0 1e-9 1.0} 0.25e-9
+} -result 0.25
+
 cleanupTests

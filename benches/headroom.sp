@@ -1,0 +1,22 @@
+Andolin ramp headroom at code 0
+.include cells/andolin.spice
+.include benches/fixture.spice
+.param code=0
+
+* supply, reference through 1 kOhm, enable and code through drivers
+VDD vdd 0 {vdd}
+VREFIN vrefin 0 {vref}
+RREF vrefin vref 1k
+VENIN enin 0 pulse(0 {vdd} 20n 100p 100p 1 2)
+XEN enin en vdd 0 driver
+XCODE trim0 trim1 trim2 trim3 trim4 trim5 trim6 vdd 0 codebus
+
+XDUT vdd 0 vref en trim0 trim1 trim2 trim3 trim4 trim5 trim6 clk andolin
+CLOAD clk 0 50f
+
+* Code 0 has the highest threshold, so its ramp peak tests the mirror's compliance
+.control
+save v(xdut.rampa)
+tran 0.2n 1.3u
+wrdata ramp.txt v(xdut.rampa)
+.endc

@@ -1,0 +1,23 @@
+Andolin start-up from enable
+.include cells/andolin.spice
+.include benches/fixture.spice
+.param code=64
+
+* supply, reference through 1 kOhm, enable and code through drivers
+VDD vdd 0 {vdd}
+VREFIN vrefin 0 {vref}
+RREF vrefin vref 1k
+VENIN enin 0 pulse(0 {vdd} 20n 100p 100p 1 2)
+XEN enin en vdd 0 driver
+XCODE trim0 trim1 trim2 trim3 trim4 trim5 trim6 vdd 0 codebus
+
+XDUT vdd 0 vref en trim0 trim1 trim2 trim3 trim4 trim5 trim6 clk andolin
+CLOAD clk 0 50f
+
+* Run past the limit of 1.5 us, so a late edge is still measured
+.control
+save v(clk) v(en)
+tran 0.2n 1.6u
+wrdata clk.txt v(clk)
+wrdata en.txt v(en)
+.endc

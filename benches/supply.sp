@@ -1,0 +1,23 @@
+Andolin supply current while running
+.include cells/andolin.spice
+.include benches/fixture.spice
+.param code=64
+
+* The macro has its own supply source, so the drivers' current is left out
+VDD vdd 0 {vdd}
+VDDM vddm 0 {vdd}
+VREFIN vrefin 0 {vref}
+RREF vrefin vref 1k
+VENIN enin 0 pulse(0 {vdd} 20n 100p 100p 1 2)
+XEN enin en vdd 0 driver
+XCODE trim0 trim1 trim2 trim3 trim4 trim5 trim6 vdd 0 codebus
+
+XDUT vddm 0 vref en trim0 trim1 trim2 trim3 trim4 trim5 trim6 clk andolin
+CLOAD clk 0 50f
+
+.control
+save v(clk) i(VDDM)
+tran 0.2n 1.2u
+wrdata clk.txt v(clk)
+wrdata idd.txt i(VDDM)
+.endc

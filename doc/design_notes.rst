@@ -1,0 +1,111 @@
+Design notes
+============
+
+Each note records a failure met while the first cut was built, with its cause and
+the fix. Figures name the bench that showed them.
+
+Whole circuit
+-------------
+
+Ramp captured part of the threshold step
+   The first whole-circuit run oscillated at 15.7 MHz at code 64 (osc, typical).
+   RAMP is part of the floating gate's capacitor network, and the ramp was released
+   0.5 to 1 ns after PH while TH took 1.3 to 2.6 ns to fall, so the ramp was pulled
+   about 0.11 V below zero by a share of TH's step that depends on gate timing. The
+   release is now held about 1 ns after the trim step starts, by an NBIAS unit
+   discharging 20 fF in trimdrv, so TH has settled before the ramp is free.
+
+Frequency low at mid-scale
+   With the release fixed the frequency at code 64 was 16.9 MHz, because the
+   crossing-to-release delay is about 4 ns rather than the planned 1.3 ns. The
+   timing capacitor was reduced from 1.10 to 0.80 pF, which gave 19.3 MHz at code 64.
+
+Frequency drifted for 600 ns after enable
+   The period rose from 50.0 to 52.2 ns over about 600 ns after the first edge
+   (osc, typical). The trim drivers draw about 25 uA on average from VREF, which
+   sags through the 1 kOhm source with a 20 ns time constant, while the OTA saw VREF
+   through a 94 ns low-pass. The low-pass was cut to 19 ns (5 kOhm), so that the
+   threshold and the current follow VREF together, and the frequency settles within
+   about 250 ns.
+
+Simulation step limited by the print step
+   ngspice takes the print step as its largest time step, so ``tran 50p`` cost 7
+   minutes for 2.2 us. A print step of 1 ns stopped with "timestep too small" on
+   VREF, and 0.2 ns with reltol=1e-3 and trtol=10 runs the same deck in about a
+   quarter of the time, with 0.2% difference in frequency.
+
+V-to-I converter
+----------------
+
+Systematic offset from unequal fingers
+   Second-stage devices drawn as single wide fingers against four-finger mirror
+   references gave 1.5 mV of systematic offset. Building them from the same finger
+   width cut it to 0.03 to 0.4 mV.
+
+Resistor share
+   Each extra pair of rppd heads adds negative temperature coefficient, so splitting
+   R into more bars pushes the best rhigh share down to about 6%. Two rppd bars and
+   a 7.1% rhigh section give the least residual over the typ, wcs and bcs corners
+   (resistor bench, 0.23% after the best straight line).
+
+Ramp and discharge switch
+-------------------------
+
+Midpoint held low did not cut leakage
+   With the midpoint of the two series switches held at VSS, the upper device still
+   sees VGS = 0 and VDS = 0.6 V, so the stack leaks like one device, about 70 nA at
+   fast_hot. The midpoint is now lifted to about VDD - VT by a weak follower while
+   the switch is off, which gives the upper device a negative VGS and brings the
+   leakage below 0.1 nA (rampleak, fast_hot).
+
+Long channels leak more
+   At fast_hot a 1 um channel leaked 7 times more than 0.13 um, so both switch
+   devices use minimum length.
+
+Slow discharge
+   10 um and 20 um switches took 2.36 ns to discharge from 0.6 V at slow_cold.
+   Widening them to 14 and 28 um and strengthening the gate buffer gave 1.66 ns.
+
+Charge injection at the release
+   The upper switch's channel charge started the ramp about 10 mV low. A half-width
+   dummy switched the other way cut this to about -4.5 mV.
+
+Phase latch
+-----------
+
+Clock merge did not interpolate
+   Two inverters sharing the clock node do not switch halfway between their inputs,
+   so the node follows whichever input switches second. The skew left is one
+   inverter delay, 18 ps at typical, about 0.06% of duty cycle.
+
+Floating-gate comparator and drivers
+------------------------------------
+
+Refresh did not settle
+   A refresh switch of 1 um and 4 um left FG 1.2 to 3.7 mV off VB at the end of the
+   idle half, because TH still follows VREF's recovery through 1 kOhm. Widening it
+   to 4 um and 16 um halved the error (fghalf). The rest needs a stiffer VREF.
+
+VB disturbed by the refresh
+   A 2 pF stand-in for VB's decoupling moved VB by 5 to 15 mV between the refresh
+   opening and the crossing, which gave about 2.4% error against the threshold
+   law. The stand-in now has 10 pF. The V-to-I converter's VB has 3.8 pF behind
+   about 7 kOhm, which is still open.
+
+Comparator slower than planned
+   The comparator takes 1.8 to 2.6 ns from the crossing to TRIP, against about
+   1.25 ns planned for the whole delay. The first-stage output must climb from the
+   tail to the balance level, slowed by the gain stage's Miller capacitance. Smaller
+   copies gained 0.8 ns but raised the trip shift to 1.4 to 4.8 mV. This is open.
+
+Testbenches
+-----------
+
+Measures that feed later measures
+   A .meas result cannot be used inside a later ``.meas par()``, and a ``find
+   par(...)`` line made the transient operating point fail through the B sources
+   that ngspice adds for it. Those benches measure inside a .control block.
+
+Temperature in a .control loop
+   ``option temp`` set before ``reset`` was ignored, because reset restores the
+   deck's own ``.temp``. It is set after ``reset``.

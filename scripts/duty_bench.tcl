@@ -1,0 +1,20 @@
+#!/usr/bin/env tclsh
+# Duty cycle from the floating-gate script's .ic lines
+
+set here [file dirname [file normalize [info script]]]
+foreach library {measure fgic decks start} {
+    source [file join $here $library.tcl]
+}
+
+set vdd [decks::environment SIGNOFF_VDD]
+set temp [decks::environment SIGNOFF_TEMP]
+set code 64
+
+# Measure over the last five whole periods of the run
+lassign [start::run duty $vdd $temp $code {v(clk)}] clock
+set edges [measure::crossings $clock [expr {$vdd / 2.0}] rise]
+if {[llength $edges] < 7} {
+    error "duty: only [llength $edges] rising clock edges"
+}
+set from [expr {[lindex $edges end-5] - 1e-12}]
+puts [format "duty_pct = %.4f" [measure::duty $clock [expr {$vdd / 2.0}] 5 $from]]

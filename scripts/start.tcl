@@ -1,0 +1,112 @@
+# Whole-circuit transients started from the floating-gate script's .ic lines
+
+namespace eval start {
+    variable stop_ns 380
+    variable periods 5
+    variable couplings {}
+}
+
+# Read the coupling capacitances of fgcomp's floating gate from the netlist
+proc start::couplings {} {
+    variable couplings
+    if {$couplings eq ""} {
+        lassign [fgic::subckt [fgic::read_netlist [decks::environment SIGNOFF_NETLIST]] fgcomp] ports body
+        set couplings [fgic::couplings $body fg]
+        fgic::require $couplings {ramp th t0 t1 t2 t3 t4 t5 t6}
+    }
+    return $couplings
+}
+
+proc start::tag {vdd temp} {
+    return [string map {. p - m} "${vdd}v_${temp}c"]
+}
+
+# Settle the V-to-I converter alone and read VB
+proc start::bias {vdd temp} {
+    variable bias_cache
+    set key "$vdd $temp"
+    if {[info exists bias_cache($key)]} {
+        return $bias_cache($key)
+    }
+    set deck [join [list [decks::preamble "V-to-I converter bias" $vdd $temp] \
+        "VDD vdd 0 {vdd}" \
+        "VREFIN vrefin 0 {vref}" \
+        "RREF vrefin vref 1k" \
+        "VENIN enin 0 pulse(0 {vdd} 10n 100p 100p 1 2)" \
+        "XEN enin en vdd 0 driver" \
+        "XBIAS vdd 0 vref en ira irb vb nbias ready vtoi" \
+        "VRA ira 0 0.3" \
+        "VRB irb 0 0.3" \
+        ".tran 1n 1u" \
+        ".meas tran vb_settled find v(vb) at=1u"] \n]
+    set log [decks::run "bias_[tag $vdd $temp]" $deck]
+    set bias_cache($key) [decks::value $log vb_settled]
+    return $bias_cache($key)
+}
+
+# Write the .ic lines for half A just released with the given code
+proc start::initial_conditions {vdd code vb} {
+    set vref [decks::environment SIGNOFF_VREF]
+    set couplings [couplings]
+    set start [dict create ramp 0.0 th 0.0 ref 0.0 refb $vdd vss 0.0 vdd $vdd vb $vb]
+    set refresh [dict create ramp 0.0 th $vref ref $vdd refb 0.0 vss 0.0 vdd $vdd vb $vb]
+    for {set bit 0} {$bit < 7} {incr bit} {
+        dict set start t$bit [expr {(($code >> $bit) & 1) * $vref}]
+        dict set refresh t$bit 0.0
+    }
+
+    # Hold inner nodes at one voltage in both states, so that they cancel
+    dict for {node value} $couplings {
+        if {![dict exists $start $node]} {
+            dict set start $node 0.0
+            dict set refresh $node 0.0
+        }
+    }
+    set q0 [fgic::charge $couplings $refresh $vb]
+    set vfg [fgic::voltage $couplings $start $q0]
+    # Start VREF and its filtered copy near their running level, since the drivers'
+    # average load sags VREF by about 30 mV through 1 kOhm
+    set running [expr {$vref - 0.03}]
+    return [list \
+        [format ".ic v(xdut.xcompa.fg)=%.6f" $vfg] \
+        ".ic v(xdut.rampa)=0" \
+        ".ic v(vref)=$running v(xdut.xbias.vrefin)=$running" \
+        ".ic v(xdut.pha)=$vdd v(xdut.phb)=0"]
+}
+
+# Run the whole circuit from .ic lines, saving the named vectors each to its own file
+# extra holds more deck lines, such as test currents on the floating gates.
+proc start::run {name vdd temp code vectors {extra {}}} {
+    variable stop_ns
+    set vb [bias $vdd $temp]
+    set lines [list [decks::preamble "Andolin from .ic lines" $vdd $temp] \
+        [decks::stimulus $code] {*}[initial_conditions $vdd $code $vb] {*}$extra \
+        ".control" "save [join $vectors]" "tran 0.2n ${stop_ns}n"]
+    set index 0
+    foreach vector $vectors {
+        lappend lines "wrdata ${name}_$index.txt $vector"
+        incr index
+    }
+    lappend lines ".endc"
+    decks::run $name [join $lines \n]
+    set waves {}
+    set index 0
+    foreach vector $vectors {
+        lappend waves [measure::read_wave [file join [decks::environment SIGNOFF_DIR] ${name}_$index.txt]]
+        incr index
+    }
+    return $waves
+}
+
+# Frequency over the last five periods of a run
+proc start::frequency {name vdd temp code {extra {}}} {
+    variable periods
+    lassign [run $name $vdd $temp $code {v(clk)} $extra] wave
+    set edges [measure::crossings $wave [expr {$vdd / 2.0}] rise]
+    if {[llength $edges] < $periods + 2} {
+        error "only [llength $edges] rising clock edges in $name"
+    }
+    set first [lindex $edges end-$periods]
+    set last [lindex $edges end]
+    return [expr {$periods / ($last - $first)}]
+}

@@ -1,0 +1,34 @@
+# Tests of the deck helpers
+package require tcltest
+namespace import ::tcltest::*
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. scripts decks.tcl]
+
+test value-last {the last printed value of a name is taken} -body {
+    decks::value "vb_settled = 0.51\nother = 2\nvb_settled = 5.780000e-01\n" vb_settled
+} -result 5.780000e-01
+
+test value-missing {a name that was never printed fails} -body {
+    decks::value "other = 2\n" vb_settled
+} -returnCodes error -result {decks: no value of vb_settled in the log}
+
+test value-failed {a failed measure, printed as failed, fails} -body {
+    decks::value "vb_settled = failed\n" vb_settled
+} -returnCodes error -result {decks: no value of vb_settled in the log}
+
+test environment-missing {a run outside signoff fails} -body {
+    unset -nocomplain ::env(SIGNOFF_NOSUCH)
+    decks::environment SIGNOFF_NOSUCH
+} -returnCodes error -match glob -result {decks: SIGNOFF_NOSUCH is not set*}
+
+test run-error {an ngspice error voids the run} -body {
+    set folder [file join [temporaryDirectory] decks_case]
+    file delete -force $folder
+    file mkdir $folder
+    set ::env(SIGNOFF_DIR) $folder
+    set status [catch {decks::run broken "Broken deck\nR1 a 0 1k\nXU1 a b nosuchcell\n.op"} message]
+    file delete -force $folder
+    list $status [string match {decks: ngspice*} $message]
+} -result {1 1}
+
+cleanupTests
