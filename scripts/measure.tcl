@@ -268,3 +268,30 @@ proc measure::ramp_droop {wave start stop} {
     set late [expr {0.15 * $peak / ($late_high - $late_low)}]
     return [list $peak [expr {100.0 * (1.0 - $late / $early)}]]
 }
+
+# Figures of a code range: extremes, largest step, the code nearest 20 MHz
+proc measure::code_range {values} {
+    set steps {}
+    set nearest 0
+    set count [llength $values]
+    for {set code 0} {$code < $count} {incr code} {
+        set value [lindex $values $code]
+        if {abs($value - 20e6) < abs([lindex $values $nearest] - 20e6)} {
+            set nearest $code
+        }
+        if {$code > 0} {
+            lappend steps [expr {100.0 * ($value / [lindex $values [expr {$code - 1}]] - 1.0)}]
+        }
+    }
+    lassign [worst $steps 0.0] step
+    set sorted [lsort -real $values]
+    return [list \
+        fmin_mhz [expr {[lindex $sorted 0] * 1e-6}] \
+        fmax_mhz [expr {[lindex $sorted end] * 1e-6}] \
+        step_max_pct [expr {abs($step)}] \
+        step_min_pct [lindex [lsort -real $steps] 0] \
+        code_20mhz $nearest \
+        f_code0_mhz [expr {[lindex $values 0] * 1e-6}] \
+        f_code64_mhz [expr {[lindex $values 64] * 1e-6}] \
+        f_code127_mhz [expr {[lindex $values end] * 1e-6}]]
+}

@@ -52,32 +52,6 @@ proc main {mode from periods} {
             set current [measure::average [wave idd.txt] [lindex $edges 0] [lindex $edges $periods]]
             figure idd_ua [expr {abs($current) * 1e6}]
         }
-        coderange {
-            # The window per code follows the start time, here the periods argument in ns
-            set window [expr {$periods * 1e-9}]
-            set values [measure::code_frequencies [wave clk.txt] $half $from $window 128]
-            set steps {}
-            set nearest 0
-            for {set code 0} {$code < 128} {incr code} {
-                set value [lindex $values $code]
-                if {abs($value - 20e6) < abs([lindex $values $nearest] - 20e6)} {
-                    set nearest $code
-                }
-                if {$code > 0} {
-                    lappend steps [expr {100.0 * ($value / [lindex $values [expr {$code - 1}]] - 1.0)}]
-                }
-            }
-            lassign [measure::worst $steps 0.0] step
-            set sorted [lsort -real $values]
-            figure fmin_mhz [expr {[lindex $sorted 0] * 1e-6}]
-            figure fmax_mhz [expr {[lindex $sorted end] * 1e-6}]
-            figure step_max_pct [expr {abs($step)}]
-            figure step_min_pct [expr {[lindex [lsort -real $steps] 0]}]
-            figure code_20mhz $nearest
-            figure f_code0_mhz [expr {[lindex $values 0] * 1e-6}]
-            figure f_code64_mhz [expr {[lindex $values 64] * 1e-6}]
-            figure f_code127_mhz [expr {[lindex $values 127] * 1e-6}]
-        }
         headroom {
             set stop [expr {$from + $periods * 1e-9}]
             lassign [measure::ramp_droop [wave ramp.txt] $from $stop] peak droop
@@ -91,7 +65,7 @@ proc main {mode from periods} {
 }
 
 if {[llength $argv] != 3} {
-    puts stderr "usage: post.tcl osc|startup|duty|supply FROM_SECONDS PERIODS, or coderange FROM_SECONDS WINDOW_NS"
+    puts stderr "usage: post.tcl osc|startup|duty|supply|headroom FROM_SECONDS PERIODS_OR_NS"
     exit 2
 }
 if {[catch {main {*}$argv} message]} {

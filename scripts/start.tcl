@@ -1,9 +1,13 @@
 # Whole-circuit transients started from the floating-gate script's .ic lines
 
 namespace eval start {
-    variable stop_ns 380
+    variable stop_ns 360
     variable periods 5
     variable couplings {}
+
+    # Extra .option lines of the first attempt, trapezoidal with KLU for speed
+    # A bench may loosen the tolerance as well.
+    variable options {{.option method=trap klu}}
 }
 
 # Read the coupling capacitances of fgcomp's floating gate from the netlist
@@ -77,6 +81,20 @@ proc start::initial_conditions {vdd code vb} {
 # Run the whole circuit from .ic lines, saving the named vectors each to its own file
 # extra holds more deck lines, such as test currents on the floating gates.
 proc start::run {name vdd temp code vectors {extra {}}} {
+    variable options
+    # Run again with the configured gear integration and sparse solver where the
+    # first attempt stops with a time step too small, which it does now and then on VREF
+    if {[catch {run_once $name $vdd $temp $code $vectors [concat $options $extra]} waves]} {
+        if {![string match -nocase "*timestep too small*" $waves]} {
+            error $waves
+        }
+        puts "start: $name stopped with a time step too small, run again with gear integration"
+        set waves [run_once $name $vdd $temp $code $vectors $extra]
+    }
+    return $waves
+}
+
+proc start::run_once {name vdd temp code vectors extra} {
     variable stop_ns
     set vb [bias $vdd $temp]
     set lines [list [decks::preamble "Andolin from .ic lines" $vdd $temp] \
@@ -99,10 +117,19 @@ proc start::run {name vdd temp code vectors {extra {}}} {
 }
 
 # Frequency over the last five periods of a run
+# A run too short for six rising edges is lengthened, and later runs keep the length.
 proc start::frequency {name vdd temp code {extra {}}} {
     variable periods
+    variable stop_ns
     lassign [run $name $vdd $temp $code {v(clk)} $extra] wave
     set edges [measure::crossings $wave [expr {$vdd / 2.0}] rise]
+    if {[llength $edges] < $periods + 2 && [llength $edges] >= 2} {
+        set period [expr {([lindex $edges end] - [lindex $edges 0]) / ([llength $edges] - 1)}]
+        set stop_ns [expr {int(ceil(($stop_ns * 1e-9 + ($periods + 2 - [llength $edges]) * $period) * 1e9 / 10.0) * 10)}]
+        puts "start: $name too short for $periods periods, run again to $stop_ns ns"
+        lassign [run $name $vdd $temp $code {v(clk)} $extra] wave
+        set edges [measure::crossings $wave [expr {$vdd / 2.0}] rise]
+    }
     if {[llength $edges] < $periods + 2} {
         error "only [llength $edges] rising clock edges in $name"
     }

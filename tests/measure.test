@@ -157,4 +157,24 @@ test value-at {interpolation between samples} -body {
     measure::value_at {0 0 1e-9 1.0} 0.25e-9
 } -result 0.25
 
+# Code range of 16 MHz plus 50 kHz a code: 20 MHz at code 80, largest step 50 / 16000 = 0.3125%
+test code-range-known {the stepped law gives its range, step and 20 MHz code} -body {
+    set values {}
+    for {set code 0} {$code < 128} {incr code} {
+        lappend values [stepped_law $code]
+    }
+    set figures [measure::code_range $values]
+    lmap name {fmin_mhz fmax_mhz step_max_pct code_20mhz} {format %.4f [dict get $figures $name]}
+} -result {16.0000 22.3500 0.3125 80.0000}
+
+# Falling from 16.05 to 16.00 MHz is -0.05 / 16.05 = -0.3115%, the least step
+test code-range-reversed {a falling law gives the same extremes and a negative least step} -body {
+    set values {}
+    for {set code 127} {$code >= 0} {incr code -1} {
+        lappend values [stepped_law $code]
+    }
+    set figures [measure::code_range $values]
+    lmap name {fmin_mhz fmax_mhz step_min_pct} {format %.4f [dict get $figures $name]}
+} -result {16.0000 22.3500 -0.3115}
+
 cleanupTests

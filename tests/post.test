@@ -52,20 +52,4 @@ test too-short {too few periods fails} -body {
     lindex [run_post [list clk.txt [trapezoid 50e-9 25e-9 0.5e-9 0.0 1.2 3]] {osc 0 5}] 0
 } -result 1
 
-# Code range of 16 MHz plus 50 kHz a code: 20 MHz at code 80, largest step 50 / 16000 = 0.3125%
-proc stepped_law {code} {
-    return [expr {16e6 + 0.05e6 * $code}]
-}
-
-test coderange-known {the stepped law gives its range, step and 20 MHz code} -body {
-    set result [run_post [list clk.txt [stepped_clock 100e-9 200e-9 128 stepped_law]] {coderange 100e-9 200}]
-    set figures [dict create]
-    foreach line [lindex $result 1] {
-        lassign [split $line =] name value
-        dict set figures [string trim $name] [format %.3f [string trim $value]]
-    }
-    list [lindex $result 0] [dict get $figures fmin_mhz] [dict get $figures fmax_mhz] \
-        [dict get $figures step_max_pct] [dict get $figures code_20mhz]
-} -result {0 16.000 22.350 0.312 80.000}
-
 cleanupTests
