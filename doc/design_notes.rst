@@ -31,8 +31,24 @@ Frequency drifted for 600 ns after enable
 Simulation step limited by the print step
    ngspice takes the print step as its largest time step, so ``tran 50p`` cost 7
    minutes for 2.2 us. A print step of 1 ns stopped with "timestep too small" on
-   VREF, and 0.2 ns with reltol=1e-3 and trtol=10 runs the same deck in about a
-   quarter of the time, with 0.2% difference in frequency.
+   VREF. The benches use 0.2 ns.
+
+Time step too small on VREF
+   With trapezoidal integration and KLU, about one whole-circuit run in fifteen
+   stopped with "timestep too small" on VREF, and gear integration with KLU failed
+   on the same deck. Gear with the sparse solver at reltol=1e-4 has not failed, but
+   runs about 1.6 times slower. The configuration keeps gear and sparse, and the
+   command benches try trapezoidal integration with KLU first and run a deck again
+   with the configured settings when it stops. The cause at VREF, where sixteen
+   reservoir capacitors with 55 mOhm of series resistance meet the pass devices,
+   is not found yet.
+
+Whole-circuit runs too slow for CI
+   One trim run of 16 transients took 14.5 minutes at reltol=1e-4, so the 30 runs
+   of the trim bench alone needed more than the CI time. The trim and duty benches
+   now run at reltol=1e-3, which leaves about 0.2% of numerical noise over five
+   periods, and start VREF and its filtered copy 30 mV below VREF, near their
+   running level, so that five periods after the first settle within 0.1%.
 
 V-to-I converter
 ----------------

@@ -11,10 +11,10 @@ set temp [decks::environment SIGNOFF_TEMP]
 set start_ns 150
 
 # Size the window from code 0, the slowest code
-# A code change moves only the half-period in progress, so a window of 2.3 periods
+# A code change moves only the half-period in progress, so a window of 1.7 periods
 # holds one clean period after the first edge that follows the change.
 set slowest [expr {1.0 / [start::frequency code0 $vdd $temp 0]}]
-set window_ns [expr {int(ceil(2.3 * $slowest * 1e9 / 5.0) * 5)}]
+set window_ns [expr {int(ceil(1.7 * $slowest * 1e9 / 5.0) * 5)}]
 puts "coderange: window of $window_ns ns a code"
 
 # Step the code from 0 to 127, each bit from its own source through a driver

@@ -188,34 +188,40 @@ proc measure::extremes {wave start stop} {
 }
 
 # Frequency of each code window of a stepped code
-# A code change moves only the half-period in progress, so each window's clean
-# periods start at the first rising edge on or after the first edge of either
-# sense that follows the change.
+# A code change moves only the half-period in progress, which ends at the first edge
+# of either sense after the change. The period from that edge to the next edge of
+# the same sense is clean, so a window of 1.5 periods and a margin is enough.
 proc measure::code_frequencies {wave level start window count} {
-    set rises [crossings $wave $level rise $start]
-    set falls [crossings $wave $level fall $start]
+    set edges {}
+    foreach time [crossings $wave $level rise $start] {
+        lappend edges [list $time rise]
+    }
+    foreach time [crossings $wave $level fall $start] {
+        lappend edges [list $time fall]
+    }
+    set edges [lsort -real -index 0 $edges]
     set result {}
     for {set code 0} {$code < $count} {incr code} {
         set begin [expr {$start + $code * $window}]
         set end [expr {$begin + $window}]
         set first {}
-        foreach edge [lsort -real [concat $rises $falls]] {
-            if {$edge > $begin} {
-                set first $edge
+        set last {}
+        foreach edge $edges {
+            lassign $edge time sense
+            if {$first eq ""} {
+                if {$time > $begin} {
+                    set first $time
+                    set first_sense $sense
+                }
+            } elseif {$sense eq $first_sense} {
+                set last $time
                 break
             }
         }
-        set clean {}
-        foreach edge $rises {
-            if {$first ne "" && $edge >= $first && $edge <= $end} {
-                lappend clean $edge
-            }
-        }
-        if {[llength $clean] < 2} {
+        if {$first eq "" || $last eq "" || $last > $end} {
             error "measure: window $code from $begin to $end holds no clean period"
         }
-        set periods [expr {[llength $clean] - 1}]
-        lappend result [expr {$periods / ([lindex $clean end] - [lindex $clean 0])}]
+        lappend result [expr {1.0 / ($last - $first)}]
     }
     return $result
 }

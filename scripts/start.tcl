@@ -125,7 +125,8 @@ proc start::frequency {name vdd temp code {extra {}}} {
     set edges [measure::crossings $wave [expr {$vdd / 2.0}] rise]
     if {[llength $edges] < $periods + 2 && [llength $edges] >= 2} {
         set period [expr {([lindex $edges end] - [lindex $edges 0]) / ([llength $edges] - 1)}]
-        set stop_ns [expr {int(ceil(($stop_ns * 1e-9 + ($periods + 2 - [llength $edges]) * $period) * 1e9 / 10.0) * 10)}]
+        set needed [expr {[lindex $edges 0] + ($periods + 1) * $period + 10e-9}]
+        set stop_ns [expr {int(ceil($needed * 1e9 / 10.0) * 10)}]
         puts "start: $name too short for $periods periods, run again to $stop_ns ns"
         lassign [run $name $vdd $temp $code {v(clk)} $extra] wave
         set edges [measure::crossings $wave [expr {$vdd / 2.0}] rise]

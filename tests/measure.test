@@ -122,6 +122,16 @@ test code-frequencies {each window gives its own code's frequency} -body {
     list [llength $values] [expr {$worst < 1e-3}]
 } -result {128 1}
 
+test code-frequencies-tight {a window of 1.76 periods at the slowest code still has a clean period} -body {
+    set wave [stepped_clock 100e-9 110e-9 128 stepped_law]
+    set values [measure::code_frequencies $wave 0.6 100e-9 110e-9 128]
+    set worst 0.0
+    for {set code 0} {$code < 128} {incr code} {
+        set worst [expr {max($worst, abs([lindex $values $code] / [stepped_law $code] - 1.0))}]
+    }
+    expr {$worst < 1e-3}
+} -result 1
+
 test code-frequencies-short {a window too short for a clean period fails} -body {
     set wave [stepped_clock 100e-9 60e-9 8 stepped_law]
     measure::code_frequencies $wave 0.6 100e-9 60e-9 8
