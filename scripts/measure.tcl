@@ -190,8 +190,10 @@ proc measure::extremes {wave start stop} {
 # Frequency of each code window of a stepped code
 # A code change moves only the half-period in progress, which ends at the first edge
 # of either sense after the change. The period from that edge to the next edge of
-# the same sense is clean, so a window of 1.5 periods and a margin is enough.
-proc measure::code_frequencies {wave level start window count} {
+# the same sense is clean, so a window of 1.5 periods and a margin is enough. An
+# edge within the guard time after the change is skipped, since the drivers of the
+# half it starts may or may not have seen the new code.
+proc measure::code_frequencies {wave level start window count {guard 3e-9}} {
     set edges {}
     foreach time [crossings $wave $level rise $start] {
         lappend edges [list $time rise]
@@ -209,7 +211,7 @@ proc measure::code_frequencies {wave level start window count} {
         foreach edge $edges {
             lassign $edge time sense
             if {$first eq ""} {
-                if {$time > $begin} {
+                if {$time > $begin + $guard} {
                     set first $time
                     set first_sense $sense
                 }
