@@ -50,6 +50,13 @@ Whole-circuit runs too slow for CI
    periods, and start VREF and its filtered copy 30 mV below VREF, near their
    running level, so that five periods after the first settle within 0.1%.
 
+20 MHz at the ends of the code range
+   The trim on the schematic chose codes 121 to 127 at slow_cold and 8 to 15 at
+   fast_hot (CI run), against the plan's 4 codes from either end. The code range at
+   slow_cold reaches only 20.09 MHz at code 127, and its largest step there is 0.60%.
+   The long crossing-to-release delay (about 4 ns) adds to N and narrows the range,
+   and the corner spread of t_d adds to it. This is open.
+
 V-to-I converter
 ----------------
 
@@ -116,6 +123,13 @@ Comparator slower than planned
 
 Testbenches
 -----------
+
+Duty run too short at slow_cold
+   The duty bench runs 360 ns from its .ic lines and needs seven rising edges, which
+   a period of 63 ns at slow_cold, and three of the typical mismatch samples, do not
+   give. Its samples gave no value there in the CI run. The trim bench lengthens its
+   runs from the first period it sees, and the duty bench must do the same. This is
+   open.
 
 Measures that feed later measures
    A .meas result cannot be used inside a later ``.meas par()``, and a ``find

@@ -26,7 +26,7 @@ figure is on the pending list), or *not yet built*.
        slow_cold and fast_hot
      - coderange bench at every corner, printing the 20 MHz code; trim bench printing
        each sample's code
-     - run; code_range rows as in the pending list
+     - run; codes 121 to 127 at slow_cold and 8 to 15 at fast_hot miss the fix (pending)
    * - 2
      - C_U of 4 um2 with C_R of 1 pF puts the code-0 threshold at 0.82 V, which drives
        the mirror into triode at slow_cold for codes below 77.

@@ -54,11 +54,26 @@ and the top cell `andolin`.
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet) and names the run
-that made it. `signoff sim` runs are single benches at one corner; the CI run is the whole
-`make check` on a clean clone.
+| Row | Limit | typical | slow_cold | fast_hot | State |
+|---|---|---|---|---|---|
+| oscillation_typical, frequency at code 64 | 18 to 22 MHz | 19.16 MHz | 15.86 MHz | 22.82 MHz | met at typical |
+| oscillation, output swing | at least 90% | 106% | 109% | 104% | met |
+| startup, first full-swing edge after EN | at most 1.5 us | 0.45 us | 0.57 us | 0.37 us | met |
+| supply_current | at most 700 uA | 425 uA | | | met |
+| vtoi_stability, phase margin | at least 45 deg | 70.3 deg | 72.3 deg | 68.2 deg | met |
+| vtoi_startup, settling to 1% | at most 1.5 us | 0.14 us | 0.19 us | 0.11 us | met |
+| duty_cycle, 10 samples | 47 to 53% | 49.5 to 50.4% (7 of 10) | no value | 49.3 to 50.7% | pending |
+| trimmed_frequency, 10 samples | at most 2% | 1.80 to 2.29% | 1.66 to 4.01% | 2.04 to 2.12% (2 of 10) | pending |
+| code range and largest step | 20 MHz inside, step at most 0.5% | see the pending list | 13.11 to 20.09 MHz, 0.60% | no value | pending |
+| period_jitter, estimate | at most 25 ps | 68.5 ps | 92.8 ps | 65.7 ps | pending |
+| fgleak, 100 nA on each gate / 5 fC at each refresh | at most 0.15% | | 0.63% / 0.61% | 0.57% / 0.72% | pending |
+| comparator trip shift over supply and temperature | at most 50 ps | 60.8 ps | 152 ps | 44.1 ps | pending |
+| resistor residual after the best line | at most 0.45% | 0.23% | 0.24% | 0.23% | met |
 
-RESULTS_TABLE
+Every figure in this table comes from the schematic, in the CI run of `make check` on a
+clean clone (`.ci/run`), except the resistor residual at slow_cold and fast_hot, which
+comes from `signoff sim signoff/andolin.toml resistor` at those corners. The jitter figures
+are estimates from .noise, not transient noise simulations.
 
 The rows not met, and every part not built yet, are listed in `signoff/pending`, which CI
 prints.
@@ -76,7 +91,8 @@ that the project needs, and only a run whose last line is SIGNOFF PASS is signed
 | `make pending` | prints the open items |
 
 `.ci/run` installs the system packages that the tests use and then runs `make check`.
-CI_TIME
+The whole CI run took 5029 s (84 minutes) on 8 cores, against an aim of 30 minutes; the trim
+bench, with 30 runs of about 16 transients, takes most of it.
 
 ## Scripts
 
