@@ -71,8 +71,9 @@ and the top cell `andolin`.
 | resistor residual after the best line | at most 0.45% | 0.23% | 0.24% | 0.23% | met |
 
 Every figure in this table comes from the schematic, in the CI run of `make check` on a
-clean clone (`.ci/run`), except the resistor residual at slow_cold and fast_hot, which
-comes from `signoff sim signoff/andolin.toml resistor` at those corners. The jitter figures
+clean clone (`.ci/run`), except the resistor residual, which comes from `signoff sim signoff/andolin.toml
+resistor` at each corner (typical rerun after the CI run; slow_cold and fast_hot from
+runs made while the block was designed, with the same deck and settings). The jitter figures
 are estimates from .noise, not transient noise simulations.
 
 The rows not met, and every part not built yet, are listed in `signoff/pending`, which CI
