@@ -15,8 +15,10 @@ XDUT vdd 0 vref en trim0 trim1 trim2 trim3 trim4 trim5 trim6 clk andolin
 CLOAD clk 0 50f
 
 * Code 0 has the highest threshold, so its ramp peak tests the mirror's compliance
+* Cap the step below the comparator's 0.2 ns output edge, which ngspice
+* cannot step across at 1.32 V and 125 C
 .control
 save v(xdut.rampa)
-tran 0.2n 1.3u
+tran 0.2n 1.3u 0 0.1n
 wrdata ramp.txt v(xdut.rampa)
 .endc

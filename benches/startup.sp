@@ -14,10 +14,12 @@ XCODE trim0 trim1 trim2 trim3 trim4 trim5 trim6 vdd 0 codebus
 XDUT vdd 0 vref en trim0 trim1 trim2 trim3 trim4 trim5 trim6 clk andolin
 CLOAD clk 0 50f
 
-* Run past the limit of 1.5 us, so a late edge is still measured
+* Run past the limit of 1.5 us, so a late edge is still measured. Cap the step
+* below the comparator's 0.2 ns output edge, which ngspice cannot step across at
+* 1.32 V and 125 C.
 .control
 save v(clk) v(en)
-tran 0.2n 1.6u
+tran 0.2n 1.6u 0 0.1n
 wrdata clk.txt v(clk)
 wrdata en.txt v(en)
 .endc

@@ -15,9 +15,11 @@ XCODE trim0 trim1 trim2 trim3 trim4 trim5 trim6 vdd 0 codebus
 XDUT vddm 0 vref en trim0 trim1 trim2 trim3 trim4 trim5 trim6 clk andolin
 CLOAD clk 0 50f
 
+* Cap the step below the comparator's 0.2 ns output edge, which ngspice
+* cannot step across at 1.32 V and 125 C
 .control
 save v(clk) i(VDDM)
-tran 0.2n 1.2u
+tran 0.2n 1.2u 0 0.1n
 wrdata clk.txt v(clk)
 wrdata idd.txt i(VDDM)
 .endc

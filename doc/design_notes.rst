@@ -33,15 +33,24 @@ Simulation step limited by the print step
    minutes for 2.2 us. A print step of 1 ns stopped with "timestep too small" on
    VREF. The benches use 0.2 ns.
 
-Time step too small on VREF
-   With trapezoidal integration and KLU, about one whole-circuit run in fifteen
-   stopped with "timestep too small" on VREF, and gear integration with KLU failed
-   on the same deck. Gear with the sparse solver at reltol=1e-4 has not failed, but
-   runs about 1.6 times slower. The configuration keeps gear and sparse, and the
-   command benches try trapezoidal integration with KLU first and run a deck again
-   with the configured settings when it stops. The cause at VREF, where sixteen
-   reservoir capacitors with 55 mOhm of series resistance meet the pass devices,
-   is not found yet.
+Time step too small at the comparator's trip
+   At 1.32 V and 125 C, at fast_hot and at typical, whole-circuit runs from .ic
+   lines stopped with "timestep too small" about once every 500 ns, with trapezoidal
+   integration and with gear, with KLU and with the sparse solver. The log names
+   node VREF, but that is only the first node that fails the last, ill-conditioned
+   step of 2.5e-22 s. Each of 14 stops was at a comparator trip, with TRIP between
+   0.05 and 0.9 V. The step before it was a full 0.2 ns step that began the
+   comparator's output edge, which takes about 0.2 ns there, and from that point
+   Newton failed at every shorter step, also with 100 iterations a step. The
+   failures moved but did not stop when every cap_cmim (with its 55 mOhm series
+   resistor), every rppd and rhigh, or only the VREF reservoir, was replaced by an
+   ideal part as a diagnostic, so neither the reservoir nor the kit's passives
+   cause it. Capping the time step at 0.1 ns ran 14 of 14 runs of 1 us that had
+   stopped or would stop at 0.2 ns (codes 0 to 127, two mismatch samples, 125 C and
+   -40 C), and costs 9% at typical and 39% at slow_cold. The whole-circuit command
+   benches now cap the step at 0.1 ns and no longer run a deck again with other
+   settings after a stop. Why ngspice cannot recover with a shorter step from
+   that point is not found.
 
 Whole-circuit runs too slow for CI
    One trim run of 16 transients took 14.5 minutes at reltol=1e-4, so the 30 runs
@@ -125,11 +134,11 @@ Testbenches
 -----------
 
 Duty run too short at slow_cold
-   The duty bench runs 360 ns from its .ic lines and needs seven rising edges, which
-   a period of 63 ns at slow_cold, and three of the typical mismatch samples, do not
-   give. Its samples gave no value there in the CI run. The trim bench lengthens its
-   runs from the first period it sees, and the duty bench must do the same. This is
-   open.
+   The duty bench ran 360 ns from its .ic lines and needs seven rising edges, which
+   a period of 63 ns at slow_cold, and three of the typical mismatch samples, did
+   not give, so those samples gave no value in CI. The duty bench now lengthens its
+   run from the first period it sees, as the trim bench does (10 samples at
+   slow_cold, 49.46 to 50.73%, from `signoff sim` of the duty bench).
 
 Measures that feed later measures
    A .meas result cannot be used inside a later ``.meas par()``, and a ``find

@@ -25,19 +25,18 @@ proc decks::preamble {title vdd temp} {
         ".param vdd=$vdd"] \n]
 }
 
-# Write a deck into the run folder, run it and return its log
-proc decks::run {name text} {
-    set folder [environment SIGNOFF_DIR]
-    set deck [file join $folder $name.sp]
+# Write a deck into the run folder
+proc decks::write {name text} {
+    set deck [file join [environment SIGNOFF_DIR] $name.sp]
     set handle [open $deck w]
     puts $handle $text
     puts $handle ".end"
     close $handle
-    set previous [pwd]
-    cd $folder
-    set status [catch {exec ngspice -b $name.sp > $name.log 2>@1} message]
-    cd $previous
-    set handle [open [file join $folder $name.log] r]
+}
+
+# Read a run's log and fail on any ngspice error in it
+proc decks::check {name status message} {
+    set handle [open [file join [environment SIGNOFF_DIR] $name.log] r]
     set log [read $handle]
     close $handle
     foreach line [split $log \n] {
@@ -49,6 +48,41 @@ proc decks::run {name text} {
         error "decks: ngspice exited with an error in $name: $message"
     }
     return $log
+}
+
+# Write a deck into the run folder, run it and return its log
+proc decks::run {name text} {
+    write $name $text
+    set previous [pwd]
+    cd [environment SIGNOFF_DIR]
+    set status [catch {exec ngspice -b $name.sp > $name.log 2>@1} message]
+    cd $previous
+    return [check $name $status $message]
+}
+
+# Run several decks at once, one ngspice process each, and return their logs in order
+proc decks::run_all {names texts} {
+    set previous [pwd]
+    cd [environment SIGNOFF_DIR]
+    set pipes {}
+    foreach name $names text $texts {
+        write $name $text
+        puts "decks: starting $name"
+        lappend pipes [open [list | ngspice -b $name.sp > $name.log 2>@1] w]
+    }
+
+    # Wait for every run before judging any, so none is left running
+    set results {}
+    foreach name $names pipe $pipes {
+        set status [catch {close $pipe} message]
+        lappend results $name $status $message
+    }
+    cd $previous
+    set logs {}
+    foreach {name status message} $results {
+        lappend logs [check $name $status $message]
+    }
+    return $logs
 }
 
 # Find a printed value name = number in a log

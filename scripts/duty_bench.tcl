@@ -13,11 +13,8 @@ set vdd [decks::environment SIGNOFF_VDD]
 set temp [decks::environment SIGNOFF_TEMP]
 set code 64
 
-# Measure over the last five whole periods of the run
-lassign [start::run duty $vdd $temp $code {v(clk)}] clock
+# Measure over the last five whole periods, lengthening the run where it is short
+set clock [start::clock_run duty $vdd $temp $code]
 set edges [measure::crossings $clock [expr {$vdd / 2.0}] rise]
-if {[llength $edges] < 7} {
-    error "duty: only [llength $edges] rising clock edges"
-}
-set from [expr {[lindex $edges end-5] - 1e-12}]
-puts [format "duty_pct = %.4f" [measure::duty $clock [expr {$vdd / 2.0}] 5 $from]]
+set from [expr {[lindex $edges end-$start::periods] - 1e-12}]
+puts [format "duty_pct = %.4f" [measure::duty $clock [expr {$vdd / 2.0}] $start::periods $from]]

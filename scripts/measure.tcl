@@ -278,7 +278,9 @@ proc measure::ramp_droop {wave start stop} {
 }
 
 # Figures of a code range: extremes, largest step, the code nearest 20 MHz
-proc measure::code_range {values} {
+# seams maps a code to the ratio of its frequency to the code below it, for a code
+# whose neighbours were measured in different runs; that ratio comes from one run.
+proc measure::code_range {values {seams {}}} {
     set steps {}
     set nearest 0
     set count [llength $values]
@@ -287,7 +289,9 @@ proc measure::code_range {values} {
         if {abs($value - 20e6) < abs([lindex $values $nearest] - 20e6)} {
             set nearest $code
         }
-        if {$code > 0} {
+        if {[dict exists $seams $code]} {
+            lappend steps [expr {100.0 * ([dict get $seams $code] - 1.0)}]
+        } elseif {$code > 0} {
             lappend steps [expr {100.0 * ($value / [lindex $values [expr {$code - 1}]] - 1.0)}]
         }
     }

@@ -5,7 +5,13 @@ namespace eval start {
     variable periods 5
     variable couplings {}
 
-    # Extra .option lines of the first attempt, trapezoidal with KLU for speed
+    # Cap the time step below the comparator's output edge
+    # At 1.32 V and 125 C that edge takes about 0.2 ns. A 0.2 ns step taken
+    # across its start leaves ngspice unable to converge at any shorter step,
+    # so the run stops with a time step too small.
+    variable max_step_ns 0.1
+
+    # Extra .option lines, trapezoidal with KLU for speed
     # A bench may loosen the tolerance as well.
     variable options {{.option method=trap klu}}
 }
@@ -82,24 +88,16 @@ proc start::initial_conditions {vdd code vb} {
 # extra holds more deck lines, such as test currents on the floating gates.
 proc start::run {name vdd temp code vectors {extra {}}} {
     variable options
-    # Run again with the configured gear integration and sparse solver where the
-    # first attempt stops with a time step too small, which it does now and then on VREF
-    if {[catch {run_once $name $vdd $temp $code $vectors [concat $options $extra]} waves]} {
-        if {![string match -nocase "*timestep too small*" $waves]} {
-            error $waves
-        }
-        puts "start: $name stopped with a time step too small, run again with gear integration"
-        set waves [run_once $name $vdd $temp $code $vectors $extra]
-    }
-    return $waves
+    return [run_once $name $vdd $temp $code $vectors [concat $options $extra]]
 }
 
 proc start::run_once {name vdd temp code vectors extra} {
     variable stop_ns
+    variable max_step_ns
     set vb [bias $vdd $temp]
     set lines [list [decks::preamble "Andolin from .ic lines" $vdd $temp] \
         [decks::stimulus $code] {*}[initial_conditions $vdd $code $vb] {*}$extra \
-        ".control" "save [join $vectors]" "tran 0.2n ${stop_ns}n"]
+        ".control" "save [join $vectors]" "tran 0.2n ${stop_ns}n 0 ${max_step_ns}n"]
     set index 0
     foreach vector $vectors {
         lappend lines "wrdata ${name}_$index.txt $vector"
@@ -116,9 +114,9 @@ proc start::run_once {name vdd temp code vectors extra} {
     return $waves
 }
 
-# Frequency over the last five periods of a run
-# A run too short for six rising edges is lengthened, and later runs keep the length.
-proc start::frequency {name vdd temp code {extra {}}} {
+# Run until the clock shows periods + 2 rising edges and return the clock
+# A run too short for them is lengthened, and later runs keep the length.
+proc start::clock_run {name vdd temp code {extra {}}} {
     variable periods
     variable stop_ns
     lassign [run $name $vdd $temp $code {v(clk)} $extra] wave
@@ -134,6 +132,14 @@ proc start::frequency {name vdd temp code {extra {}}} {
     if {[llength $edges] < $periods + 2} {
         error "only [llength $edges] rising clock edges in $name"
     }
+    return $wave
+}
+
+# Frequency over the last five periods of a run
+proc start::frequency {name vdd temp code {extra {}}} {
+    variable periods
+    set wave [clock_run $name $vdd $temp $code $extra]
+    set edges [measure::crossings $wave [expr {$vdd / 2.0}] rise]
     set first [lindex $edges end-$periods]
     set last [lindex $edges end]
     return [expr {$periods / ($last - $first)}]

@@ -1,6 +1,12 @@
 # Production trim search
 namespace eval trim {
     variable bits 7
+
+    # Codes measured first by the predictive search
+    variable anchors {32 96}
+
+    # Largest miss of the prediction, in codes, that is still walked code by code
+    variable walk 2
 }
 
 # Measure one code through the caller's command, caching and checking the result
@@ -24,9 +30,14 @@ proc trim::measured {measure code cache_name} {
 # Binary-search the code whose frequency lies nearest the target
 # A higher code gives a higher frequency. The search keeps the highest code at or
 # below the target, then compares it with the next code up and keeps the nearer.
-proc trim::search {measure target} {
+# cache_name names a dict of codes already measured, which the search adds to.
+proc trim::search {measure target {cache_name {}}} {
     variable bits
-    set cache [dict create]
+    if {$cache_name eq ""} {
+        set cache [dict create]
+    } else {
+        upvar 1 $cache_name cache
+    }
     set code 0
     for {set bit [expr {$bits - 1}]} {$bit >= 0} {incr bit -1} {
         set trial [expr {$code | (1 << $bit)}]
@@ -46,4 +57,47 @@ proc trim::search {measure target} {
     }
     puts "trim: code $code chosen for [format %.6g $target] Hz"
     return $code
+}
+
+# Predict the code from the linear period law, then measure around the prediction
+# The period falls linearly with the code, so two anchor codes give the law. The
+# predicted code and the one above it are measured and the nearer kept. A target
+# outside that pair is walked towards code by code, and a miss of more than walk
+# codes falls back to the binary search.
+proc trim::predict {measure target} {
+    variable bits
+    variable anchors
+    variable walk
+    set cache [dict create]
+    set top [expr {(1 << $bits) - 1}]
+
+    # Fit the period law through the anchors
+    lassign $anchors first second
+    set period_first [expr {1.0 / [measured $measure $first cache]}]
+    set period_second [expr {1.0 / [measured $measure $second cache]}]
+    set slope [expr {($period_second - $period_first) / double($second - $first)}]
+    if {$slope >= 0.0} {
+        error "trim: the period does not fall from code $first to code $second"
+    }
+    set exact [expr {$first + (1.0 / $target - $period_first) / $slope}]
+    set guess [expr {min(max(int(floor($exact)), 0), $top - 1)}]
+    puts [format "trim: law predicts code %.2f for %.6g Hz" $exact $target]
+
+    # Walk from the predicted pair until it holds the target
+    set low $guess
+    for {set steps 0} {$steps <= $walk} {incr steps} {
+        set below [measured $measure $low cache]
+        set above [measured $measure [expr {$low + 1}] cache]
+        if {$below > $target && $low > 0} {
+            incr low -1
+        } elseif {$above < $target && $low + 1 < $top} {
+            incr low
+        } else {
+            set code [expr {abs($above - $target) < abs($below - $target) ? $low + 1 : $low}]
+            puts "trim: code $code chosen for [format %.6g $target] Hz"
+            return $code
+        }
+    }
+    puts "trim: the prediction missed by more than $walk codes and fell back to the binary search"
+    return [search $measure $target cache]
 }

@@ -29,7 +29,7 @@ proc frequency {vdd temp code} {
 
 # Trim at 1.2 V and 27 C
 puts "trim: corner [decks::environment SIGNOFF_CORNER], target [format %.6g $target] Hz"
-set code [trim::search {frequency 1.2 27} $target]
+set code [trim::predict {frequency 1.2 27} $target]
 puts "code = $code"
 
 # Measure the trimmed frequency over supply and temperature

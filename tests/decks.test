@@ -31,4 +31,28 @@ test run-error {an ngspice error voids the run} -body {
     list $status [string match {decks: ngspice*} $message]
 } -result {1 1}
 
+test run-all-logs {decks run at once return their logs in order} -body {
+    set folder [file join [temporaryDirectory] decks_all]
+    file delete -force $folder
+    file mkdir $folder
+    set ::env(SIGNOFF_DIR) $folder
+    set logs [decks::run_all {first second} [list \
+        "First deck\nV1 a 0 1\nR1 a 0 1k\n.control\nop\nprint v(a)\n.endc" \
+        "Second deck\nV1 a 0 2\nR1 a 0 1k\n.control\nop\nprint v(a)\n.endc"]]
+    file delete -force $folder
+    list [decks::value [lindex $logs 0] v\\(a\\)] [decks::value [lindex $logs 1] v\\(a\\)]
+} -result {1.000000e+00 2.000000e+00} -output {*} -match glob
+
+test run-all-error {one broken deck among several fails the whole run} -body {
+    set folder [file join [temporaryDirectory] decks_all_broken]
+    file delete -force $folder
+    file mkdir $folder
+    set ::env(SIGNOFF_DIR) $folder
+    set status [catch {decks::run_all {good broken} [list \
+        "Good deck\nV1 a 0 1\nR1 a 0 1k\n.control\nop\nprint v(a)\n.endc" \
+        "Broken deck\nR1 a 0 1k\nXU1 a b nosuchcell\n.op"]} message]
+    file delete -force $folder
+    list $status [string match {decks: ngspice*broken*} $message]
+} -result {1 1} -output {*} -match glob
+
 cleanupTests

@@ -187,4 +187,16 @@ test code-range-reversed {a falling law gives the same extremes and a negative l
     lmap name {fmin_mhz fmax_mhz step_min_pct} {format %.4f [dict get $figures $name]}
 } -result {16.0000 22.3500 -0.3115}
 
+# A seam at code 64 of 1.01 (1%) outweighs every step of the law, and one of 0.995 is the least
+test code-range-seam {a seam's own ratio replaces the step across it} -body {
+    set values {}
+    for {set code 0} {$code < 128} {incr code} {
+        lappend values [stepped_law $code]
+    }
+    set high [measure::code_range $values {64 1.01}]
+    set low [measure::code_range $values {64 0.995}]
+    list [format %.4f [dict get $high step_max_pct]] [format %.4f [dict get $low step_min_pct]] \
+        [format %.4f [dict get $low step_max_pct]]
+} -result {1.0000 -0.5000 0.5000}
+
 cleanupTests

@@ -67,4 +67,55 @@ test garbled-measurement {a measurement that is no number fails} -body {
     trim::search {apply {{code} {return "nan"}}} 20e6
 } -returnCodes error -match glob -result {trim: measurement of code 64 gave no frequency*} -output {*}
 
+# Period law of the design: 50 ns at code 73 (20 MHz), 0.15 ns less for each code up
+proc period_law {code} {
+    return [expr {1.0 / (50e-9 + 0.15e-9 * (73 - $code))}]
+}
+proc period_failing {bad code} {
+    global calls
+    lappend calls $code
+    if {$code == $bad} {
+        error "ngspice stopped"
+    }
+    return [period_law $code]
+}
+
+test predict-known {the linear period law finds code 73 in four measurements} -body {
+    set calls {}
+    list [trim::predict {counted period_law} 20e6] [lsort -integer $calls]
+} -result {73 {32 73 74 96}} -match glob -output {*}
+
+# Code 73.3 is 1 / 49.955 ns = 20.018 MHz, nearer 73 (20.000) than 74 (20.060)
+test predict-between-lower {a target three tenths above code 73 gives 73} -body {
+    trim::predict period_law [expr {1.0 / (50e-9 - 0.15e-9 * 0.3)}]
+} -result 73 -match glob -output {*}
+
+# Code 73.7 is 1 / 49.895 ns = 20.042 MHz, nearer 74 (20.060) than 73 (20.000)
+test predict-between-upper {a target seven tenths above code 73 gives 74} -body {
+    trim::predict period_law [expr {1.0 / (50e-9 - 0.15e-9 * 0.7)}]
+} -result 74 -match glob -output {*}
+
+# With frequency linear in code the period law predicts code 71.2 for 20 MHz,
+# 4.5 codes above the true 66.7, so the search falls back and still finds 67
+test predict-miss {a prediction that misses by more than two codes falls back} -body {
+    set calls {}
+    set code [trim::predict {counted linear} 20e6]
+    list $code [expr {[llength $calls] > 4}] [expr {[llength [lsort -unique $calls]] == [llength $calls]}]
+} -result {67 1 1} -match glob -output {*fell back*}
+
+test predict-ends {targets beyond either end give code 0 and code 127} -body {
+    list [trim::predict period_law 10e6] [trim::predict period_law 40e6]
+} -result {0 127} -match glob -output {*}
+
+test predict-failed {a failed measurement stops the predictive search with an error} -body {
+    set calls {}
+    trim::predict {period_failing 73} 20e6
+} -returnCodes error -match glob -result {trim: measurement of code 73 failed, search stopped: ngspice stopped} -output {*}
+
+test predict-failed-stops {no code is measured after the failure} -body {
+    set calls {}
+    catch {trim::predict {period_failing 96} 20e6}
+    set calls
+} -result {32 96} -match glob -output {*}
+
 cleanupTests

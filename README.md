@@ -100,7 +100,7 @@ bench, with 30 runs of about 16 transients, takes most of it.
 | Script | Purpose |
 |---|---|
 | `scripts/fgic.tcl` | computes each floating gate's voltage, VFG = (sum of Ck*Vk + Q0)/CT, from a netlist's capacitances, and writes the .ic lines |
-| `scripts/trim.tcl` | the production trim search, a binary search of the 7-bit code on measured frequency |
+| `scripts/trim.tcl` | the production trim search: two anchor codes give the linear period law, the predicted code and the one above it are measured and the nearer kept, and a binary search takes over when the prediction misses by more than two codes |
 | `scripts/trim_bench.tcl` | runs the trim on the transistors and the trimmed frequency over supply and temperature |
 | `scripts/jitter.tcl`, `scripts/jitter_bench.tcl` | the period jitter estimate from .noise, four terms |
 | `scripts/measure.tcl`, `scripts/post.tcl` | period, duty cycle, start-up edge, code range and ramp droop from waveforms |
