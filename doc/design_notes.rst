@@ -140,6 +140,23 @@ Duty run too short at slow_cold
    run from the first period it sees, as the trim bench does (10 samples at
    slow_cold, 49.46 to 50.73%, from `signoff sim` of the duty bench).
 
+Code range quarters started unsettled
+   The code-range sweep of all 128 codes in one transient ran for over an hour at
+   slow_cold, so the bench now steps each quarter of the range in a run of its own,
+   four runs at once. With each later run starting one code early, code 95 read
+   25.16 MHz at the end of one run and 25.30 MHz (0.54% apart) at the start of the
+   next, since VREF was still settling from the .ic lines. Starting each run four
+   codes early brought the three seams within 0.008% (coderange, fast_hot).
+
+Steps after a carry read from one period
+   Each code's frequency is one period in a window of 1.7 periods, taken right after
+   the code changes. At fast_hot the step into code 96, where six bits flip, reads
+   0.578% and the step into code 97 only 0.103%, while both should be near 0.34%, so
+   the first period after that carry is disturbed. VREF recovering from the change
+   in the drivers' load is the likely cause, which is not confirmed yet. The largest
+   step is overstated at such carries. Measuring each code from its own .ic start
+   is the fix, and this is open.
+
 Measures that feed later measures
    A .meas result cannot be used inside a later ``.meas par()``, and a ``find
    par(...)`` line made the transient operating point fail through the B sources
