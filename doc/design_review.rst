@@ -26,7 +26,9 @@ figure is on the pending list), or *not yet built*.
        slow_cold and fast_hot
      - coderange bench at every corner, printing the 20 MHz code; trim bench printing
        each sample's code
-     - run; codes 121 to 127 at slow_cold and 8 to 15 at fast_hot miss the fix (pending)
+     - run; 20 MHz falls at code 77 at typical, 126 at slow_cold and 17 at fast_hot, and
+       the trim chose codes 122 to 127 at slow_cold and 6 to 17 at fast_hot, which miss
+       the fix (pending)
    * - 2
      - C_U of 4 um2 with C_R of 1 pF puts the code-0 threshold at 0.82 V, which drives
        the mirror into triode at slow_cold for codes below 77.
@@ -88,7 +90,8 @@ figure is on the pending list), or *not yet built*.
      - period by interpolated crossings over five periods from .ic starts; cycle counting
        on the model
      - one trim run timed with signoff sim; the whole sign-off timed in CI
-     - run; the 30 minute aim is missed (pending)
+     - run; the last CI run took 77 minutes on 8 cores and 594 core-minutes, against
+       the 30 minute aim (pending)
    * - 10
      - The NMOS pass devices to VREF have about 0.1 V of overdrive at slow_cold.
      - minor

@@ -56,25 +56,30 @@ and the top cell `andolin`.
 
 | Row | Limit | typical | slow_cold | fast_hot | State |
 |---|---|---|---|---|---|
-| oscillation_typical, frequency at code 64 | 18 to 22 MHz | 19.16 MHz | 15.86 MHz | 22.82 MHz | met at typical |
+| oscillation_typical, frequency at code 64 | 18 to 22 MHz | 19.16 MHz | 15.85 MHz | 22.82 MHz | met at typical |
 | oscillation, output swing | at least 90% | 106% | 109% | 104% | met |
 | startup, first full-swing edge after EN | at most 1.5 us | 0.45 us | 0.57 us | 0.37 us | met |
 | supply_current | at most 700 uA | 425 uA | | | met |
 | vtoi_stability, phase margin | at least 45 deg | 70.3 deg | 72.3 deg | 68.2 deg | met |
 | vtoi_startup, settling to 1% | at most 1.5 us | 0.14 us | 0.19 us | 0.11 us | met |
-| duty_cycle, 10 samples | 47 to 53% | 49.5 to 50.4% (7 of 10) | no value | 49.3 to 50.7% | pending |
-| trimmed_frequency, 10 samples | at most 2% | 1.80 to 2.29% | 1.66 to 4.01% | 2.04 to 2.12% (2 of 10) | pending |
-| code range and largest step | 20 MHz inside, step at most 0.5% | see the pending list | 13.11 to 20.09 MHz, 0.60% | no value | pending |
-| period_jitter, estimate | at most 25 ps | 68.5 ps | 92.8 ps | 65.7 ps | pending |
-| fgleak, 100 nA on each gate / 5 fC at each refresh | at most 0.15% | | 0.63% / 0.61% | 0.57% / 0.72% | pending |
+| duty_cycle, 10 samples | 47 to 53% | 49.50 to 50.69% | 49.46 to 50.73% | 49.29 to 50.74% | met |
+| code_range_low, lowest frequency | at most 20 MHz | 15.95 MHz | 13.11 MHz | 19.18 MHz | met |
+| code_range_high, highest frequency | at least 20 MHz | 23.99 MHz | 20.09 MHz | 28.20 MHz | met |
+| code nearest 20 MHz | | 77 | 126 | 17 | |
+| trim_step, largest step | at most 0.5% | 0.61% | 0.57% | 0.58% | pending |
+| trimmed_frequency, 10 samples | at most 2% | 1.62 to 2.44% (codes 74 to 85) | 1.98 to 4.70% (codes 122 to 127) | 1.68 to 2.29% (codes 6 to 17) | pending |
+| period_jitter, estimate | at most 25 ps | 69.3 ps | 94.4 ps | 65.9 ps | pending |
+| fgleak, 100 nA on each gate / 5 fC at each refresh | at most 0.15% | | 0.64% / 0.61% | 0.57% / 0.72% | pending |
 | comparator trip shift over supply and temperature | at most 50 ps | 60.8 ps | 152 ps | 44.1 ps | pending |
 | resistor residual after the best line | at most 0.45% | 0.23% | 0.24% | 0.23% | met |
 
-Every figure in this table comes from the schematic, in the CI run of `make check` on a
-clean clone (`.ci/run`), except the resistor residual, which comes from `signoff sim signoff/andolin.toml
-resistor` at each corner (typical rerun after the CI run; slow_cold and fast_hot from
-runs made while the block was designed, with the same deck and settings). The jitter figures
-are estimates from .noise, not transient noise simulations.
+Every figure in this table comes from the schematic, in one run of `.ci/run` on a clean
+clone of the tree that added the 0.1 ns step cap and the code range in quarters. The
+frequency at code 64 is printed by the osc bench at every corner, and only the typical
+figure is held to a limit. The largest step is taken from one period right after each
+code change, which overstates the steps after carries that flip several bits (Design
+notes, "Steps after a carry read from one period"). The jitter figures are estimates from .noise, not transient
+noise simulations.
 
 The rows not met, and every part not built yet, are listed in `signoff/pending`, which CI
 prints.
@@ -92,8 +97,10 @@ that the project needs, and only a run whose last line is SIGNOFF PASS is signed
 | `make pending` | prints the open items |
 
 `.ci/run` installs the system packages that the tests use and then runs `make check`.
-The whole CI run took 5029 s (84 minutes) on 8 cores, against an aim of 30 minutes; the trim
-bench, with 30 runs of about 16 transients, takes most of it.
+It prints its wall time and the CPU time of every process that it ran. The last run took
+4604 s (77 minutes) on 8 cores and 594 core-minutes, against an aim of 30 minutes and
+about 200 core-minutes. The trim bench, with 30 runs of about 13 transients each, takes
+most of it.
 
 ## Scripts
 
