@@ -57,12 +57,16 @@ Whole-circuit runs too slow for CI
    of the trim bench alone needed more than the CI time. The trim and duty benches
    now run at reltol=1e-3, which leaves about 0.2% of numerical noise over five
    periods, and start VREF and its filtered copy 30 mV below VREF, near their
-   running level, so that five periods after the first settle within 0.1%.
+   running level, so that five periods after the first settle within 0.1%. The
+   production trim now predicts the code from two anchor codes, so a trim run takes
+   12 or 13 transients in place of 16. With the 0.1 ns step cap the whole CI run
+   took 77 minutes on 8 cores and 594 core-minutes, against about 200, which is
+   open.
 
 20 MHz at the ends of the code range
-   The trim on the schematic chose codes 121 to 127 at slow_cold and 8 to 15 at
+   The trim on the schematic chose codes 122 to 127 at slow_cold and 6 to 17 at
    fast_hot (CI run), against the plan's 4 codes from either end. The code range at
-   slow_cold reaches only 20.09 MHz at code 127, and its largest step there is 0.60%.
+   slow_cold reaches only 20.09 MHz at code 127, and its largest step there is 0.57%.
    The long crossing-to-release delay (about 4 ns) adds to N and narrows the range,
    and the corner spread of t_d adds to it. This is open.
 
