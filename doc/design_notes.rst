@@ -38,19 +38,23 @@ Time step too small at the comparator's trip
    lines stopped with "timestep too small" about once every 500 ns, with trapezoidal
    integration and with gear, with KLU and with the sparse solver. The log names
    node VREF, but that is only the first node that fails the last, ill-conditioned
-   step of 2.5e-22 s. Each of 14 stops was at a comparator trip, with TRIP between
-   0.05 and 0.9 V. The step before it was a full 0.2 ns step that began the
-   comparator's output edge, which takes about 0.2 ns there, and from that point
-   Newton failed at every shorter step, also with 100 iterations a step. The
-   failures moved but did not stop when every cap_cmim (with its 55 mOhm series
-   resistor), every rppd and rhigh, or only the VREF reservoir, was replaced by an
-   ideal part as a diagnostic, so neither the reservoir nor the kit's passives
-   cause it. Capping the time step at 0.1 ns ran 14 of 14 runs of 1 us that had
-   stopped or would stop at 0.2 ns (codes 0 to 127, two mismatch samples, 125 C and
-   -40 C), and costs 9% at typical and 39% at slow_cold. The whole-circuit command
-   benches now cap the step at 0.1 ns and no longer run a deck again with other
-   settings after a stop. Why ngspice cannot recover with a shorter step from
-   that point is not found.
+   step of 2.5e-22 s. The four stops whose waveforms were saved up to the stop all
+   fell at a comparator trip, with TRIP between 0.05 and 0.9 V, and eight more
+   fell late in a half period while VREF recovered. In the one run saved with
+   every node, the steps before the stop were full 0.2 ns steps, the last of them
+   into the start of the comparator's output edge, which takes about 0.2 ns there.
+   From that point no shorter step converged, also with 100 Newton iterations a
+   step. The stops moved but did not end when every cap_cmim (with its 55 mOhm
+   series resistor), every rppd and rhigh, or only the VREF reservoir, was replaced
+   by an ideal part as a diagnostic, so neither the reservoir nor the kit's
+   passives cause it. With the time step capped at 0.1 ns, the three decks that had
+   stopped ran through 1 us, at 0.05 ns as well, and so did eight more 1 us runs
+   (codes 16 to 127, two mismatch samples, 125 C and -40 C). These runs were plain
+   ngspice runs of the decks that the benches write, outside signoff. In one 360 ns
+   run each at code 64, run six at once on 8 cores, the cap cost 9% at typical and
+   39% at slow_cold. The whole-circuit benches now cap the step at 0.1 ns and no
+   longer run a deck again with other settings after a stop. Why ngspice cannot
+   recover with a shorter step from that point is not found.
 
 Whole-circuit runs too slow for CI
    One trim run of 16 transients took 14.5 minutes at reltol=1e-4, so the 30 runs
