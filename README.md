@@ -62,7 +62,7 @@ and the top cell `andolin`.
 | supply_current | at most 700 uA | 425 uA | | | met |
 | vtoi_stability, phase margin | at least 45 deg | 70.3 deg | 72.3 deg | 68.2 deg | met |
 | vtoi_startup, settling to 1% | at most 1.5 us | 0.14 us | 0.19 us | 0.11 us | met |
-| duty_cycle, 10 samples | 47 to 53% | 49.50 to 50.69% | 49.46 to 50.73% | 49.29 to 50.74% | met |
+| duty_cycle, 10 samples | 47 to 53% | 49.50 to 50.69% | 49.46 to 50.73% | 49.29 to 50.74% | met on the schematic; the row asks for the extracted comparator |
 | code_range_low, lowest frequency | at most 20 MHz | 15.95 MHz | 13.11 MHz | 19.18 MHz | met |
 | code_range_high, highest frequency | at least 20 MHz | 23.99 MHz | 20.09 MHz | 28.20 MHz | met |
 | code nearest 20 MHz | | 77 | 126 | 17 | |
@@ -78,8 +78,8 @@ clone of the tree that added the 0.1 ns step cap and the code range in quarters.
 frequency at code 64 is printed by the osc bench at every corner, and only the typical
 figure is held to a limit. The largest step is taken from one period right after each
 code change, which overstates the steps after carries that flip several bits (Design
-notes, "Steps after a carry read from one period"). The jitter figures are estimates from .noise, not transient
-noise simulations.
+notes, "Steps after a carry read from one period"). The jitter figures are estimates
+from .noise, not transient noise simulations.
 
 The rows not met, and every part not built yet, are listed in `signoff/pending`, which CI
 prints.
