@@ -64,7 +64,8 @@ Whole-circuit runs too slow for CI
    running level, so that five periods after the first settle within 0.1%. The
    production trim now predicts the code from two anchor codes, so a trim run takes
    12 or 13 transients in place of 16. With the 0.1 ns step cap the whole CI run
-   took 77 minutes on 8 cores and 594 core-minutes, against about 200, which is
+   took 64 to 77 minutes on 8 cores and 488 to 594 core-minutes in two CI runs,
+   against about 200, which is
    open.
 
 20 MHz at the ends of the code range

@@ -90,7 +90,7 @@ figure is on the pending list), or *not yet built*.
      - period by interpolated crossings over five periods from .ic starts; cycle counting
        on the model
      - one trim run timed with signoff sim; the whole sign-off timed in CI
-     - run; the last CI run took 77 minutes on 8 cores and 594 core-minutes, against
+     - run; the last CI run took 64 minutes on 8 cores and 488 core-minutes, against
        the 30 minute aim (pending)
    * - 10
      - The NMOS pass devices to VREF have about 0.1 V of overdrive at slow_cold.

@@ -98,8 +98,9 @@ that the project needs, and only a run whose last line is SIGNOFF PASS is signed
 
 `.ci/run` installs the system packages that the tests use and then runs `make check`.
 It prints its wall time and the CPU time of every process that it ran. The last run took
-4604 s (77 minutes) on 8 cores and 594 core-minutes, against an aim of 30 minutes and
-about 200 core-minutes. The trim bench, with 30 runs of about 13 transients each, takes
+3814 s (64 minutes) on 8 cores and 488 core-minutes, against an aim of 30 minutes and
+about 200 core-minutes, and the run before it on the same tree less its documents
+took 4604 s and 594 core-minutes with the same figures. The trim bench, with 30 runs of about 13 transients each, takes
 most of it.
 
 ## Scripts
