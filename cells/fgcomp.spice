@@ -37,37 +37,574 @@ xm13 fg REFB VB VDD sg13_lv_pmos w=16u l=0.13u ng=4
 * Capacitor array
 * Top plates go on FG so that the bottom-plate parasitics load the driven nodes.
 
-* Ramp input C_R, about 233 C_U
-xcr1 fg RAMP cap_cmim w=9u l=9u
-xcr2 fg RAMP cap_cmim w=9u l=9u
-xcr3 fg RAMP cap_cmim w=9u l=9u
-xcr4 fg RAMP cap_cmim w=9u l=9u
-xcr5 fg RAMP cap_cmim w=9u l=9u
-xcr6 fg RAMP cap_cmim w=9u l=9u
-xcr7 fg RAMP cap_cmim w=9u l=9u
-xcr8 fg RAMP cap_cmim w=9u l=9u
-xcr9 fg RAMP cap_cmim w=9u l=9u
-xcr10 fg RAMP cap_cmim w=9u l=9u
-xcr11 fg RAMP cap_cmim w=9u l=9u
-xcr12 fg RAMP cap_cmim w=9u l=9u
+* Ramp input C_R, 233 units
+* Every capacitor on FG is the same 2 x 2 um unit, so that the ratios of the code
+* law hold over the cap corners and the array draws as one common-centroid block.
+xcr1 fg RAMP cap_cmim w=2u l=2u
+xcr2 fg RAMP cap_cmim w=2u l=2u
+xcr3 fg RAMP cap_cmim w=2u l=2u
+xcr4 fg RAMP cap_cmim w=2u l=2u
+xcr5 fg RAMP cap_cmim w=2u l=2u
+xcr6 fg RAMP cap_cmim w=2u l=2u
+xcr7 fg RAMP cap_cmim w=2u l=2u
+xcr8 fg RAMP cap_cmim w=2u l=2u
+xcr9 fg RAMP cap_cmim w=2u l=2u
+xcr10 fg RAMP cap_cmim w=2u l=2u
+xcr11 fg RAMP cap_cmim w=2u l=2u
+xcr12 fg RAMP cap_cmim w=2u l=2u
+xcr13 fg RAMP cap_cmim w=2u l=2u
+xcr14 fg RAMP cap_cmim w=2u l=2u
+xcr15 fg RAMP cap_cmim w=2u l=2u
+xcr16 fg RAMP cap_cmim w=2u l=2u
+xcr17 fg RAMP cap_cmim w=2u l=2u
+xcr18 fg RAMP cap_cmim w=2u l=2u
+xcr19 fg RAMP cap_cmim w=2u l=2u
+xcr20 fg RAMP cap_cmim w=2u l=2u
+xcr21 fg RAMP cap_cmim w=2u l=2u
+xcr22 fg RAMP cap_cmim w=2u l=2u
+xcr23 fg RAMP cap_cmim w=2u l=2u
+xcr24 fg RAMP cap_cmim w=2u l=2u
+xcr25 fg RAMP cap_cmim w=2u l=2u
+xcr26 fg RAMP cap_cmim w=2u l=2u
+xcr27 fg RAMP cap_cmim w=2u l=2u
+xcr28 fg RAMP cap_cmim w=2u l=2u
+xcr29 fg RAMP cap_cmim w=2u l=2u
+xcr30 fg RAMP cap_cmim w=2u l=2u
+xcr31 fg RAMP cap_cmim w=2u l=2u
+xcr32 fg RAMP cap_cmim w=2u l=2u
+xcr33 fg RAMP cap_cmim w=2u l=2u
+xcr34 fg RAMP cap_cmim w=2u l=2u
+xcr35 fg RAMP cap_cmim w=2u l=2u
+xcr36 fg RAMP cap_cmim w=2u l=2u
+xcr37 fg RAMP cap_cmim w=2u l=2u
+xcr38 fg RAMP cap_cmim w=2u l=2u
+xcr39 fg RAMP cap_cmim w=2u l=2u
+xcr40 fg RAMP cap_cmim w=2u l=2u
+xcr41 fg RAMP cap_cmim w=2u l=2u
+xcr42 fg RAMP cap_cmim w=2u l=2u
+xcr43 fg RAMP cap_cmim w=2u l=2u
+xcr44 fg RAMP cap_cmim w=2u l=2u
+xcr45 fg RAMP cap_cmim w=2u l=2u
+xcr46 fg RAMP cap_cmim w=2u l=2u
+xcr47 fg RAMP cap_cmim w=2u l=2u
+xcr48 fg RAMP cap_cmim w=2u l=2u
+xcr49 fg RAMP cap_cmim w=2u l=2u
+xcr50 fg RAMP cap_cmim w=2u l=2u
+xcr51 fg RAMP cap_cmim w=2u l=2u
+xcr52 fg RAMP cap_cmim w=2u l=2u
+xcr53 fg RAMP cap_cmim w=2u l=2u
+xcr54 fg RAMP cap_cmim w=2u l=2u
+xcr55 fg RAMP cap_cmim w=2u l=2u
+xcr56 fg RAMP cap_cmim w=2u l=2u
+xcr57 fg RAMP cap_cmim w=2u l=2u
+xcr58 fg RAMP cap_cmim w=2u l=2u
+xcr59 fg RAMP cap_cmim w=2u l=2u
+xcr60 fg RAMP cap_cmim w=2u l=2u
+xcr61 fg RAMP cap_cmim w=2u l=2u
+xcr62 fg RAMP cap_cmim w=2u l=2u
+xcr63 fg RAMP cap_cmim w=2u l=2u
+xcr64 fg RAMP cap_cmim w=2u l=2u
+xcr65 fg RAMP cap_cmim w=2u l=2u
+xcr66 fg RAMP cap_cmim w=2u l=2u
+xcr67 fg RAMP cap_cmim w=2u l=2u
+xcr68 fg RAMP cap_cmim w=2u l=2u
+xcr69 fg RAMP cap_cmim w=2u l=2u
+xcr70 fg RAMP cap_cmim w=2u l=2u
+xcr71 fg RAMP cap_cmim w=2u l=2u
+xcr72 fg RAMP cap_cmim w=2u l=2u
+xcr73 fg RAMP cap_cmim w=2u l=2u
+xcr74 fg RAMP cap_cmim w=2u l=2u
+xcr75 fg RAMP cap_cmim w=2u l=2u
+xcr76 fg RAMP cap_cmim w=2u l=2u
+xcr77 fg RAMP cap_cmim w=2u l=2u
+xcr78 fg RAMP cap_cmim w=2u l=2u
+xcr79 fg RAMP cap_cmim w=2u l=2u
+xcr80 fg RAMP cap_cmim w=2u l=2u
+xcr81 fg RAMP cap_cmim w=2u l=2u
+xcr82 fg RAMP cap_cmim w=2u l=2u
+xcr83 fg RAMP cap_cmim w=2u l=2u
+xcr84 fg RAMP cap_cmim w=2u l=2u
+xcr85 fg RAMP cap_cmim w=2u l=2u
+xcr86 fg RAMP cap_cmim w=2u l=2u
+xcr87 fg RAMP cap_cmim w=2u l=2u
+xcr88 fg RAMP cap_cmim w=2u l=2u
+xcr89 fg RAMP cap_cmim w=2u l=2u
+xcr90 fg RAMP cap_cmim w=2u l=2u
+xcr91 fg RAMP cap_cmim w=2u l=2u
+xcr92 fg RAMP cap_cmim w=2u l=2u
+xcr93 fg RAMP cap_cmim w=2u l=2u
+xcr94 fg RAMP cap_cmim w=2u l=2u
+xcr95 fg RAMP cap_cmim w=2u l=2u
+xcr96 fg RAMP cap_cmim w=2u l=2u
+xcr97 fg RAMP cap_cmim w=2u l=2u
+xcr98 fg RAMP cap_cmim w=2u l=2u
+xcr99 fg RAMP cap_cmim w=2u l=2u
+xcr100 fg RAMP cap_cmim w=2u l=2u
+xcr101 fg RAMP cap_cmim w=2u l=2u
+xcr102 fg RAMP cap_cmim w=2u l=2u
+xcr103 fg RAMP cap_cmim w=2u l=2u
+xcr104 fg RAMP cap_cmim w=2u l=2u
+xcr105 fg RAMP cap_cmim w=2u l=2u
+xcr106 fg RAMP cap_cmim w=2u l=2u
+xcr107 fg RAMP cap_cmim w=2u l=2u
+xcr108 fg RAMP cap_cmim w=2u l=2u
+xcr109 fg RAMP cap_cmim w=2u l=2u
+xcr110 fg RAMP cap_cmim w=2u l=2u
+xcr111 fg RAMP cap_cmim w=2u l=2u
+xcr112 fg RAMP cap_cmim w=2u l=2u
+xcr113 fg RAMP cap_cmim w=2u l=2u
+xcr114 fg RAMP cap_cmim w=2u l=2u
+xcr115 fg RAMP cap_cmim w=2u l=2u
+xcr116 fg RAMP cap_cmim w=2u l=2u
+xcr117 fg RAMP cap_cmim w=2u l=2u
+xcr118 fg RAMP cap_cmim w=2u l=2u
+xcr119 fg RAMP cap_cmim w=2u l=2u
+xcr120 fg RAMP cap_cmim w=2u l=2u
+xcr121 fg RAMP cap_cmim w=2u l=2u
+xcr122 fg RAMP cap_cmim w=2u l=2u
+xcr123 fg RAMP cap_cmim w=2u l=2u
+xcr124 fg RAMP cap_cmim w=2u l=2u
+xcr125 fg RAMP cap_cmim w=2u l=2u
+xcr126 fg RAMP cap_cmim w=2u l=2u
+xcr127 fg RAMP cap_cmim w=2u l=2u
+xcr128 fg RAMP cap_cmim w=2u l=2u
+xcr129 fg RAMP cap_cmim w=2u l=2u
+xcr130 fg RAMP cap_cmim w=2u l=2u
+xcr131 fg RAMP cap_cmim w=2u l=2u
+xcr132 fg RAMP cap_cmim w=2u l=2u
+xcr133 fg RAMP cap_cmim w=2u l=2u
+xcr134 fg RAMP cap_cmim w=2u l=2u
+xcr135 fg RAMP cap_cmim w=2u l=2u
+xcr136 fg RAMP cap_cmim w=2u l=2u
+xcr137 fg RAMP cap_cmim w=2u l=2u
+xcr138 fg RAMP cap_cmim w=2u l=2u
+xcr139 fg RAMP cap_cmim w=2u l=2u
+xcr140 fg RAMP cap_cmim w=2u l=2u
+xcr141 fg RAMP cap_cmim w=2u l=2u
+xcr142 fg RAMP cap_cmim w=2u l=2u
+xcr143 fg RAMP cap_cmim w=2u l=2u
+xcr144 fg RAMP cap_cmim w=2u l=2u
+xcr145 fg RAMP cap_cmim w=2u l=2u
+xcr146 fg RAMP cap_cmim w=2u l=2u
+xcr147 fg RAMP cap_cmim w=2u l=2u
+xcr148 fg RAMP cap_cmim w=2u l=2u
+xcr149 fg RAMP cap_cmim w=2u l=2u
+xcr150 fg RAMP cap_cmim w=2u l=2u
+xcr151 fg RAMP cap_cmim w=2u l=2u
+xcr152 fg RAMP cap_cmim w=2u l=2u
+xcr153 fg RAMP cap_cmim w=2u l=2u
+xcr154 fg RAMP cap_cmim w=2u l=2u
+xcr155 fg RAMP cap_cmim w=2u l=2u
+xcr156 fg RAMP cap_cmim w=2u l=2u
+xcr157 fg RAMP cap_cmim w=2u l=2u
+xcr158 fg RAMP cap_cmim w=2u l=2u
+xcr159 fg RAMP cap_cmim w=2u l=2u
+xcr160 fg RAMP cap_cmim w=2u l=2u
+xcr161 fg RAMP cap_cmim w=2u l=2u
+xcr162 fg RAMP cap_cmim w=2u l=2u
+xcr163 fg RAMP cap_cmim w=2u l=2u
+xcr164 fg RAMP cap_cmim w=2u l=2u
+xcr165 fg RAMP cap_cmim w=2u l=2u
+xcr166 fg RAMP cap_cmim w=2u l=2u
+xcr167 fg RAMP cap_cmim w=2u l=2u
+xcr168 fg RAMP cap_cmim w=2u l=2u
+xcr169 fg RAMP cap_cmim w=2u l=2u
+xcr170 fg RAMP cap_cmim w=2u l=2u
+xcr171 fg RAMP cap_cmim w=2u l=2u
+xcr172 fg RAMP cap_cmim w=2u l=2u
+xcr173 fg RAMP cap_cmim w=2u l=2u
+xcr174 fg RAMP cap_cmim w=2u l=2u
+xcr175 fg RAMP cap_cmim w=2u l=2u
+xcr176 fg RAMP cap_cmim w=2u l=2u
+xcr177 fg RAMP cap_cmim w=2u l=2u
+xcr178 fg RAMP cap_cmim w=2u l=2u
+xcr179 fg RAMP cap_cmim w=2u l=2u
+xcr180 fg RAMP cap_cmim w=2u l=2u
+xcr181 fg RAMP cap_cmim w=2u l=2u
+xcr182 fg RAMP cap_cmim w=2u l=2u
+xcr183 fg RAMP cap_cmim w=2u l=2u
+xcr184 fg RAMP cap_cmim w=2u l=2u
+xcr185 fg RAMP cap_cmim w=2u l=2u
+xcr186 fg RAMP cap_cmim w=2u l=2u
+xcr187 fg RAMP cap_cmim w=2u l=2u
+xcr188 fg RAMP cap_cmim w=2u l=2u
+xcr189 fg RAMP cap_cmim w=2u l=2u
+xcr190 fg RAMP cap_cmim w=2u l=2u
+xcr191 fg RAMP cap_cmim w=2u l=2u
+xcr192 fg RAMP cap_cmim w=2u l=2u
+xcr193 fg RAMP cap_cmim w=2u l=2u
+xcr194 fg RAMP cap_cmim w=2u l=2u
+xcr195 fg RAMP cap_cmim w=2u l=2u
+xcr196 fg RAMP cap_cmim w=2u l=2u
+xcr197 fg RAMP cap_cmim w=2u l=2u
+xcr198 fg RAMP cap_cmim w=2u l=2u
+xcr199 fg RAMP cap_cmim w=2u l=2u
+xcr200 fg RAMP cap_cmim w=2u l=2u
+xcr201 fg RAMP cap_cmim w=2u l=2u
+xcr202 fg RAMP cap_cmim w=2u l=2u
+xcr203 fg RAMP cap_cmim w=2u l=2u
+xcr204 fg RAMP cap_cmim w=2u l=2u
+xcr205 fg RAMP cap_cmim w=2u l=2u
+xcr206 fg RAMP cap_cmim w=2u l=2u
+xcr207 fg RAMP cap_cmim w=2u l=2u
+xcr208 fg RAMP cap_cmim w=2u l=2u
+xcr209 fg RAMP cap_cmim w=2u l=2u
+xcr210 fg RAMP cap_cmim w=2u l=2u
+xcr211 fg RAMP cap_cmim w=2u l=2u
+xcr212 fg RAMP cap_cmim w=2u l=2u
+xcr213 fg RAMP cap_cmim w=2u l=2u
+xcr214 fg RAMP cap_cmim w=2u l=2u
+xcr215 fg RAMP cap_cmim w=2u l=2u
+xcr216 fg RAMP cap_cmim w=2u l=2u
+xcr217 fg RAMP cap_cmim w=2u l=2u
+xcr218 fg RAMP cap_cmim w=2u l=2u
+xcr219 fg RAMP cap_cmim w=2u l=2u
+xcr220 fg RAMP cap_cmim w=2u l=2u
+xcr221 fg RAMP cap_cmim w=2u l=2u
+xcr222 fg RAMP cap_cmim w=2u l=2u
+xcr223 fg RAMP cap_cmim w=2u l=2u
+xcr224 fg RAMP cap_cmim w=2u l=2u
+xcr225 fg RAMP cap_cmim w=2u l=2u
+xcr226 fg RAMP cap_cmim w=2u l=2u
+xcr227 fg RAMP cap_cmim w=2u l=2u
+xcr228 fg RAMP cap_cmim w=2u l=2u
+xcr229 fg RAMP cap_cmim w=2u l=2u
+xcr230 fg RAMP cap_cmim w=2u l=2u
+xcr231 fg RAMP cap_cmim w=2u l=2u
+xcr232 fg RAMP cap_cmim w=2u l=2u
+xcr233 fg RAMP cap_cmim w=2u l=2u
 
-* Threshold input C_TH, about 325 C_U
-xcth1 fg TH cap_cmim w=9.2u l=9.2u
-xcth2 fg TH cap_cmim w=9.2u l=9.2u
-xcth3 fg TH cap_cmim w=9.2u l=9.2u
-xcth4 fg TH cap_cmim w=9.2u l=9.2u
-xcth5 fg TH cap_cmim w=9.2u l=9.2u
-xcth6 fg TH cap_cmim w=9.2u l=9.2u
-xcth7 fg TH cap_cmim w=9.2u l=9.2u
-xcth8 fg TH cap_cmim w=9.2u l=9.2u
-xcth9 fg TH cap_cmim w=9.2u l=9.2u
-xcth10 fg TH cap_cmim w=9.2u l=9.2u
-xcth11 fg TH cap_cmim w=9.2u l=9.2u
-xcth12 fg TH cap_cmim w=9.2u l=9.2u
-xcth13 fg TH cap_cmim w=9.2u l=9.2u
-xcth14 fg TH cap_cmim w=9.2u l=9.2u
-xcth15 fg TH cap_cmim w=9.2u l=9.2u
-xcth16 fg TH cap_cmim w=9.2u l=9.2u
+* Threshold input C_TH, 329 units
+* Sized with the shorter crossing-to-release delay for N - 127 of 214 or more
+xcth1 fg TH cap_cmim w=2u l=2u
+xcth2 fg TH cap_cmim w=2u l=2u
+xcth3 fg TH cap_cmim w=2u l=2u
+xcth4 fg TH cap_cmim w=2u l=2u
+xcth5 fg TH cap_cmim w=2u l=2u
+xcth6 fg TH cap_cmim w=2u l=2u
+xcth7 fg TH cap_cmim w=2u l=2u
+xcth8 fg TH cap_cmim w=2u l=2u
+xcth9 fg TH cap_cmim w=2u l=2u
+xcth10 fg TH cap_cmim w=2u l=2u
+xcth11 fg TH cap_cmim w=2u l=2u
+xcth12 fg TH cap_cmim w=2u l=2u
+xcth13 fg TH cap_cmim w=2u l=2u
+xcth14 fg TH cap_cmim w=2u l=2u
+xcth15 fg TH cap_cmim w=2u l=2u
+xcth16 fg TH cap_cmim w=2u l=2u
+xcth17 fg TH cap_cmim w=2u l=2u
+xcth18 fg TH cap_cmim w=2u l=2u
+xcth19 fg TH cap_cmim w=2u l=2u
+xcth20 fg TH cap_cmim w=2u l=2u
+xcth21 fg TH cap_cmim w=2u l=2u
+xcth22 fg TH cap_cmim w=2u l=2u
+xcth23 fg TH cap_cmim w=2u l=2u
+xcth24 fg TH cap_cmim w=2u l=2u
+xcth25 fg TH cap_cmim w=2u l=2u
+xcth26 fg TH cap_cmim w=2u l=2u
+xcth27 fg TH cap_cmim w=2u l=2u
+xcth28 fg TH cap_cmim w=2u l=2u
+xcth29 fg TH cap_cmim w=2u l=2u
+xcth30 fg TH cap_cmim w=2u l=2u
+xcth31 fg TH cap_cmim w=2u l=2u
+xcth32 fg TH cap_cmim w=2u l=2u
+xcth33 fg TH cap_cmim w=2u l=2u
+xcth34 fg TH cap_cmim w=2u l=2u
+xcth35 fg TH cap_cmim w=2u l=2u
+xcth36 fg TH cap_cmim w=2u l=2u
+xcth37 fg TH cap_cmim w=2u l=2u
+xcth38 fg TH cap_cmim w=2u l=2u
+xcth39 fg TH cap_cmim w=2u l=2u
+xcth40 fg TH cap_cmim w=2u l=2u
+xcth41 fg TH cap_cmim w=2u l=2u
+xcth42 fg TH cap_cmim w=2u l=2u
+xcth43 fg TH cap_cmim w=2u l=2u
+xcth44 fg TH cap_cmim w=2u l=2u
+xcth45 fg TH cap_cmim w=2u l=2u
+xcth46 fg TH cap_cmim w=2u l=2u
+xcth47 fg TH cap_cmim w=2u l=2u
+xcth48 fg TH cap_cmim w=2u l=2u
+xcth49 fg TH cap_cmim w=2u l=2u
+xcth50 fg TH cap_cmim w=2u l=2u
+xcth51 fg TH cap_cmim w=2u l=2u
+xcth52 fg TH cap_cmim w=2u l=2u
+xcth53 fg TH cap_cmim w=2u l=2u
+xcth54 fg TH cap_cmim w=2u l=2u
+xcth55 fg TH cap_cmim w=2u l=2u
+xcth56 fg TH cap_cmim w=2u l=2u
+xcth57 fg TH cap_cmim w=2u l=2u
+xcth58 fg TH cap_cmim w=2u l=2u
+xcth59 fg TH cap_cmim w=2u l=2u
+xcth60 fg TH cap_cmim w=2u l=2u
+xcth61 fg TH cap_cmim w=2u l=2u
+xcth62 fg TH cap_cmim w=2u l=2u
+xcth63 fg TH cap_cmim w=2u l=2u
+xcth64 fg TH cap_cmim w=2u l=2u
+xcth65 fg TH cap_cmim w=2u l=2u
+xcth66 fg TH cap_cmim w=2u l=2u
+xcth67 fg TH cap_cmim w=2u l=2u
+xcth68 fg TH cap_cmim w=2u l=2u
+xcth69 fg TH cap_cmim w=2u l=2u
+xcth70 fg TH cap_cmim w=2u l=2u
+xcth71 fg TH cap_cmim w=2u l=2u
+xcth72 fg TH cap_cmim w=2u l=2u
+xcth73 fg TH cap_cmim w=2u l=2u
+xcth74 fg TH cap_cmim w=2u l=2u
+xcth75 fg TH cap_cmim w=2u l=2u
+xcth76 fg TH cap_cmim w=2u l=2u
+xcth77 fg TH cap_cmim w=2u l=2u
+xcth78 fg TH cap_cmim w=2u l=2u
+xcth79 fg TH cap_cmim w=2u l=2u
+xcth80 fg TH cap_cmim w=2u l=2u
+xcth81 fg TH cap_cmim w=2u l=2u
+xcth82 fg TH cap_cmim w=2u l=2u
+xcth83 fg TH cap_cmim w=2u l=2u
+xcth84 fg TH cap_cmim w=2u l=2u
+xcth85 fg TH cap_cmim w=2u l=2u
+xcth86 fg TH cap_cmim w=2u l=2u
+xcth87 fg TH cap_cmim w=2u l=2u
+xcth88 fg TH cap_cmim w=2u l=2u
+xcth89 fg TH cap_cmim w=2u l=2u
+xcth90 fg TH cap_cmim w=2u l=2u
+xcth91 fg TH cap_cmim w=2u l=2u
+xcth92 fg TH cap_cmim w=2u l=2u
+xcth93 fg TH cap_cmim w=2u l=2u
+xcth94 fg TH cap_cmim w=2u l=2u
+xcth95 fg TH cap_cmim w=2u l=2u
+xcth96 fg TH cap_cmim w=2u l=2u
+xcth97 fg TH cap_cmim w=2u l=2u
+xcth98 fg TH cap_cmim w=2u l=2u
+xcth99 fg TH cap_cmim w=2u l=2u
+xcth100 fg TH cap_cmim w=2u l=2u
+xcth101 fg TH cap_cmim w=2u l=2u
+xcth102 fg TH cap_cmim w=2u l=2u
+xcth103 fg TH cap_cmim w=2u l=2u
+xcth104 fg TH cap_cmim w=2u l=2u
+xcth105 fg TH cap_cmim w=2u l=2u
+xcth106 fg TH cap_cmim w=2u l=2u
+xcth107 fg TH cap_cmim w=2u l=2u
+xcth108 fg TH cap_cmim w=2u l=2u
+xcth109 fg TH cap_cmim w=2u l=2u
+xcth110 fg TH cap_cmim w=2u l=2u
+xcth111 fg TH cap_cmim w=2u l=2u
+xcth112 fg TH cap_cmim w=2u l=2u
+xcth113 fg TH cap_cmim w=2u l=2u
+xcth114 fg TH cap_cmim w=2u l=2u
+xcth115 fg TH cap_cmim w=2u l=2u
+xcth116 fg TH cap_cmim w=2u l=2u
+xcth117 fg TH cap_cmim w=2u l=2u
+xcth118 fg TH cap_cmim w=2u l=2u
+xcth119 fg TH cap_cmim w=2u l=2u
+xcth120 fg TH cap_cmim w=2u l=2u
+xcth121 fg TH cap_cmim w=2u l=2u
+xcth122 fg TH cap_cmim w=2u l=2u
+xcth123 fg TH cap_cmim w=2u l=2u
+xcth124 fg TH cap_cmim w=2u l=2u
+xcth125 fg TH cap_cmim w=2u l=2u
+xcth126 fg TH cap_cmim w=2u l=2u
+xcth127 fg TH cap_cmim w=2u l=2u
+xcth128 fg TH cap_cmim w=2u l=2u
+xcth129 fg TH cap_cmim w=2u l=2u
+xcth130 fg TH cap_cmim w=2u l=2u
+xcth131 fg TH cap_cmim w=2u l=2u
+xcth132 fg TH cap_cmim w=2u l=2u
+xcth133 fg TH cap_cmim w=2u l=2u
+xcth134 fg TH cap_cmim w=2u l=2u
+xcth135 fg TH cap_cmim w=2u l=2u
+xcth136 fg TH cap_cmim w=2u l=2u
+xcth137 fg TH cap_cmim w=2u l=2u
+xcth138 fg TH cap_cmim w=2u l=2u
+xcth139 fg TH cap_cmim w=2u l=2u
+xcth140 fg TH cap_cmim w=2u l=2u
+xcth141 fg TH cap_cmim w=2u l=2u
+xcth142 fg TH cap_cmim w=2u l=2u
+xcth143 fg TH cap_cmim w=2u l=2u
+xcth144 fg TH cap_cmim w=2u l=2u
+xcth145 fg TH cap_cmim w=2u l=2u
+xcth146 fg TH cap_cmim w=2u l=2u
+xcth147 fg TH cap_cmim w=2u l=2u
+xcth148 fg TH cap_cmim w=2u l=2u
+xcth149 fg TH cap_cmim w=2u l=2u
+xcth150 fg TH cap_cmim w=2u l=2u
+xcth151 fg TH cap_cmim w=2u l=2u
+xcth152 fg TH cap_cmim w=2u l=2u
+xcth153 fg TH cap_cmim w=2u l=2u
+xcth154 fg TH cap_cmim w=2u l=2u
+xcth155 fg TH cap_cmim w=2u l=2u
+xcth156 fg TH cap_cmim w=2u l=2u
+xcth157 fg TH cap_cmim w=2u l=2u
+xcth158 fg TH cap_cmim w=2u l=2u
+xcth159 fg TH cap_cmim w=2u l=2u
+xcth160 fg TH cap_cmim w=2u l=2u
+xcth161 fg TH cap_cmim w=2u l=2u
+xcth162 fg TH cap_cmim w=2u l=2u
+xcth163 fg TH cap_cmim w=2u l=2u
+xcth164 fg TH cap_cmim w=2u l=2u
+xcth165 fg TH cap_cmim w=2u l=2u
+xcth166 fg TH cap_cmim w=2u l=2u
+xcth167 fg TH cap_cmim w=2u l=2u
+xcth168 fg TH cap_cmim w=2u l=2u
+xcth169 fg TH cap_cmim w=2u l=2u
+xcth170 fg TH cap_cmim w=2u l=2u
+xcth171 fg TH cap_cmim w=2u l=2u
+xcth172 fg TH cap_cmim w=2u l=2u
+xcth173 fg TH cap_cmim w=2u l=2u
+xcth174 fg TH cap_cmim w=2u l=2u
+xcth175 fg TH cap_cmim w=2u l=2u
+xcth176 fg TH cap_cmim w=2u l=2u
+xcth177 fg TH cap_cmim w=2u l=2u
+xcth178 fg TH cap_cmim w=2u l=2u
+xcth179 fg TH cap_cmim w=2u l=2u
+xcth180 fg TH cap_cmim w=2u l=2u
+xcth181 fg TH cap_cmim w=2u l=2u
+xcth182 fg TH cap_cmim w=2u l=2u
+xcth183 fg TH cap_cmim w=2u l=2u
+xcth184 fg TH cap_cmim w=2u l=2u
+xcth185 fg TH cap_cmim w=2u l=2u
+xcth186 fg TH cap_cmim w=2u l=2u
+xcth187 fg TH cap_cmim w=2u l=2u
+xcth188 fg TH cap_cmim w=2u l=2u
+xcth189 fg TH cap_cmim w=2u l=2u
+xcth190 fg TH cap_cmim w=2u l=2u
+xcth191 fg TH cap_cmim w=2u l=2u
+xcth192 fg TH cap_cmim w=2u l=2u
+xcth193 fg TH cap_cmim w=2u l=2u
+xcth194 fg TH cap_cmim w=2u l=2u
+xcth195 fg TH cap_cmim w=2u l=2u
+xcth196 fg TH cap_cmim w=2u l=2u
+xcth197 fg TH cap_cmim w=2u l=2u
+xcth198 fg TH cap_cmim w=2u l=2u
+xcth199 fg TH cap_cmim w=2u l=2u
+xcth200 fg TH cap_cmim w=2u l=2u
+xcth201 fg TH cap_cmim w=2u l=2u
+xcth202 fg TH cap_cmim w=2u l=2u
+xcth203 fg TH cap_cmim w=2u l=2u
+xcth204 fg TH cap_cmim w=2u l=2u
+xcth205 fg TH cap_cmim w=2u l=2u
+xcth206 fg TH cap_cmim w=2u l=2u
+xcth207 fg TH cap_cmim w=2u l=2u
+xcth208 fg TH cap_cmim w=2u l=2u
+xcth209 fg TH cap_cmim w=2u l=2u
+xcth210 fg TH cap_cmim w=2u l=2u
+xcth211 fg TH cap_cmim w=2u l=2u
+xcth212 fg TH cap_cmim w=2u l=2u
+xcth213 fg TH cap_cmim w=2u l=2u
+xcth214 fg TH cap_cmim w=2u l=2u
+xcth215 fg TH cap_cmim w=2u l=2u
+xcth216 fg TH cap_cmim w=2u l=2u
+xcth217 fg TH cap_cmim w=2u l=2u
+xcth218 fg TH cap_cmim w=2u l=2u
+xcth219 fg TH cap_cmim w=2u l=2u
+xcth220 fg TH cap_cmim w=2u l=2u
+xcth221 fg TH cap_cmim w=2u l=2u
+xcth222 fg TH cap_cmim w=2u l=2u
+xcth223 fg TH cap_cmim w=2u l=2u
+xcth224 fg TH cap_cmim w=2u l=2u
+xcth225 fg TH cap_cmim w=2u l=2u
+xcth226 fg TH cap_cmim w=2u l=2u
+xcth227 fg TH cap_cmim w=2u l=2u
+xcth228 fg TH cap_cmim w=2u l=2u
+xcth229 fg TH cap_cmim w=2u l=2u
+xcth230 fg TH cap_cmim w=2u l=2u
+xcth231 fg TH cap_cmim w=2u l=2u
+xcth232 fg TH cap_cmim w=2u l=2u
+xcth233 fg TH cap_cmim w=2u l=2u
+xcth234 fg TH cap_cmim w=2u l=2u
+xcth235 fg TH cap_cmim w=2u l=2u
+xcth236 fg TH cap_cmim w=2u l=2u
+xcth237 fg TH cap_cmim w=2u l=2u
+xcth238 fg TH cap_cmim w=2u l=2u
+xcth239 fg TH cap_cmim w=2u l=2u
+xcth240 fg TH cap_cmim w=2u l=2u
+xcth241 fg TH cap_cmim w=2u l=2u
+xcth242 fg TH cap_cmim w=2u l=2u
+xcth243 fg TH cap_cmim w=2u l=2u
+xcth244 fg TH cap_cmim w=2u l=2u
+xcth245 fg TH cap_cmim w=2u l=2u
+xcth246 fg TH cap_cmim w=2u l=2u
+xcth247 fg TH cap_cmim w=2u l=2u
+xcth248 fg TH cap_cmim w=2u l=2u
+xcth249 fg TH cap_cmim w=2u l=2u
+xcth250 fg TH cap_cmim w=2u l=2u
+xcth251 fg TH cap_cmim w=2u l=2u
+xcth252 fg TH cap_cmim w=2u l=2u
+xcth253 fg TH cap_cmim w=2u l=2u
+xcth254 fg TH cap_cmim w=2u l=2u
+xcth255 fg TH cap_cmim w=2u l=2u
+xcth256 fg TH cap_cmim w=2u l=2u
+xcth257 fg TH cap_cmim w=2u l=2u
+xcth258 fg TH cap_cmim w=2u l=2u
+xcth259 fg TH cap_cmim w=2u l=2u
+xcth260 fg TH cap_cmim w=2u l=2u
+xcth261 fg TH cap_cmim w=2u l=2u
+xcth262 fg TH cap_cmim w=2u l=2u
+xcth263 fg TH cap_cmim w=2u l=2u
+xcth264 fg TH cap_cmim w=2u l=2u
+xcth265 fg TH cap_cmim w=2u l=2u
+xcth266 fg TH cap_cmim w=2u l=2u
+xcth267 fg TH cap_cmim w=2u l=2u
+xcth268 fg TH cap_cmim w=2u l=2u
+xcth269 fg TH cap_cmim w=2u l=2u
+xcth270 fg TH cap_cmim w=2u l=2u
+xcth271 fg TH cap_cmim w=2u l=2u
+xcth272 fg TH cap_cmim w=2u l=2u
+xcth273 fg TH cap_cmim w=2u l=2u
+xcth274 fg TH cap_cmim w=2u l=2u
+xcth275 fg TH cap_cmim w=2u l=2u
+xcth276 fg TH cap_cmim w=2u l=2u
+xcth277 fg TH cap_cmim w=2u l=2u
+xcth278 fg TH cap_cmim w=2u l=2u
+xcth279 fg TH cap_cmim w=2u l=2u
+xcth280 fg TH cap_cmim w=2u l=2u
+xcth281 fg TH cap_cmim w=2u l=2u
+xcth282 fg TH cap_cmim w=2u l=2u
+xcth283 fg TH cap_cmim w=2u l=2u
+xcth284 fg TH cap_cmim w=2u l=2u
+xcth285 fg TH cap_cmim w=2u l=2u
+xcth286 fg TH cap_cmim w=2u l=2u
+xcth287 fg TH cap_cmim w=2u l=2u
+xcth288 fg TH cap_cmim w=2u l=2u
+xcth289 fg TH cap_cmim w=2u l=2u
+xcth290 fg TH cap_cmim w=2u l=2u
+xcth291 fg TH cap_cmim w=2u l=2u
+xcth292 fg TH cap_cmim w=2u l=2u
+xcth293 fg TH cap_cmim w=2u l=2u
+xcth294 fg TH cap_cmim w=2u l=2u
+xcth295 fg TH cap_cmim w=2u l=2u
+xcth296 fg TH cap_cmim w=2u l=2u
+xcth297 fg TH cap_cmim w=2u l=2u
+xcth298 fg TH cap_cmim w=2u l=2u
+xcth299 fg TH cap_cmim w=2u l=2u
+xcth300 fg TH cap_cmim w=2u l=2u
+xcth301 fg TH cap_cmim w=2u l=2u
+xcth302 fg TH cap_cmim w=2u l=2u
+xcth303 fg TH cap_cmim w=2u l=2u
+xcth304 fg TH cap_cmim w=2u l=2u
+xcth305 fg TH cap_cmim w=2u l=2u
+xcth306 fg TH cap_cmim w=2u l=2u
+xcth307 fg TH cap_cmim w=2u l=2u
+xcth308 fg TH cap_cmim w=2u l=2u
+xcth309 fg TH cap_cmim w=2u l=2u
+xcth310 fg TH cap_cmim w=2u l=2u
+xcth311 fg TH cap_cmim w=2u l=2u
+xcth312 fg TH cap_cmim w=2u l=2u
+xcth313 fg TH cap_cmim w=2u l=2u
+xcth314 fg TH cap_cmim w=2u l=2u
+xcth315 fg TH cap_cmim w=2u l=2u
+xcth316 fg TH cap_cmim w=2u l=2u
+xcth317 fg TH cap_cmim w=2u l=2u
+xcth318 fg TH cap_cmim w=2u l=2u
+xcth319 fg TH cap_cmim w=2u l=2u
+xcth320 fg TH cap_cmim w=2u l=2u
+xcth321 fg TH cap_cmim w=2u l=2u
+xcth322 fg TH cap_cmim w=2u l=2u
+xcth323 fg TH cap_cmim w=2u l=2u
+xcth324 fg TH cap_cmim w=2u l=2u
+xcth325 fg TH cap_cmim w=2u l=2u
+xcth326 fg TH cap_cmim w=2u l=2u
+xcth327 fg TH cap_cmim w=2u l=2u
+xcth328 fg TH cap_cmim w=2u l=2u
+xcth329 fg TH cap_cmim w=2u l=2u
 
 * Trim array, unit C_U of 2 x 2 um for 0.5% matching
 * Bit 0
