@@ -13,8 +13,8 @@ set vdd [decks::environment SIGNOFF_VDD]
 set temp [decks::environment SIGNOFF_TEMP]
 set code 64
 
-# Measure over the last five whole periods, lengthening the run where it is short
+# Measure over five whole periods after the first, lengthening the run where it is short
 set clock [start::clock_run duty $vdd $temp $code]
 set edges [measure::crossings $clock [expr {$vdd / 2.0}] rise]
-set from [expr {[lindex $edges end-$start::periods] - 1e-12}]
+set from [expr {[lindex $edges 1] - 1e-12}]
 puts [format "duty_pct = %.4f" [measure::duty $clock [expr {$vdd / 2.0}] $start::periods $from]]

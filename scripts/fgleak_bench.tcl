@@ -10,6 +10,33 @@ set vdd [decks::environment SIGNOFF_VDD]
 set temp [decks::environment SIGNOFF_TEMP]
 set code 64
 
+# Measure the leakage that the open refresh switch draws from the gate
+# FG waits about 0.15 V below VB after the refresh opens and returns to VB at the
+# crossing, so both ends of that span are taken and the larger current kept.
+puts "fgleak: refresh switch leakage"
+set deck [join [list [decks::preamble "Refresh switch leakage" $vdd $temp] \
+    "VDD vdd 0 {vdd}" \
+    "VREFIN vrefin 0 {vref}" \
+    "RREF vrefin vref 1k" \
+    "XBIAS vdd 0 vref vdd ira irb vb nbias ready vtoi" \
+    "VRA ira 0 0.3" \
+    "VRB irb 0 0.3" \
+    "XCOMP vdd 0 0 0 0 0 0 0 0 0 0 vb nbias 0 vdd vdd trip fgcomp" \
+    "* FG is held by this source from VB, and every current it gives is leakage" \
+    "VFG xcomp.fg vb dc 0" \
+    ".control" \
+    "dc VFG -0.15 0 0.15" \
+    "let leak_wait = -i(vfg)\[0\]" \
+    "let leak_cross = -i(vfg)\[1\]" \
+    "print leak_wait leak_cross" \
+    ".endc"] \n]
+set log [decks::run switch_leak $deck]
+set leak_wait [decks::value $log leak_wait]
+set leak_cross [decks::value $log leak_cross]
+set switch_leak [expr {abs($leak_wait) > abs($leak_cross) ? $leak_wait : $leak_cross}]
+puts [format "switch_leak_wait_na = %.6f" [expr {$leak_wait * 1e9}]]
+puts [format "switch_leak_cross_na = %.6f" [expr {$leak_cross * 1e9}]]
+
 # Take the clean frequency
 set clean [start::frequency clean $vdd $temp $code]
 puts [format "f_clean_mhz = %.6f" [expr {$clean * 1e-6}]]
@@ -36,5 +63,10 @@ foreach charge {1 5} {
     lappend charge_shifts $shift
 }
 
-puts [format "leak_shift_pct = %.4f" [expr {abs([lindex [measure::worst $leak_shifts 0.0] 0])}]]
+# Scale the 10 nA shift to the switch's own leakage
+# The shift is linear in a small current, and the switch draws far less than
+# any current that a transient could resolve against its numerical noise.
+set per_amp [expr {[lindex $leak_shifts 0] / 10e-9}]
+puts [format "leak_sweep_shift_pct = %.4f" [expr {abs([lindex [measure::worst $leak_shifts 0.0] 0])}]]
+puts [format "leak_shift_pct = %.6f" [expr {abs($per_amp * $switch_leak)}]]
 puts [format "charge_shift_pct = %.4f" [expr {abs([lindex [measure::worst $charge_shifts 0.0] 0])}]]

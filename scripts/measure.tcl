@@ -187,47 +187,6 @@ proc measure::extremes {wave start stop} {
     return [list $low $high]
 }
 
-# Frequency of each code window of a stepped code
-# A code change moves only the half-period in progress, which ends at the first edge
-# of either sense after the change. The period from that edge to the next edge of
-# the same sense is clean, so a window of 1.5 periods and a margin is enough. An
-# edge within the guard time after the change is skipped, since the drivers of the
-# half it starts may or may not have seen the new code.
-proc measure::code_frequencies {wave level start window count {guard 3e-9}} {
-    set edges {}
-    foreach time [crossings $wave $level rise $start] {
-        lappend edges [list $time rise]
-    }
-    foreach time [crossings $wave $level fall $start] {
-        lappend edges [list $time fall]
-    }
-    set edges [lsort -real -index 0 $edges]
-    set result {}
-    for {set code 0} {$code < $count} {incr code} {
-        set begin [expr {$start + $code * $window}]
-        set end [expr {$begin + $window}]
-        set first {}
-        set last {}
-        foreach edge $edges {
-            lassign $edge time sense
-            if {$first eq ""} {
-                if {$time > $begin + $guard} {
-                    set first $time
-                    set first_sense $sense
-                }
-            } elseif {$sense eq $first_sense} {
-                set last $time
-                break
-            }
-        }
-        if {$first eq "" || $last eq "" || $last > $end} {
-            error "measure: window $code from $begin to $end holds no clean period"
-        }
-        lappend result [expr {1.0 / ($last - $first)}]
-    }
-    return $result
-}
-
 # Interpolated value of the signal at a time
 proc measure::value_at {wave at} {
     set previous_time {}
@@ -277,33 +236,29 @@ proc measure::ramp_droop {wave start stop} {
     return [list $peak [expr {100.0 * (1.0 - $late / $early)}]]
 }
 
-# Figures of a code range: extremes, largest step, the code nearest 20 MHz
-# seams maps a code to the ratio of its frequency to the code below it, for a code
-# whose neighbours were measured in different runs; that ratio comes from one run.
-proc measure::code_range {values {seams {}}} {
-    set steps {}
-    set nearest 0
-    set count [llength $values]
-    for {set code 0} {$code < $count} {incr code} {
-        set value [lindex $values $code]
-        if {abs($value - 20e6) < abs([lindex $values $nearest] - 20e6)} {
-            set nearest $code
-        }
-        if {[dict exists $seams $code]} {
-            lappend steps [expr {100.0 * ([dict get $seams $code] - 1.0)}]
-        } elseif {$code > 0} {
-            lappend steps [expr {100.0 * ($value / [lindex $values [expr {$code - 1}]] - 1.0)}]
-        }
+# Least-squares straight line through x and y pairs, returning intercept and slope
+proc measure::line {points} {
+    set count [expr {[llength $points] / 2}]
+    if {$count < 2 || [llength $points] % 2} {
+        error "measure: a line needs two or more x and y pairs"
     }
-    lassign [worst $steps 0.0] step
-    set sorted [lsort -real $values]
-    return [list \
-        fmin_mhz [expr {[lindex $sorted 0] * 1e-6}] \
-        fmax_mhz [expr {[lindex $sorted end] * 1e-6}] \
-        step_max_pct [expr {abs($step)}] \
-        step_min_pct [lindex [lsort -real $steps] 0] \
-        code_20mhz $nearest \
-        f_code0_mhz [expr {[lindex $values 0] * 1e-6}] \
-        f_code64_mhz [expr {[lindex $values 64] * 1e-6}] \
-        f_code127_mhz [expr {[lindex $values end] * 1e-6}]]
+    set sx 0.0
+    set sy 0.0
+    foreach {x y} $points {
+        set sx [expr {$sx + $x}]
+        set sy [expr {$sy + $y}]
+    }
+    set mx [expr {$sx / $count}]
+    set my [expr {$sy / $count}]
+    set sxx 0.0
+    set sxy 0.0
+    foreach {x y} $points {
+        set sxx [expr {$sxx + ($x - $mx) ** 2}]
+        set sxy [expr {$sxy + ($x - $mx) * ($y - $my)}]
+    }
+    if {$sxx == 0.0} {
+        error "measure: every x is the same, so no line fits"
+    }
+    set slope [expr {$sxy / $sxx}]
+    return [list [expr {$my - $slope * $mx}] $slope]
 }

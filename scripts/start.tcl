@@ -92,8 +92,16 @@ proc start::run {name vdd temp code vectors {extra {}}} {
 }
 
 proc start::run_once {name vdd temp code vectors extra} {
-    variable stop_ns
+    decks::run $name [deck $name $vdd $temp $code $vectors $extra]
+    return [waves $name $vectors]
+}
+
+# Build the deck of one whole-circuit run from .ic lines
+proc start::deck {name vdd temp code vectors extra {stop_ns {}}} {
     variable max_step_ns
+    if {$stop_ns eq ""} {
+        set stop_ns $start::stop_ns
+    }
     set vb [bias $vdd $temp]
     set lines [list [decks::preamble "Andolin from .ic lines" $vdd $temp] \
         [decks::stimulus $code] {*}[initial_conditions $vdd $code $vb] {*}$extra \
@@ -104,7 +112,11 @@ proc start::run_once {name vdd temp code vectors extra} {
         incr index
     }
     lappend lines ".endc"
-    decks::run $name [join $lines \n]
+    return [join $lines \n]
+}
+
+# Read the saved vectors of a run
+proc start::waves {name vectors} {
     set waves {}
     set index 0
     foreach vector $vectors {
@@ -135,12 +147,57 @@ proc start::clock_run {name vdd temp code {extra {}}} {
     return $wave
 }
 
-# Frequency over the last five periods of a run
+# Frequency over five periods after the first
 proc start::frequency {name vdd temp code {extra {}}} {
-    variable periods
     set wave [clock_run $name $vdd $temp $code $extra]
+    return [window_frequency $wave $vdd]
+}
+
+proc start::window_frequency {wave vdd} {
+    variable periods
     set edges [measure::crossings $wave [expr {$vdd / 2.0}] rise]
-    set first [lindex $edges end-$periods]
-    set last [lindex $edges end]
+    if {[llength $edges] < $periods + 2} {
+        error "start: only [llength $edges] rising clock edges, [expr {$periods + 2}] needed"
+    }
+
+    # Skip the first period and take the next five, so that the window is the same
+    # in a run of any length
+    set first [lindex $edges 1]
+    set last [lindex $edges [expr {$periods + 1}]]
     return [expr {$periods / ($last - $first)}]
+}
+
+# Run several codes a few at a time, each as long as its guessed period needs
+# guesses holds code and period pairs. The first rising edge comes one period
+# after the start, so 7.1 periods hold the seven edges. A run that still ends
+# short is run again alone and lengthened.
+proc start::frequencies {prefix vdd temp guesses {extra {}} {parallel 4}} {
+    variable periods
+    variable options
+    set pending {}
+    dict for {code period} $guesses {
+        set stop [expr {int(ceil((($periods + 2.1) * $period + 20e-9) * 1e8)) * 10}]
+        lappend pending $code $stop
+    }
+    set results {}
+    while {[llength $pending] > 0} {
+        set batch [lrange $pending 0 [expr {2 * $parallel - 1}]]
+        set pending [lrange $pending [expr {2 * $parallel}] end]
+        set names {}
+        set texts {}
+        foreach {code stop} $batch {
+            lappend names ${prefix}$code
+            lappend texts [deck ${prefix}$code $vdd $temp $code {v(clk)} [concat $options $extra] $stop]
+        }
+        decks::run_all $names $texts
+        foreach {code stop} $batch name $names {
+            lassign [waves $name {v(clk)}] wave
+            if {[catch {window_frequency $wave $vdd} value]} {
+                puts "start: $name ended short at $stop ns, run again alone"
+                set value [frequency $name $vdd $temp $code $extra]
+            }
+            dict set results $code $value
+        }
+    }
+    return $results
 }

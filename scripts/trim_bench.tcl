@@ -6,11 +6,6 @@ foreach library {measure fgic trim decks start} {
     source [file join $here $library.tcl]
 }
 
-# Loosen the tolerance to fit the CI time
-# Over five periods reltol=1e-3 leaves about 0.2% of numerical noise in the frequency,
-# against 0.02% at the configured 1e-4.
-lappend start::options ".option reltol=1e-3"
-
 # Target of the one-point trim at 1.2 V and 27 C
 # The trim aims above or below 20 MHz by the centring offset of the typical
 # temperature curve, so that the resistor's curvature splits evenly about 20 MHz.
@@ -42,5 +37,14 @@ foreach vdd {1.08 1.2 1.32} {
     }
 }
 lassign [measure::worst $errors 0.0] worst
+
+# Rerun the trim point at a tenth of the tolerance for the numerical error
+# Only the first sample of a corner does this, since the error does not depend on
+# the mismatch draw.
+if {![regexp {_sample_(\d+)$} [decks::environment SIGNOFF_DIR] -> sample] || $sample == 1} {
+    puts "trim: code $code at 1.2 V and 27 C at reltol=1e-5"
+    set tight [start::frequency tight 1.2 27 $code [list ".option reltol=1e-5"]]
+    puts [format "numerical_error_pct = %.5f" [expr {100.0 * abs([frequency 1.2 27 $code] / $tight - 1.0)}]]
+}
 puts [format "freq_error_pct = %.4f" [expr {abs($worst)}]]
 puts [format "freq_error_signed_pct = %.4f" $worst]

@@ -32,24 +32,3 @@ proc write_wave {path wave} {
     }
     close $handle
 }
-
-# Build a clock whose every half-period follows the code in force when it starts
-proc stepped_clock {start window count law {edge 0.1e-9}} {
-    set time 0.0
-    set level 0.0
-    set wave [list 0.0 0.0]
-    set stop [expr {$start + $window * $count}]
-    while {$time < $stop} {
-        if {$time < $start} {
-            set code 0
-        } else {
-            set code [expr {min($count - 1, int(($time - $start) / $window))}]
-        }
-        set half [expr {0.5 / [{*}$law $code]}]
-        set time [expr {$time + $half}]
-        lappend wave $time $level
-        set level [expr {1.2 - $level}]
-        lappend wave [expr {$time + $edge}] $level
-    }
-    return $wave
-}

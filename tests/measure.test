@@ -106,37 +106,6 @@ test extremes-known {a 0.1 to 1.1 V clock gives its rails} -body {
     lmap value [measure::extremes [trapezoid 50e-9 25e-9 1e-9 0.1 1.1 4] 0 200e-9] {format %.2f $value}
 } -result {0.10 1.10}
 
-# Stepped code: 16 MHz plus 50 kHz a code, 200 ns a code
-proc stepped_law {code} {
-    return [expr {16e6 + 0.05e6 * $code}]
-}
-
-test code-frequencies {each window gives its own code's frequency} -body {
-    set wave [stepped_clock 100e-9 200e-9 128 stepped_law]
-    set values [measure::code_frequencies $wave 0.6 100e-9 200e-9 128]
-    set worst 0.0
-    for {set code 0} {$code < 128} {incr code} {
-        set error [expr {abs([lindex $values $code] / [stepped_law $code] - 1.0)}]
-        set worst [expr {max($worst, $error)}]
-    }
-    list [llength $values] [expr {$worst < 1e-3}]
-} -result {128 1}
-
-test code-frequencies-tight {a window of 1.76 periods at the slowest code still has a clean period} -body {
-    set wave [stepped_clock 100e-9 110e-9 128 stepped_law]
-    set values [measure::code_frequencies $wave 0.6 100e-9 110e-9 128]
-    set worst 0.0
-    for {set code 0} {$code < 128} {incr code} {
-        set worst [expr {max($worst, abs([lindex $values $code] / [stepped_law $code] - 1.0))}]
-    }
-    expr {$worst < 1e-3}
-} -result 1
-
-test code-frequencies-short {a window too short for a clean period fails} -body {
-    set wave [stepped_clock 100e-9 60e-9 8 stepped_law]
-    measure::code_frequencies $wave 0.6 100e-9 60e-9 8
-} -returnCodes error -match glob -result {*holds no clean period}
-
 # Ramps of 40 ns to 0.5 V, reset for 10 ns
 proc ramps {bend} {
     set wave {}
@@ -167,36 +136,32 @@ test value-at {interpolation between samples} -body {
     measure::value_at {0 0 1e-9 1.0} 0.25e-9
 } -result 0.25
 
-# Code range of 16 MHz plus 50 kHz a code: 20 MHz at code 80, largest step 50 / 16000 = 0.3125%
-test code-range-known {the stepped law gives its range, step and 20 MHz code} -body {
-    set values {}
-    for {set code 0} {$code < 128} {incr code} {
-        lappend values [stepped_law $code]
+# Period law of the plan, T = 0.09 ns * (339 - code): N = 339, 50 ns at code -216.6
+test line-known {the period law gives back its slope and its end code} -body {
+    set points {}
+    foreach code {0 8 64 126 127} {
+        lappend points $code [expr {0.09e-9 * (339 - $code)}]
     }
-    set figures [measure::code_range $values]
-    lmap name {fmin_mhz fmax_mhz step_max_pct code_20mhz} {format %.4f [dict get $figures $name]}
-} -result {16.0000 22.3500 0.3125 80.0000}
+    lassign [measure::line $points] intercept slope
+    list [format %.4f [expr {$slope * 1e9}]] [format %.2f [expr {-$intercept / $slope}]]
+} -result {-0.0900 339.00}
 
-# Falling from 16.05 to 16.00 MHz is -0.05 / 16.05 = -0.3115%, the least step
-test code-range-reversed {a falling law gives the same extremes and a negative least step} -body {
-    set values {}
-    for {set code 127} {$code >= 0} {incr code -1} {
-        lappend values [stepped_law $code]
-    }
-    set figures [measure::code_range $values]
-    lmap name {fmin_mhz fmax_mhz step_min_pct} {format %.4f [dict get $figures $name]}
-} -result {16.0000 22.3500 -0.3115}
+test line-order {the same points in another order give the same line} -body {
+    lassign [measure::line {3 7.0 0 1.0 1 3.5}] first_intercept first_slope
+    lassign [measure::line {1 3.5 3 7.0 0 1.0}] second_intercept second_slope
+    lmap value [list $first_intercept $first_slope $second_intercept $second_slope] {format %.4f $value}
+} -result {1.2143 1.9643 1.2143 1.9643}
 
-# A seam at code 64 of 1.01 (1%) outweighs every step of the law, and one of 0.995 is the least
-test code-range-seam {a seam's own ratio replaces the step across it} -body {
-    set values {}
-    for {set code 0} {$code < 128} {incr code} {
-        lappend values [stepped_law $code]
-    }
-    set high [measure::code_range $values {64 1.01}]
-    set low [measure::code_range $values {64 0.995}]
-    list [format %.4f [dict get $high step_max_pct]] [format %.4f [dict get $low step_min_pct]] \
-        [format %.4f [dict get $low step_max_pct]]
-} -result {1.0000 -0.5000 0.5000}
+test line-one-point {one point is an error} -body {
+    measure::line {1 2}
+} -returnCodes error -match glob -result {*two or more*}
+
+test line-garbled {an odd list is an error} -body {
+    measure::line {1 2 3}
+} -returnCodes error -match glob -result {*two or more*}
+
+test line-vertical {equal x values are an error} -body {
+    measure::line {2 1 2 3}
+} -returnCodes error -match glob -result {*no line fits}
 
 cleanupTests
