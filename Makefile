@@ -3,7 +3,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TCLSH ?= tclsh
 
-.PHONY: all sim test check signoff pending lock clean
+.PHONY: all sim test check signoff pending lock clean mismatch-blocks
 
 all: check
 
@@ -23,6 +23,10 @@ signoff:
 	    echo "signoff run $$config"; \
 	    signoff run $$config || status=1; \
 	done; exit $$status
+
+# Draw mismatch in one block at a time at typical, outside CI
+mismatch-blocks:
+	$(TCLSH) benches/mismatch_blocks.tcl 10
 
 # Print the open items
 pending:
