@@ -13,6 +13,9 @@ xmvb vb vb vbsrc 0 sg13_lv_nmos w=16u l=1u ng=4
 rvb vbsrc 0 5k
 cvb vb 0 10p
 
+* RUN rises after the operating point, so the first preparation runs in the transient
+vrun run 0 pwl(0 0 1n 0 1.1n {vdd})
+
 * Phase drive, active from 25, 100 and 175 ns for 50 ns each
 vphase phin 0 pwl(0 {vdd} 25n {vdd} 25.1n 0 75n 0 75.1n {vdd} 100n {vdd} 100.1n 0 150n 0 150.1n {vdd}
 + 175n {vdd} 175.1n 0 225n 0 225.1n {vdd})
@@ -28,8 +31,8 @@ xmlown trimlow lowin 0 0 sg13_lv_nmos w=0.5u l=0.13u
 xmlowp trimlow lowin vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * Half under test
-xdrv vdd 0 vref nbias ph trimlow trimlow trimlow trimlow trimlow trimlow trimtop
-+ ref refb th t0 t1 t2 t3 t4 t5 t6 dis arm trimdrv
+xdrv vdd 0 vref nbias ph run trimlow trimlow trimlow trimlow trimlow trimlow trimtop
++ ref refb th t0 t1 t2 t3 t4 t5 t6 dis arm prep trimdrv
 xcomp vdd 0 ramp th t0 t1 t2 t3 t4 t5 t6 vb nbias ref refb arm trip fgcomp
 
 * Ramp stand-in: 40 uA into 1.1 pF, held at zero by a bench switch while DIS is high
@@ -93,11 +96,11 @@ xmlp tripb trip vdd vdd sg13_lv_pmos w=1u l=0.13u
 .meas tran law_error_code127_pct
 + param='(ramp_at_cross127 * cramp / (vref_open127 * cthreshold - vref_cross127 * 127 * cunit) - 1) * 100'
 
-* Refresh error at the end of the idle half before code 64 and code 127
-.meas tran fg_idle64 find v(xcomp.fg) at=99n
-.meas tran vb_idle64 find v(vb) at=99n
-.meas tran fg_idle127 find v(xcomp.fg) at=174n
-.meas tran vb_idle127 find v(vb) at=174n
+* Refresh error as the refresh starts to open before code 64 and code 127
+.meas tran fg_idle64 find v(xcomp.fg) when v(ref)={0.9*vdd} fall=2
+.meas tran vb_idle64 find v(vb) when v(ref)={0.9*vdd} fall=2
+.meas tran fg_idle127 find v(xcomp.fg) when v(ref)={0.9*vdd} fall=3
+.meas tran vb_idle127 find v(vb) when v(ref)={0.9*vdd} fall=3
 .meas tran refresh_error64_uv param='(fg_idle64 - vb_idle64) * 1e6'
 .meas tran refresh_error127_uv param='(fg_idle127 - vb_idle127) * 1e6'
 

@@ -22,7 +22,9 @@ xntripb tripb tripb_in 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
 xptripb tripb tripb_in vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 
 * place the latch
-xlatch vdl 0 en ready tripa tripb pha phb clk latch
+* Both halves count as prepared throughout, so the flag follows RUN and the
+* phases toggle as they did before the PREP gating.
+xlatch vdl 0 en ready tripa tripb vdl vdl pha phb clk run latch
 
 * load the outputs
 * 30 fF stands in for a trimdrv phase input, 50 fF is the CLK load

@@ -7,17 +7,17 @@ XBIAS VDD VSS VREF EN RAMPA RAMPB VB NBIAS READY vtoi
 * half A
 XRAMPA VDD VSS RAMPA DISA ramp
 XCOMPA VDD VSS RAMPA THA TA0 TA1 TA2 TA3 TA4 TA5 TA6 VB NBIAS REFA REFBA ARMA TRIPA fgcomp
-XDRVA VDD VSS VREF NBIAS PHA TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6
-+ REFA REFBA THA TA0 TA1 TA2 TA3 TA4 TA5 TA6 DISA ARMA trimdrv
+XDRVA VDD VSS VREF NBIAS PHA RUN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6
++ REFA REFBA THA TA0 TA1 TA2 TA3 TA4 TA5 TA6 DISA ARMA PREPA trimdrv
 
 * half B
 XRAMPB VDD VSS RAMPB DISB ramp
 XCOMPB VDD VSS RAMPB THB TB0 TB1 TB2 TB3 TB4 TB5 TB6 VB NBIAS REFB REFBB ARMB TRIPB fgcomp
-XDRVB VDD VSS VREF NBIAS PHB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6
-+ REFB REFBB THB TB0 TB1 TB2 TB3 TB4 TB5 TB6 DISB ARMB trimdrv
+XDRVB VDD VSS VREF NBIAS PHB RUN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6
++ REFB REFBB THB TB0 TB1 TB2 TB3 TB4 TB5 TB6 DISB ARMB PREPB trimdrv
 
 * phase latch and clock buffer
-XLATCH VDD VSS EN READY TRIPA TRIPB PHA PHB CLK latch
+XLATCH VDD VSS EN READY TRIPA TRIPB PREPA PREPB PHA PHB CLK RUN latch
 
 * wire loads between the blocks, estimated
 * VREF and the bias lines run across the macro, about 300 um each

@@ -59,7 +59,7 @@ for {set quarter 0} {$quarter < 4} {incr quarter} {
         {*}$lines \
         "XDUT vdd 0 vref en trim0 trim1 trim2 trim3 trim4 trim5 trim6 clk andolin" \
         "CLOAD clk 0 50f" \
-        {*}[start::initial_conditions $vdd $first [start::bias $vdd $temp]] \
+        {*}[start::initial_conditions $vdd $first [start::bias $vdd $temp $first]] \
         {*}$start::options \
         ".control" "save v(clk)" "tran 0.2n ${stop_ns}n 0 ${start::max_step_ns}n" \
         "wrdata range$quarter.txt v(clk)" ".endc"] \n]

@@ -34,12 +34,24 @@ proc main {mode from periods} {
             figure swing_pct [expr {100.0 * ($high - $low) / $vdd}]
         }
         startup {
-            set enable [lindex [measure::crossings [wave en.txt] $half rise 0.0] 0]
-            if {$enable eq ""} {
+            set rises [measure::crossings [wave en.txt] $half rise 0.0]
+            if {[llength $rises] == 0} {
                 error "post: EN never rises"
             }
-            set edge [measure::first_edge [wave clk.txt] [expr {0.1 * $vdd}] [expr {0.9 * $vdd}] $enable]
+            set clock [wave clk.txt]
+            set enable [lindex $rises 0]
+            set edge [measure::first_edge $clock [expr {0.1 * $vdd}] [expr {0.9 * $vdd}] $enable]
             figure first_edge_us [expr {($edge - $enable) * 1e6}]
+
+            # Restart after EN was low, if the bench drops it
+            if {[llength $rises] > 1} {
+                set enable [lindex $rises 1]
+                if {$edge > $enable} {
+                    error "post: no clock edge before EN rose again"
+                }
+                set edge [measure::first_edge $clock [expr {0.1 * $vdd}] [expr {0.9 * $vdd}] $enable]
+                figure restart_edge_us [expr {($edge - $enable) * 1e6}]
+            }
         }
         duty {
             figure duty_pct [measure::duty [wave clk.txt] $half $periods $from]

@@ -31,17 +31,29 @@ proc start::tag {vdd temp} {
     return [string map {. p - m} "${vdd}v_${temp}c"]
 }
 
-# Settle the V-to-I converter alone and read VB
-proc start::bias {vdd temp} {
+# Mean level of VREF at the drivers and at the converter's filtered input
+# The threshold and trim drivers draw about 2 * VREF * (C_TH + code * C_U) a
+# period, so VREF sags through the outside 1 kOhm by 41.5 mV at code 64 at
+# typical, scaled here by that charge and by the period's code law.
+proc start::running_vref {code} {
+    set vref [decks::environment SIGNOFF_VREF]
+    set sag [expr {0.0415 * (325.0 + $code) / 389.0 * 46.3 / (56.4 - 0.1536 * $code)}]
+    return [format %.4f [expr {$vref - $sag}]]
+}
+
+# Settle the V-to-I converter alone at the running VREF and read VB
+# VB follows VREF through the replica, so it is taken at the level the whole
+# circuit runs at rather than at the pin's.
+proc start::bias {vdd temp {code 64}} {
     variable bias_cache
-    set key "$vdd $temp"
+    set level [running_vref $code]
+    set key "$vdd $temp $level"
     if {[info exists bias_cache($key)]} {
         return $bias_cache($key)
     }
     set deck [join [list [decks::preamble "V-to-I converter bias" $vdd $temp] \
         "VDD vdd 0 {vdd}" \
-        "VREFIN vrefin 0 {vref}" \
-        "RREF vrefin vref 1k" \
+        "VREFIN vref 0 $level" \
         "VENIN enin 0 pulse(0 {vdd} 10n 100p 100p 1 2)" \
         "XEN enin en vdd 0 driver" \
         "XBIAS vdd 0 vref en ira irb vb nbias ready vtoi" \
@@ -49,19 +61,27 @@ proc start::bias {vdd temp} {
         "VRB irb 0 0.3" \
         ".tran 1n 1u" \
         ".meas tran vb_settled find v(vb) at=1u"] \n]
-    set log [decks::run "bias_[tag $vdd $temp]" $deck]
+    set log [decks::run "bias_[tag $vdd $temp]_[string map {. p} $level]" $deck]
     set bias_cache($key) [decks::value $log vb_settled]
     return $bias_cache($key)
 }
 
 # Write the .ic lines for half A just released with the given code
+# Half A is prepared and its ramp just let go, half B has just toggled to idle with
+# its refresh closed and its timer about to run, and the latch's flag is set.
 proc start::initial_conditions {vdd code vb} {
-    set vref [decks::environment SIGNOFF_VREF]
+    set vref [running_vref $code]
+
+    # Start VREF at its level just after a toggle
+    # The threshold return draws about 0.8 pC from the 20 pF reservoir, so VREF
+    # dips 16 mV below its mean and recovers within the half period. Half A's trims
+    # start at that level, while its gate was refreshed with TH near the mean.
+    set toggled [format %.4f [expr {$vref - 0.016}]]
     set couplings [couplings]
     set start [dict create ramp 0.0 th 0.0 ref 0.0 refb $vdd vss 0.0 vdd $vdd vb $vb]
     set refresh [dict create ramp 0.0 th $vref ref $vdd refb 0.0 vss 0.0 vdd $vdd vb $vb]
     for {set bit 0} {$bit < 7} {incr bit} {
-        dict set start t$bit [expr {(($code >> $bit) & 1) * $vref}]
+        dict set start t$bit [expr {(($code >> $bit) & 1) * $toggled}]
         dict set refresh t$bit 0.0
     }
 
@@ -74,14 +94,16 @@ proc start::initial_conditions {vdd code vb} {
     }
     set q0 [fgic::charge $couplings $refresh $vb]
     set vfg [fgic::voltage $couplings $start $q0]
-    # Start VREF and its filtered copy near their running level, since the drivers'
-    # average load sags VREF by about 30 mV through 1 kOhm
-    set running [expr {$vref - 0.03}]
+
+    # Start the filtered copy of VREF and VB at their mean levels
+    # The idle half's refresh is closed, so its gate starts on VB as well.
     return [list \
-        [format ".ic v(xdut.xcompa.fg)=%.6f" $vfg] \
-        ".ic v(xdut.rampa)=0" \
-        ".ic v(vref)=$running v(xdut.xbias.vrefin)=$running" \
-        ".ic v(xdut.pha)=$vdd v(xdut.phb)=0"]
+        [format ".ic v(xdut.xcompa.fg)=%.6f v(xdut.xcompb.fg)=%.6f v(xdut.vb)=%.6f" $vfg $vb $vb] \
+        ".ic v(xdut.rampa)=0 v(xdut.rampb)=0" \
+        ".ic v(vref)=$toggled v(xdut.xbias.vrefin)=$vref" \
+        ".ic v(xdut.pha)=$vdd v(xdut.phb)=0" \
+        ".ic v(xdut.xlatch.qa)=$vdd v(xdut.xlatch.qb)=0 v(xdut.xlatch.flag)=$vdd" \
+        ".ic v(xdut.xdrva.tm)=$vdd v(xdut.xdrvb.tm)=$vdd"]
 }
 
 # Run the whole circuit from .ic lines, saving the named vectors each to its own file
@@ -94,7 +116,7 @@ proc start::run {name vdd temp code vectors {extra {}}} {
 proc start::run_once {name vdd temp code vectors extra} {
     variable stop_ns
     variable max_step_ns
-    set vb [bias $vdd $temp]
+    set vb [bias $vdd $temp $code]
     set lines [list [decks::preamble "Andolin from .ic lines" $vdd $temp] \
         [decks::stimulus $code] {*}[initial_conditions $vdd $code $vb] {*}$extra \
         ".control" "save [join $vectors]" "tran 0.2n ${stop_ns}n 0 ${max_step_ns}n"]

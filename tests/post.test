@@ -35,6 +35,13 @@ test startup-known {EN at 100 ns and the first full edge at 1.10008 us give 1.00
     run_post [list en.txt $enable clk.txt $clock] {startup 0 1}
 } -result {0 {{first_edge_us = 1.00008}}}
 
+# EN rises again at 1.6 us and the clock crosses 1.08 V again at 2.0999 + 0.9 * 0.0002 us
+test startup-restart {a second EN rise gives its own first edge} -body {
+    set enable {0 0 99.9e-9 0 100.1e-9 1.2 1.5e-6 1.2 1.5002e-6 0 1.5999e-6 0 1.6001e-6 1.2 3e-6 1.2}
+    set clock {0 0 1.0999e-6 0 1.1001e-6 1.2 1.2e-6 1.2 1.21e-6 0 2.0999e-6 0 2.1001e-6 1.2 3e-6 1.2}
+    run_post [list en.txt $enable clk.txt $clock] {startup 0 1}
+} -result {0 {{first_edge_us = 1.00008} {restart_edge_us = 0.50008}}}
+
 test duty-known {a 40% clock gives 40%} -body {
     run_post [list clk.txt [trapezoid 50e-9 20e-9 0.5e-9 0.0 1.2 10]] {duty 20e-9 5}
 } -result {0 {{duty_pct = 40}}}
