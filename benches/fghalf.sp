@@ -85,9 +85,9 @@ xmlp tripb trip vdd vdd sg13_lv_pmos w=1u l=0.13u
 .meas tran ramp_at_cross0 find v(ramp) when v(xcomp.fg)=v(vb) rise=1 td=28n
 .meas tran ramp_at_cross64 find v(ramp) when v(xcomp.fg)=v(vb) rise=1 td=103n
 .meas tran ramp_at_cross127 find v(ramp) when v(xcomp.fg)=v(vb) rise=1 td=178n
-.meas tran vref_open0 find v(vref) when v(ph)={vdd/2} rise=1
-.meas tran vref_open64 find v(vref) when v(ph)={vdd/2} rise=2
-.meas tran vref_open127 find v(vref) when v(ph)={vdd/2} rise=3
+.meas tran vref_open0 find v(vref) when v(ref)={vdd/2} fall=1
+.meas tran vref_open64 find v(vref) when v(ref)={vdd/2} fall=2
+.meas tran vref_open127 find v(vref) when v(ref)={vdd/2} fall=3
 .meas tran vref_cross64 find v(vref) when v(xcomp.fg)=v(vb) rise=1 td=103n
 .meas tran vref_cross127 find v(vref) when v(xcomp.fg)=v(vb) rise=1 td=178n
 .meas tran law_error_code0_pct param='(ramp_at_cross0 * cramp / (vref_open0 * cthreshold) - 1) * 100'

@@ -61,13 +61,16 @@ xms3na s3b pr s3_s VSS sg13_lv_nmos w=1u l=0.13u
 xms3nb s3_s s2 VSS VSS sg13_lv_nmos w=1u l=0.13u
 xms3pa s3b pr VDD VDD sg13_lv_pmos w=1u l=0.13u
 xms3pb s3b s2 VDD VDD sg13_lv_pmos w=1u l=0.13u
-xms3n s3 s3b VSS VSS sg13_lv_nmos w=1u l=0.13u
-xms3p s3 s3b VDD VDD sg13_lv_pmos w=2u l=0.13u
+* drives the 64 um rail pass device
+xms3n s3 s3b VSS VSS sg13_lv_nmos w=2u l=0.13u
+xms3p s3 s3b VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
 
 * Trim rail pass devices
-* The rail carries at most 127 units (0.8 pF), so it keeps the threshold's pass width.
-xmrlu rail s3 VREF VSS sg13_lv_nmos w=16u l=0.13u ng=4
-xmrld rail s1b VSS VSS sg13_lv_nmos w=4u l=0.13u
+* The pass to VREF is 0.5 um per unit like the bit switches, for all 127 units,
+* since at slow_cold it has only about 0.1 V of overdrive near VREF and a narrower
+* one left T6 settling for 17 ns.
+xmrlu rail s3 VREF VSS sg13_lv_nmos w=64u l=0.13u ng=16
+xmrld rail s1b VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2
 
 * Tie each trim input to the rail or to VSS
 * Switch widths are 0.5 um per unit capacitor, so every bit settles with the
