@@ -9,7 +9,7 @@ rvref vrefpin vref 1k
 inbias vdd nbias 10u
 xmnb nbias nbias 0 0 sg13_lv_nmos w=2u l=1u
 ivb vdd vb 40u
-xmvb vb vb vbsrc 0 sg13_lv_nmos w=16u l=1u ng=4
+xmvb vb vb vbsrc 0 sg13_lv_nmos w=28u l=1u ng=7
 rvb vbsrc 0 5k
 cvb vb 0 2p
 

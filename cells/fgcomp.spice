@@ -1,30 +1,39 @@
 * Floating-gate comparator
 .subckt fgcomp VDD VSS RAMP TH T0 T1 T2 T3 T4 T5 T6 VB NBIAS REF REFB ARM TRIP
 
-* Input pair, 16 um2 each for about 1 mV of offset
-xm1 dio fg tail VSS sg13_lv_nmos w=16u l=1u ng=4
-xm2 out VB tail VSS sg13_lv_nmos w=16u l=1u ng=4
+* Input pair
+xm1 dio fg tail VSS sg13_lv_nmos w=32u l=1u ng=8
+xm2 out VB tail VSS sg13_lv_nmos w=32u l=1u ng=8
 
-* Tail, eight NBIAS units for 80 uA
-xm3 tail NBIAS VSS VSS sg13_lv_nmos w=16u l=1u ng=4
+* Tail, ten NBIAS units
+* At its 0.2 V drain the tail carries about nine units' worth, 90 uA at typical.
+xm3 tail NBIAS VSS VSS sg13_lv_nmos w=20u l=1u ng=10
 
 * Mirror load
-* Kept at 2 um2 because its gate and the gain stage's gate load the output node.
-xm4 dio dio VDD VDD sg13_lv_pmos w=4u l=0.5u ng=2
-xm5 out dio VDD VDD sg13_lv_pmos w=4u l=0.5u ng=2
+* Short channels keep the gate load on dio and out small, which sets the delay.
+* The load then gives about as much offset as the pair.
+xm4 dio dio VDD VDD sg13_lv_pmos w=5u l=0.25u ng=10
+xm5 out dio VDD VDD sg13_lv_pmos w=5u l=0.25u ng=10
 
 * Gain stage
-* The PMOS copies the mirror load and the NMOS sinks half the tail, so the stage
-* switches where the pair balances whatever the supply.
-xm6 stage out VDD VDD sg13_lv_pmos w=4u l=0.5u ng=2
-xm7 stage NBIAS sink VSS sg13_lv_nmos w=8u l=1u ng=2
+* xm6 is four tenths of the mirror load and the sink two NBIAS units, four
+* tenths of half the tail. The sink is cascoded from VB near the pair's current
+* density, so that its drain sits at the tail's voltage and it loses the same
+* share of current as the tail.
+xm6 stage out VDD VDD sg13_lv_pmos w=2u l=0.25u ng=4
+xm14 armed VB sink VSS sg13_lv_nmos w=12u l=1u ng=3
+xm7 sink NBIAS VSS VSS sg13_lv_nmos w=4u l=1u ng=2
 
 * Gate the gain stage off while ARM is low
-xm8 sink ARM VSS VSS sg13_lv_nmos w=2u l=0.13u
+* xm15 holds the cascode drain high while disarmed. Left low, it pulls STAGE
+* down by charge sharing when ARM rises and TRIP glitches high.
+xm8 stage ARM armed VSS sg13_lv_nmos w=4u l=0.13u ng=2
 xm9 stage ARM VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+xm15 armed ARM VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 
 * Output inverter
-xm10 TRIP stage VSS VSS sg13_lv_nmos w=1u l=0.13u
+* The narrow NMOS raises the threshold, so STAGE trips after a shorter fall.
+xm10 TRIP stage VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xm11 TRIP stage VDD VDD sg13_lv_pmos w=2u l=0.13u
 
 * Refresh switch

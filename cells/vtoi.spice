@@ -47,9 +47,10 @@ xnb NBIAS NBIAS VSS VSS sg13_lv_nmos w=2u l=1u
 
 * Copy the comparator input branch for VB
 * Two copies of R in parallel put VREF/2 under the replica, as the tail does.
+* xvb runs at the input device's current density, 40 uA in 28 um against about 45 uA in 32 um.
 xrsv VDD sv VSS rppd w=1u l=12.5u
 xm1v VB pg sv VDD sg13_lv_pmos w=40u l=1u ng=4
-xvb VB VB vs VSS sg13_lv_nmos w=16u l=1u ng=4
+xvb VB VB vs VSS sg13_lv_nmos w=28u l=1u ng=7
 xrv1 vs VSS VSS vtoi_rref
 xrv2 vs VSS VSS vtoi_rref
 xcvb VB VSS cap_cmim w=50u l=50u
