@@ -2,8 +2,9 @@
 # Frequency spread with mismatch drawn in one block at a time, outside CI
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-foreach library {measure fgic decks start} {
-    source [file join $root scripts $library.tcl]
+source [file join $root scripts fgic.tcl]
+foreach library {measure decks start} {
+    source [file join $root benches lib $library.tcl]
 }
 
 set blocks {vtoi ramp fgcomp latch trimdrv}

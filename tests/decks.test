@@ -2,7 +2,7 @@
 package require tcltest
 namespace import ::tcltest::*
 set here [file dirname [file normalize [info script]]]
-source [file join $here .. scripts decks.tcl]
+source [file join $here .. benches lib decks.tcl]
 
 test value-last {the last printed value of a name is taken} -body {
     decks::value "vb_settled = 0.51\nother = 2\nvb_settled = 5.780000e-01\n" vb_settled

@@ -2,7 +2,7 @@
 package require tcltest
 namespace import ::tcltest::*
 set here [file dirname [file normalize [info script]]]
-source [file join $here .. scripts jitter.tcl]
+source [file join $here .. benches lib jitter.tcl]
 set cases [file join $here cases]
 
 # Write a single-pole spectrum S0 / sqrt(1 + (f/fp)^2), 50 points a decade

@@ -2,7 +2,7 @@
 package require tcltest
 namespace import ::tcltest::*
 set here [file dirname [file normalize [info script]]]
-source [file join $here .. scripts measure.tcl]
+source [file join $here .. benches lib measure.tcl]
 source [file join $here helpers.tcl]
 
 # Period of a 20 MHz clock

@@ -3,7 +3,7 @@ package require tcltest
 namespace import ::tcltest::*
 set here [file dirname [file normalize [info script]]]
 source [file join $here helpers.tcl]
-set post [file join $here .. scripts post.tcl]
+set post [file join $here .. benches post.tcl]
 
 # Run post.tcl on waves written to a fresh folder
 proc run_post {waves arguments} {

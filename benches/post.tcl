@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # Whole-circuit figures from the waveforms a bench wrote
 
-source [file join [file dirname [file normalize [info script]]] measure.tcl]
+source [file join [file dirname [file normalize [info script]]] lib measure.tcl]
 
 proc environment {name} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {

@@ -1,7 +1,7 @@
 # ngspice decks for the command benches
 
 namespace eval decks {
-    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
 }
 
 proc decks::environment {name} {

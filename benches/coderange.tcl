@@ -1,9 +1,10 @@
 #!/usr/bin/env tclsh
 # Code range, the largest steps and the code law, each code from its own .ic start
 
-set here [file dirname [file normalize [info script]]]
-foreach library {measure fgic decks start} {
-    source [file join $here $library.tcl]
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root scripts fgic.tcl]
+foreach library {measure decks start} {
+    source [file join $root benches lib $library.tcl]
 }
 
 set vdd [decks::environment SIGNOFF_VDD]

@@ -1,9 +1,10 @@
 #!/usr/bin/env tclsh
 # Duty cycle from the floating-gate script's .ic lines
 
-set here [file dirname [file normalize [info script]]]
-foreach library {measure fgic decks start} {
-    source [file join $here $library.tcl]
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root scripts fgic.tcl]
+foreach library {measure decks start} {
+    source [file join $root benches lib $library.tcl]
 }
 
 # Loosen the tolerance to fit the CI time, worth about 0.2% of duty cycle

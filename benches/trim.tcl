@@ -1,9 +1,11 @@
 #!/usr/bin/env tclsh
 # Production trim on the transistors, then the trimmed frequency over supply and temperature
 
-set here [file dirname [file normalize [info script]]]
-foreach library {measure fgic trim decks start} {
-    source [file join $here $library.tcl]
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root scripts fgic.tcl]
+source [file join $root scripts trim.tcl]
+foreach library {measure decks start} {
+    source [file join $root benches lib $library.tcl]
 }
 
 # Target of the one-point trim at 1.2 V and 27 C

@@ -109,10 +109,10 @@ most of it.
 |---|---|
 | `scripts/fgic.tcl` | computes each floating gate's voltage, VFG = (sum of Ck*Vk + Q0)/CT, from a netlist's capacitances, and writes the .ic lines |
 | `scripts/trim.tcl` | the production trim search: two anchor codes give the linear period law, the predicted code and the one above it are measured and the nearer kept, and a binary search takes over when the prediction misses by more than two codes |
-| `scripts/trim_bench.tcl` | runs the trim on the transistors and the trimmed frequency over supply and temperature |
-| `scripts/jitter.tcl`, `scripts/jitter_bench.tcl` | the period jitter estimate from .noise, four terms |
+| `benches/trim.tcl` | runs the trim on the transistors and the trimmed frequency over supply and temperature |
+| `benches/lib/jitter.tcl`, `benches/jitter.tcl` | the period jitter estimate from .noise, four terms |
 | `benches/timing.tcl` | the crossing-to-release delay, the preparation margin before the shortest half period, the ramp's settling at the refresh opening and the time of one 360 ns transient, from .ic starts |
-| `scripts/measure.tcl`, `scripts/post.tcl` | period, duty cycle, start-up edge, code range and ramp droop from waveforms |
+| `benches/lib/measure.tcl`, `benches/post.tcl` | period, duty cycle, start-up edge, code range and ramp droop from waveforms |
 
 The tests are in `tests/` (`tclsh tests/run.tcl`), with their inputs in `tests/cases/`.
 The design review's findings and their tests are in `doc/design_review.rst`, and the
