@@ -3,7 +3,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TCLSH ?= tclsh
 
-.PHONY: all sim test check signoff pending lock clean
+.PHONY: all sim test check signoff pending lock clean layout
 
 all: check
 
@@ -30,6 +30,13 @@ pending:
 
 lock:
 	signoff lock
+
+# Draw fgcomp and check it: GDS, DRC, LVS and extraction under build/layout
+layout:
+	$(MAKE) -f layout/Makefile layout
+
+layout-%:
+	$(MAKE) -f layout/Makefile layout-$*
 
 clean:
 	rm -rf build

@@ -1,0 +1,617 @@
+# Floating-gate comparator layout
+
+# Active devices: name, type, w (total, um), l (um), fingers, drain, gate, source
+# The pair is split into single fingers for its common-centroid row.
+set devices {
+    m1  n 16  1    4 dio   fg    tail
+    m2  n 16  1    4 out   VB    tail
+    m3  n 16  1    4 tail  NBIAS VSS
+    m4  p 4   0.5  2 dio   dio   VDD
+    m5  p 4   0.5  2 out   dio   VDD
+    m6  p 4   0.5  2 stage out   VDD
+    m7  n 8   1    2 stage NBIAS sink
+    m8  n 2   0.13 1 sink  ARM   VSS
+    m9  p 0.5 0.13 1 stage ARM   VDD
+    m10 n 1   0.13 1 TRIP  stage VSS
+    m11 p 2   0.13 1 TRIP  stage VDD
+    m12 n 4   0.13 2 fg    REF   VB
+    m13 p 16  0.13 4 fg    REFB  VB
+}
+
+# Row order, left to right, with the pair and the switches next to the array
+set nmos_row {m10 m8 m7 m3 pair m12}
+set pmos_row {m11 m9 m6 m4 m5 m13}
+
+# Channel tracks, bottom to top, and the ports labelled on them
+set tracks {fg VSS VB NBIAS tail dio out stage sink ARM TRIP REF REFB VDD}
+set channel_ports {VSS VB NBIAS ARM TRIP REF REFB VDD}
+
+# Capacitor array: interior columns and rows, trim core, pitch
+set array_columns 33
+set array_rows 21
+set core_columns 15
+set core_rows 9
+set pitch_x 4.2
+set pitch_y 5.0
+set unit_counts {RAMP 233 TH 329 T0 1 T1 2 T2 4 T3 8 T4 16 T5 32 T6 64}
+
+# Bit buses under the array, top to bottom
+set bit_tracks {RAMP T0 T1 T2 T3 T4 T5 T6 TH}
+set fg_bars {3 10 17}
+
+set build build/layout
+if {[info exists env(LAYOUT_BUILD)]} { set build $env(LAYOUT_BUILD) }
+# Start from an empty folder, since load would read an old fgcomp.mag
+file delete -force $build/mag
+file mkdir $build/mag
+cd $build/mag
+random seed 1
+drc off
+
+# Geometry helpers, all in um
+proc snap {value} {
+    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
+    paint $layer
+}
+
+proc via {layer x y} {
+    rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# Number the ports in the schematic's order
+set port_order {VDD VSS RAMP TH T0 T1 T2 T3 T4 T5 T6 VB NBIAS REF REFB ARM TRIP}
+proc port_label {name layer x y} {
+    global port_order
+    box values [snap [expr {$x - 0.05}]]um [snap [expr {$y - 0.05}]]um \
+        [snap [expr {$x + 0.05}]]um [snap [expr {$y + 0.05}]]um
+    label $name c $layer
+    select area label
+    port make [expr {[lsearch $port_order $name] + 1}]
+    select clear
+}
+
+proc net_label {name layer x y} {
+    box values [snap [expr {$x - 0.05}]]um [snap [expr {$y - 0.05}]]um \
+        [snap [expr {$x + 0.05}]]um [snap [expr {$y + 0.05}]]um
+    label $name c $layer
+}
+
+proc place {cell x y} {
+    box values [snap $x]um [snap $y]um [snap $x]um [snap $y]um
+    getcell $cell child 0 0
+}
+
+# Read the rectangles of a generated cell from its saved file
+proc cell_rects {cell} {
+    load $cell
+    save $cell
+    set scale 0.01
+    set layer ""
+    set rects [dict create]
+    set handle [open $cell.mag]
+    foreach line [split [read $handle] \n] {
+        if {[regexp {^magscale (\d+) (\d+)} $line -> num den]} {
+            set scale [expr {0.01 * $num / $den}]
+        } elseif {[regexp {^<< (\w+) >>} $line -> layer]} {
+        } elseif {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
+            dict lappend rects $layer [list [expr {$x1 * $scale}] [expr {$y1 * $scale}] \
+                [expr {$x2 * $scale}] [expr {$y2 * $scale}]]
+        }
+    }
+    close $handle
+    return $rects
+}
+
+# Generate a cell once in a scratch cell and return its name
+proc generate {device args} {
+    load generator_scratch
+    set before [cellname list children generator_scratch]
+    box values 0 0 0 0
+    magic::gencell sg13g2::$device g[llength $before] {*}$args
+    foreach child [cellname list children generator_scratch] {
+        if {[lsearch $before $child] < 0} { return $child }
+    }
+    error "no cell made for $device $args"
+}
+
+# Generate the MOS cells
+set mos_cells [dict create]
+proc mos_cell {type w l fingers} {
+    global mos_cells
+    set key "$type $w $l $fingers"
+    if {[dict exists $mos_cells $key]} { return [dict get $mos_cells $key] }
+    set finger_w [expr {double($w) / $fingers}]
+    if {$type eq "n"} {
+        set cell [generate sg13_lv_nmos w $finger_w l $l nf $fingers guard 0 topc 1 botc 0 \
+            viasrc 0 viadrn 0 viagate 0]
+    } else {
+        set cell [generate sg13_lv_pmos w $finger_w l $l nf $fingers guard 0 topc 0 botc 1 \
+            viasrc 0 viadrn 0 viagate 0]
+    }
+    set rects [cell_rects $cell]
+    set columns {}
+    foreach layer {ndiffc pdiffc} {
+        if {[dict exists $rects $layer]} { set columns [lsort -real -index 0 [dict get $rects $layer]] }
+    }
+    set gates [dict get $rects polycont]
+    set xmin 1e9; set ymin 1e9; set xmax -1e9; set ymax -1e9
+    foreach layer {ndiff pdiff poly metal1 ndiffc pdiffc polycont} {
+        if {![dict exists $rects $layer]} continue
+        foreach r [dict get $rects $layer] {
+            lassign $r x1 y1 x2 y2
+            set xmin [expr {min($xmin, $x1)}]; set ymin [expr {min($ymin, $y1)}]
+            set xmax [expr {max($xmax, $x2)}]; set ymax [expr {max($ymax, $y2)}]
+        }
+    }
+    set gxmin 1e9; set gymin 1e9; set gymax -1e9
+    foreach r $gates {
+        lassign $r x1 y1 x2 y2
+        set gxmin [expr {min($gxmin, $x1)}]; set gymin [expr {min($gymin, $y1)}]; set gymax [expr {max($gymax, $y2)}]
+    }
+    set info [dict create cell $cell columns $columns bbox [list $xmin $ymin $xmax $ymax] \
+        gate [list $gxmin $gymin $gymax]]
+    dict set mos_cells $key $info
+    return $info
+}
+
+# Generate the capacitor unit
+set cap_cell [generate cap_cmim w 2 l 2]
+puts "fgcomp: capacitor unit $cap_cell"
+
+# Expand the row lists into placed fingers
+set sizes [dict create]
+foreach {name type w l fingers drain gate source} $devices {
+    dict set sizes $name [list $type $w $l $fingers $drain $gate $source]
+}
+
+proc row_items {row} {
+    global sizes
+    set items {}
+    foreach name $row {
+        if {$name ne "pair"} {
+            lappend items [concat $name [dict get $sizes $name]]
+            continue
+        }
+        lassign [dict get $sizes m1] type w l fingers
+        for {set i 0} {$i < 2 * $fingers} {incr i} {
+            set side [expr {($i % 4 == 0 || $i % 4 == 3) ? "m1" : "m2"}]
+            lassign [dict get $sizes $side] type w l fingers drain gate source
+            lappend items [list $side $type [expr {double($w) / $fingers}] $l 1 $drain $gate $source]
+        }
+    }
+    return $items
+}
+
+# Generate every MOS cell before drawing, since reading one loads it
+foreach item [concat [row_items $nmos_row] [row_items $pmos_row]] {
+    lassign $item name type w l fingers
+    mos_cell $type $w $l $fingers
+}
+load fgcomp
+box values 0 0 0 0
+
+# Track heights in the channel
+set track_y [dict create]
+set index 0
+foreach net $tracks {
+    dict set track_y $net [expr {1.2 + 0.7 * $index}]
+    incr index
+}
+set pmos_gate_y [expr {[dict get $track_y [lindex $tracks end]] + 1.2}]
+set nmos_gate_y 0.0
+set left_x 0.0
+set pins [dict create]
+
+proc add_pin {net x} {
+    global pins
+    dict lappend pins $net $x
+}
+
+# Place a row of MOS devices and drop their stubs to the channel
+proc place_row {items kind} {
+    global left_x nmos_gate_y pmos_gate_y track_y
+    set x [expr {$left_x + 1.5}]
+    set bottom 1e9
+    set top -1e9
+    foreach item $items {
+        lassign $item name type w l fingers drain gate source
+        set info [mos_cell $type $w $l $fingers]
+        lassign [dict get $info bbox] bx1 by1 bx2 by2
+        lassign [dict get $info gate] gx1 gy1 gy2
+        set ox [expr {$x - $bx1}]
+        if {$kind eq "n"} {
+            set oy [expr {$nmos_gate_y - $gy1}]
+        } else {
+            set oy [expr {$pmos_gate_y - $gy1}]
+        }
+        set ox [snap $ox]
+        set oy [snap $oy]
+        place [dict get $info cell] $ox $oy
+        set bottom [expr {min($bottom, $oy + $by1)}]
+        set top [expr {max($top, $oy + $by2)}]
+
+        # Gate bar and pad beyond the right edge
+        set bar_lo [expr {$oy + $gy1}]
+        set bar_hi [expr {$oy + $gy2}]
+        set gate_x [expr {$ox + $bx2 + 0.45}]
+        rect metal1 [expr {$ox + $gx1}] $bar_lo [expr {$gate_x + 0.15}] $bar_hi
+        if {$kind eq "n"} {
+            rect metal1 [expr {$gate_x - 0.15}] $bar_lo [expr {$gate_x + 0.15}] [expr {$bar_lo + 0.45}]
+            set via_y [expr {$bar_lo + 0.3}]
+        } else {
+            rect metal1 [expr {$gate_x - 0.15}] [expr {$bar_hi - 0.45}] [expr {$gate_x + 0.15}] $bar_hi
+            set via_y [expr {$bar_hi - 0.3}]
+        }
+        stub $kind $gate_x $via_y $gate
+
+        # Source and drain columns alternate, drain first
+        set index 0
+        foreach column [dict get $info columns] {
+            lassign $column cx1 cy1 cx2 cy2
+            set cx [expr {$ox + ($cx1 + $cx2) / 2.0}]
+            set net [expr {$index % 2 == 0 ? $drain : $source}]
+            if {$kind eq "n"} {
+                stub n $cx [expr {$oy + $cy2 - 0.15}] $net
+            } else {
+                stub p $cx [expr {$oy + $cy1 + 0.15}] $net
+            }
+            incr index
+        }
+        set x [expr {$gate_x + 0.15 + 1.2}]
+    }
+    return [list $x $bottom $top]
+}
+
+# A stub runs on Metal2 (NMOS, up) or Metal4 (PMOS, down) from a Metal1 via to its track
+proc stub {kind x y net} {
+    global track_y
+    set ty [dict get $track_y $net]
+    if {$kind eq "n"} {
+        via via1 $x $y
+        rect metal2 [expr {$x - 0.13}] [expr {$y - 0.15}] [expr {$x + 0.13}] [expr {$ty + 0.15}]
+        via via2 $x $ty
+    } else {
+        via via1 $x $y
+        via via2 $x $y
+        via via3 $x $y
+        rect metal2 [expr {$x - 0.13}] [expr {$y - 0.3}] [expr {$x + 0.13}] [expr {$y + 0.3}]
+        rect metal3 [expr {$x - 0.13}] [expr {$y - 0.3}] [expr {$x + 0.13}] [expr {$y + 0.3}]
+        rect metal4 [expr {$x - 0.13}] [expr {$ty - 0.15}] [expr {$x + 0.13}] [expr {$y + 0.15}]
+        via via3 $x $ty
+    }
+    add_pin $net $x
+}
+
+# MOS rows
+lassign [place_row [row_items $nmos_row] n] nmos_end nmos_bottom nmos_top
+lassign [place_row [row_items $pmos_row] p] pmos_end pmos_bottom pmos_top
+set block_end [expr {max($nmos_end, $pmos_end)}]
+puts "fgcomp: MOS rows end at $block_end um"
+
+# Substrate tie under the NMOS row and NWell tie over the PMOS row
+set tie_x1 [expr {$left_x - 0.3}]
+set tie_x2 [expr {$block_end - 0.5}]
+set ptap_y [expr {$nmos_bottom - 1.3}]
+rect psd $tie_x1 $ptap_y $tie_x2 [expr {$ptap_y + 0.6}]
+rect psc [expr {$tie_x1 + 0.1}] [expr {$ptap_y + 0.22}] [expr {$tie_x2 - 0.1}] [expr {$ptap_y + 0.38}]
+rect metal1 $tie_x1 [expr {$ptap_y + 0.12}] $tie_x2 [expr {$ptap_y + 0.48}]
+set ntap_y [expr {$pmos_top + 0.8}]
+rect nsd $tie_x1 $ntap_y $tie_x2 [expr {$ntap_y + 1.0}]
+rect nsc [expr {$tie_x1 + 0.1}] [expr {$ntap_y + 0.42}] [expr {$tie_x2 - 0.1}] [expr {$ntap_y + 0.58}]
+rect metal1 $tie_x1 [expr {$ntap_y + 0.32}] $tie_x2 [expr {$ntap_y + 0.68}]
+rect nwell [expr {$tie_x1 - 0.5}] [expr {$pmos_bottom - 0.6}] [expr {$tie_x2 + 0.5}] [expr {$ntap_y + 1.5}]
+
+# Tie the wells to the rails at the left end
+set tie_stub_x [expr {$left_x + 0.6}]
+rect metal1 [expr {$tie_stub_x - 0.15}] [expr {$ptap_y + 0.12}] [expr {$tie_stub_x + 0.15}] [expr {$ptap_y + 0.6}]
+stub n $tie_stub_x [expr {$ptap_y + 0.3}] VSS
+rect metal1 [expr {$tie_stub_x - 0.15}] [expr {$ntap_y + 0.2}] [expr {$tie_stub_x + 0.15}] [expr {$ntap_y + 0.68}]
+stub p $tie_stub_x [expr {$ntap_y + 0.5}] VDD
+
+# Array placement: the middle fg bar lines up with the fg track
+set fg_y [dict get $track_y fg]
+set fg_exit_x [expr {$block_end + 3.0}]
+set array_x [expr {$fg_exit_x + 4.5}]
+set array_y [expr {$fg_y - ([lindex $fg_bars 1] + 1) * $pitch_y}]
+proc slot_x {column} { global array_x pitch_x; return [expr {$array_x + ($column + 1) * $pitch_x}] }
+proc slot_y {row} { global array_y pitch_y; return [expr {$array_y + ($row + 1) * $pitch_y}] }
+
+# Channel tracks, with the port nets reaching the left edge
+dict lappend pins fg $fg_exit_x
+dict lappend pins VSS $array_x
+foreach net $tracks {
+    set xs [dict get $pins $net]
+    set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
+    set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
+    if {[lsearch $channel_ports $net] >= 0} { set x1 [expr {$left_x - 1.0}] }
+    set y [dict get $track_y $net]
+    rect metal3 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
+    if {[lsearch $channel_ports $net] >= 0} {
+        port_label $net metal3 [expr {$x1 + 0.1}] $y
+    } elseif {$net ne "fg"} {
+        net_label $net metal3 [expr {$x1 + 0.1}] $y
+    }
+}
+
+# Assign the array slots in point-symmetric pairs
+set center_column [expr {($array_columns - 1) / 2}]
+set center_row [expr {($array_rows - 1) / 2}]
+set core_dx [expr {($core_columns - 1) / 2}]
+set core_dy [expr {($core_rows - 1) / 2}]
+set spares [list [list 0 0] [list 1 0]]
+set core_pairs {}
+set outer_pairs {}
+for {set row 0} {$row < $array_rows} {incr row} {
+    for {set column 0} {$column < $array_columns} {incr column} {
+        if {$row > $center_row || ($row == $center_row && $column >= $center_column)} continue
+        if {[lsearch $spares [list $column $row]] >= 0} continue
+        set dx [expr {($column - $center_column) * $pitch_x}]
+        set dy [expr {($row - $center_row) * $pitch_y}]
+        set key [list [expr {round(($dx * $dx + $dy * $dy) * 1000)}] [expr {atan2($dy, $dx)}] $column $row]
+        if {abs($column - $center_column) <= $core_dx && abs($row - $center_row) <= $core_dy} {
+            lappend core_pairs $key
+        } else {
+            lappend outer_pairs $key
+        }
+    }
+}
+set core_pairs [lsort -index 0 -integer [lsort -index 1 -real $core_pairs]]
+set outer_pairs [lsort -index 0 -integer [lsort -index 1 -real $outer_pairs]]
+
+# Spread each group over the pairs in proportion, innermost first
+proc spread {pairs groups} {
+    set total [llength $pairs]
+    set given [dict create]
+    dict for {group count} $groups { dict set given $group 0 }
+    set result {}
+    set step 0
+    foreach pair $pairs {
+        incr step
+        set best ""
+        set best_deficit -1e9
+        dict for {group count} $groups {
+            set deficit [expr {double($count) * $step / $total - [dict get $given $group]}]
+            if {$deficit > $best_deficit + 1e-9} { set best $group; set best_deficit $deficit }
+        }
+        dict incr given $best
+        lappend result [list $pair $best]
+    }
+    return $result
+}
+
+set trim_pairs {}
+foreach bit {1 2 3 4 5 6} { lappend trim_pairs T$bit [expr {1 << ($bit - 1)}] }
+set trim_count [expr {[llength $core_pairs] - 4}]
+set leftover [lrange $core_pairs $trim_count end]
+set assigned [spread [lrange $core_pairs 0 [expr {$trim_count - 1}]] $trim_pairs]
+set ramp_pairs [expr {[dict get $unit_counts RAMP] / 2}]
+set th_pairs [expr {[dict get $unit_counts TH] / 2}]
+lappend assigned {*}[spread [concat $leftover $outer_pairs] [list RAMP $ramp_pairs TH $th_pairs MIX 1]]
+
+set slot_group [dict create]
+dict set slot_group [list $center_column $center_row] T0
+foreach spare $spares {
+    dict set slot_group $spare DUMMY
+    dict set slot_group [list [expr {$array_columns - 1 - [lindex $spare 0]}] [expr {$array_rows - 1 - [lindex $spare 1]}]] DUMMY
+}
+foreach entry $assigned {
+    lassign $entry pair group
+    lassign $pair -> -> column row
+    set mirror [list [expr {$array_columns - 1 - $column}] [expr {$array_rows - 1 - $row}]]
+    if {$group eq "MIX"} {
+        dict set slot_group [list $column $row] RAMP
+        dict set slot_group $mirror TH
+    } else {
+        dict set slot_group [list $column $row] $group
+        dict set slot_group $mirror $group
+    }
+}
+
+# Check the unit counts and centroids
+set tally [dict create]
+dict for {slot group} $slot_group {
+    lassign $slot column row
+    dict incr tally $group
+    dict lappend centroid $group [list $column $row]
+}
+foreach {group count} $unit_counts {
+    if {[dict get $tally $group] != $count} { error "group $group has [dict get $tally $group] units, not $count" }
+    set sx 0.0; set sy 0.0
+    foreach slot [dict get $centroid $group] {
+        set sx [expr {$sx + [lindex $slot 0]}]; set sy [expr {$sy + [lindex $slot 1]}]
+    }
+    puts [format "fgcomp: %-4s %3d units, centroid offset %+.3f %+.3f pitches" $group $count \
+        [expr {$sx / $count - $center_column}] [expr {$sy / $count - $center_row}]]
+}
+
+# Capacitor units, the dummy ring included
+set ring_columns [list -1 $array_columns]
+set ring_rows [list -1 $array_rows]
+for {set row -1} {$row <= $array_rows} {incr row} {
+    for {set column -1} {$column <= $array_columns} {incr column} {
+        place $cap_cell [slot_x $column] [slot_y $row]
+    }
+}
+
+# Trim tracks sit in the column, RAMP and TH alternate on the column boundaries
+set index 0
+foreach bit {T0 T1 T2 T3 T4 T5 T6} {
+    dict set trim_dx $bit [expr {-1.5 + 0.5 * $index}]
+    incr index
+}
+proc boundary_net {boundary} { return [expr {$boundary % 2 ? "TH" : "RAMP"}] }
+proc track_x {column group} {
+    global trim_dx pitch_x
+    set x [slot_x $column]
+    if {[dict exists $trim_dx $group]} { return [expr {$x + [dict get $trim_dx $group]}] }
+    if {[boundary_net $column] eq $group} { return [expr {$x - $pitch_x / 2.0}] }
+    return [expr {$x + $pitch_x / 2.0}]
+}
+
+# Bottom-plate extension, with its via stack and stub to the bit track
+dict for {slot group} $slot_group {
+    lassign $slot column row
+    set x [slot_x $column]
+    set y [slot_y $row]
+    rect metal5 [expr {$x - 1.6}] [expr {$y - 2.4}] [expr {$x + 1.6}] [expr {$y - 1.6}]
+    if {$group eq "DUMMY"} continue
+    set vy [expr {$y - 1.92}]
+    via via4 $x $vy
+    via via3 $x $vy
+    rect metal4 [expr {$x - 0.25}] [expr {$vy - 0.15}] [expr {$x + 0.25}] [expr {$vy + 0.15}]
+    set tx [track_x $column $group]
+    rect metal3 [expr {min($x - 0.25, $tx - 0.15)}] [expr {$vy - 0.15}] [expr {max($x + 0.25, $tx + 0.15)}] [expr {$vy + 0.15}]
+    via via2 $tx $vy
+}
+
+# Dummy ring plates, joined on Metal5 and TopMetal1
+set ring_x1 [expr {[slot_x -1] - 1.6}]
+set ring_x2 [expr {[slot_x $array_columns] + 1.6}]
+set ring_y1 [expr {[slot_y -1] - 2.4}]
+set ring_y2 [expr {[slot_y $array_rows] + 1.6}]
+foreach row $ring_rows {
+    set y [slot_y $row]
+    rect metal5 $ring_x1 [expr {$y - 2.4}] $ring_x2 [expr {$y + 1.6}]
+    rect metal6 [expr {[slot_x -1] - 0.82}] [expr {$y - 0.82}] [expr {[slot_x $array_columns] + 0.82}] [expr {$y + 0.82}]
+}
+foreach column $ring_columns {
+    set x [slot_x $column]
+    rect metal5 [expr {$x - 1.6}] $ring_y1 [expr {$x + 1.6}] $ring_y2
+    rect metal6 [expr {$x - 0.82}] [expr {[slot_y -1] - 0.82}] [expr {$x + 0.82}] [expr {[slot_y $array_rows] + 0.82}]
+}
+
+# Spare slots join the ring next to them
+foreach spare $spares {
+    lassign $spare column row
+    foreach {c r} [list $column $row [expr {$array_columns - 1 - $column}] [expr {$array_rows - 1 - $row}]] {
+        set x [slot_x $c]
+        set y [slot_y $r]
+        if {$r == 0} {
+            rect metal5 [expr {$x - 1.6}] [expr {$y - 3.4}] [expr {$x + 1.6}] [expr {$y - 2.4}]
+            rect metal6 [expr {$x - 0.82}] [expr {$y - 5.0}] [expr {$x + 0.82}] [expr {$y + 0.82}]
+        } else {
+            rect metal5 [expr {$x - 1.6}] [expr {$y + 1.6}] [expr {$x + 1.6}] [expr {$y + 2.6}]
+            rect metal6 [expr {$x - 0.82}] [expr {$y - 0.82}] [expr {$x + 0.82}] [expr {$y + 5.0}]
+        }
+    }
+}
+
+# Floating gate on TopMetal1: a stripe on every column and bars across
+for {set column 0} {$column < $array_columns} {incr column} {
+    set low 0
+    set high [expr {$array_rows - 1}]
+    if {[dict get $slot_group [list $column $low]] eq "DUMMY"} { incr low }
+    if {[dict get $slot_group [list $column $high]] eq "DUMMY"} { incr high -1 }
+    set x [slot_x $column]
+    rect metal6 [expr {$x - 0.82}] [expr {[slot_y $low] - 0.82}] [expr {$x + 0.82}] [expr {[slot_y $high] + 0.82}]
+}
+foreach row $fg_bars {
+    set y [slot_y $row]
+    rect metal6 [expr {[slot_x 0] - 0.82}] [expr {$y - 0.82}] [expr {[slot_x [expr {$array_columns - 1}]] + 0.82}] [expr {$y + 0.82}]
+}
+
+# Shield mesh on Metal4 under the plate gaps, tied to VSS
+set mesh_x1 [expr {[slot_x -1] - 2.45}]
+set mesh_x2 [expr {[slot_x $array_columns] + 2.45}]
+set mesh_y1 [expr {[slot_y -1] - 3.6}]
+set mesh_y2 [expr {[slot_y $array_rows] + 1.6}]
+for {set column -2} {$column <= $array_columns} {incr column} {
+    set x [slot_x $column]
+    rect metal4 [expr {$x + 1.75}] $mesh_y1 [expr {$x + 2.45}] $mesh_y2
+}
+for {set row -1} {$row <= $array_rows} {incr row} {
+    set y [slot_y $row]
+    rect metal4 $mesh_x1 [expr {$y - 3.6}] $mesh_x2 [expr {$y - 2.35}]
+}
+foreach column $ring_columns {
+    set x [slot_x $column]
+    rect metal4 [expr {$x - 0.4}] $mesh_y1 [expr {$x + 0.4}] $mesh_y2
+}
+
+# Mesh to ring vias, and ring TopMetal1 to its Metal5
+for {set column -1} {$column < $array_columns} {incr column} {
+    foreach row $ring_rows {
+        via via4 [expr {[slot_x $column] + 2.1}] [slot_y $row]
+    }
+}
+for {set row 0} {$row <= $array_rows} {incr row} {
+    foreach column $ring_columns {
+        set x [slot_x $column]
+        set y [slot_y $row]
+        if {$row % 2} {
+            via via4 $x [expr {$y - 2.975}]
+        } else {
+            rect via5 [expr {$x - 0.31}] [expr {$y - 2.81}] [expr {$x + 0.31}] [expr {$y - 2.19}]
+        }
+    }
+}
+
+# VSS track onto the ring's Metal4
+via via3 $array_x [dict get $track_y VSS]
+
+# Floating gate exit over the ring on TopMetal2, down to its track
+set exit_y [slot_y [lindex $fg_bars 1]]
+set inner_x [slot_x 0]
+rect metal6 [expr {$inner_x - 1.2}] [expr {$exit_y - 1.2}] [expr {$inner_x + 1.2}] [expr {$exit_y + 1.2}]
+rect via6 [expr {$inner_x - 0.95}] [expr {$exit_y - 0.95}] [expr {$inner_x + 0.95}] [expr {$exit_y + 0.95}]
+rect metal7 [expr {$fg_exit_x - 1.3}] [expr {$exit_y - 1.3}] [expr {$inner_x + 1.3}] [expr {$exit_y + 1.3}]
+rect metal6 [expr {$fg_exit_x - 1.2}] [expr {$exit_y - 1.2}] [expr {$fg_exit_x + 1.2}] [expr {$exit_y + 1.2}]
+rect via6 [expr {$fg_exit_x - 0.95}] [expr {$exit_y - 0.95}] [expr {$fg_exit_x + 0.95}] [expr {$exit_y + 0.95}]
+rect metal5 [expr {$fg_exit_x - 0.5}] [expr {$exit_y - 0.5}] [expr {$fg_exit_x + 0.5}] [expr {$exit_y + 0.5}]
+rect via5 [expr {$fg_exit_x - 0.31}] [expr {$exit_y - 0.31}] [expr {$fg_exit_x + 0.31}] [expr {$exit_y + 0.31}]
+rect metal4 [expr {$fg_exit_x - 0.25}] [expr {$exit_y - 0.25}] [expr {$fg_exit_x + 0.25}] [expr {$exit_y + 0.25}]
+via via4 $fg_exit_x $exit_y
+via via3 $fg_exit_x $exit_y
+net_label fg metal7 $inner_x $exit_y
+
+# Bit tracks down to their buses under the array
+set bus_y [dict create]
+set index 0
+foreach bit $bit_tracks {
+    dict set bus_y $bit [expr {[slot_y -1] - 4.5 - 0.72 * $index}]
+    incr index
+}
+set core_top [expr {$center_row + $core_dy}]
+set core_first [expr {$center_column - $core_dx}]
+set core_last [expr {$center_column + $core_dx}]
+set bus_left [expr {$ring_x1 - 1.0}]
+set track_top [dict create]
+for {set boundary 0} {$boundary <= $array_columns} {incr boundary} {
+    dict lappend track_top [boundary_net $boundary] \
+        [list [expr {[slot_x $boundary] - $pitch_x / 2.0}] [expr {$array_rows - 1}]]
+}
+foreach bit {T0 T1 T2 T3 T4 T5 T6} {
+    for {set column $core_first} {$column <= $core_last} {incr column} {
+        dict lappend track_top $bit [list [track_x $column $bit] $core_top]
+    }
+}
+foreach bit $bit_tracks {
+    set by [dict get $bus_y $bit]
+    set right -1e9
+    foreach track [dict get $track_top $bit] {
+        lassign $track tx top_row
+        set ty [expr {[slot_y $top_row] - 1.92 + 0.15}]
+        rect metal2 [expr {$tx - 0.1}] [expr {$by - 0.15}] [expr {$tx + 0.1}] $ty
+        via via2 $tx $by
+        set right [expr {max($right, $tx + 0.2)}]
+    }
+    rect metal3 $bus_left [expr {$by - 0.18}] $right [expr {$by + 0.18}]
+    port_label $bit metal3 [expr {$bus_left + 0.1}] $by
+}
+
+# Write the views
+foreach cell [cellname list children fgcomp] {
+    load $cell
+    save $cell
+}
+load fgcomp
+select top cell
+puts "fgcomp: cell spans [box values] um"
+save fgcomp
+gds write ../fgcomp.gds
+puts "fgcomp: wrote $build/fgcomp.gds"
+quit -noprompt
