@@ -40,60 +40,6 @@ proc waves {code} {
     return $result
 }
 
-# Subtract two waves sampled on the same time points
-proc difference {first second} {
-    set result {}
-    foreach {time value} $first {other reference} $second {
-        lappend result $time [expr {$value - $reference}]
-    }
-    return $result
-}
-
-# Last crossing before a time, or an empty string
-proc last_before {times at} {
-    set found {}
-    foreach time $times {
-        if {$time < $at} {
-            set found $time
-        }
-    }
-    return $found
-}
-
-# Release instants of a ramp from the line through its early rise
-# The held level is read where DIS falls through mid-supply, before the ramp
-# cell's own buffer has turned the switch off. The line is fitted between 10 and
-# 60 mV above it and followed back to the held level.
-proc releases {ramp dis} {
-    global half
-    set result {}
-    foreach falling [measure::crossings $dis $half fall] {
-        set held [measure::value_at $ramp $falling]
-        set count 0
-        set sum_t 0.0
-        set sum_v 0.0
-        set sum_tt 0.0
-        set sum_tv 0.0
-        foreach {time value} $ramp {
-            if {$time < $falling} continue
-            set rise [expr {$value - $held}]
-            if {$rise > 0.06 || $time > $falling + 10e-9} break
-            if {$rise >= 0.01} {
-                incr count
-                set sum_t [expr {$sum_t + $time}]
-                set sum_v [expr {$sum_v + $value}]
-                set sum_tt [expr {$sum_tt + $time * $time}]
-                set sum_tv [expr {$sum_tv + $time * $value}]
-            }
-        }
-        if {$count < 3} continue
-        set slope [expr {($count * $sum_tv - $sum_t * $sum_v) / ($count * $sum_tt - $sum_t * $sum_t)}]
-        set offset [expr {($sum_v - $slope * $sum_t) / $count}]
-        lappend result [dict create dis $falling held $held start [expr {($held - $offset) / $slope}]]
-    }
-    return $result
-}
-
 # Measure one run: delays, margins and settling of every toggle in it
 proc timings {waves} {
     global half vdd
@@ -104,20 +50,20 @@ proc timings {waves} {
     set gates {}
     set preparations {}
     foreach side {a b} other {b a} {
-        set crossings [measure::crossings [difference [dict get $waves $other fg] $vb] 0.0 rise]
+        set crossings [measure::crossings [measure::difference [dict get $waves $other fg] $vb] 0.0 rise]
         set prepared [measure::crossings [dict get $waves $side prep] $half rise]
         set toggles [measure::crossings [dict get $waves $side dis] $half rise]
         set openings [measure::crossings [dict get $waves $side ref] $half fall]
         set closing [measure::crossings [dict get $waves $side ref] [expr {0.9 * $vdd}] fall]
-        foreach release [releases [dict get $waves $side ramp] [dict get $waves $side dis]] {
+        foreach release [measure::releases [dict get $waves $side ramp] [dict get $waves $side dis] $half] {
             set start [dict get $release start]
             set dis [dict get $release dis]
 
             # Crossing of the active half, then the idle half's preparation before it
-            set crossing [last_before $crossings $start]
+            set crossing [measure::last_before $crossings $start]
             if {$crossing eq ""} continue
             lappend delays [expr {$start - $crossing}]
-            set ready [last_before $prepared $crossing]
+            set ready [measure::last_before $prepared $crossing]
             if {$ready ne ""} {
                 lappend margins [expr {$crossing - $ready}]
             }
@@ -125,14 +71,14 @@ proc timings {waves} {
             # Ramp and gate of the idle half as its refresh starts to open
             # Both are read where REF leaves 90% of the supply, before the
             # switch's own gate charge kicks the gate and, through C_R, the ramp.
-            set opening [last_before $openings $dis]
+            set opening [measure::last_before $openings $dis]
             if {$opening eq ""} continue
-            set opening [last_before $closing $opening]
+            set opening [measure::last_before $closing $opening]
             set ramp [measure::value_at [dict get $waves $side ramp] $opening]
             lappend settles [expr {$ramp - [dict get $release held]}]
-            set gate [measure::value_at [difference [dict get $waves $side fg] $vb] $opening]
+            set gate [measure::value_at [measure::difference [dict get $waves $side fg] $vb] $opening]
             lappend gates $gate
-            set toggle [last_before $toggles $opening]
+            set toggle [measure::last_before $toggles $opening]
             if {$toggle ne ""} {
                 lappend preparations [expr {$opening - $toggle}]
             }

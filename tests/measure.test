@@ -164,4 +164,45 @@ test line-vertical {equal x values are an error} -body {
     measure::line {2 1 2 3}
 } -returnCodes error -match glob -result {*no line fits}
 
+# Ramp held at 2 mV, DIS falling at 10 ns, rising at 20 mV/ns from 10.5 ns
+proc held_ramp {} {
+    set ramp {}
+    set dis {}
+    for {set step 0} {$step <= 300} {incr step} {
+        set time [expr {$step * 0.1e-9}]
+        set value [expr {$time < 10.5e-9 ? 0.002 : 0.002 + 20e6 * ($time - 10.5e-9)}]
+        lappend ramp $time $value
+        lappend dis $time [expr {$time < 10e-9 ? 1.2 : ($time < 10.1e-9 ? 1.2 * (10.1e-9 - $time) / 0.1e-9 : 0.0)}]
+    }
+    return [list $ramp $dis]
+}
+
+test releases-known {the line through the early rise starts at 10.5 ns from the held 2 mV} -body {
+    lassign [held_ramp] ramp dis
+    set release [lindex [measure::releases $ramp $dis 0.6] 0]
+    list [format %.3f [expr {[dict get $release start] * 1e9}]] [format %.4f [dict get $release held]] \
+        [format %.2f [expr {[dict get $release dis] * 1e9}]]
+} -result {10.500 0.0020 10.05}
+
+test releases-none {a ramp that never rises gives no release} -body {
+    lassign [held_ramp] ramp dis
+    set flat {}
+    foreach {time value} $ramp {
+        lappend flat $time 0.002
+    }
+    measure::releases $flat $dis 0.6
+} -result {}
+
+test difference-known {two waves subtract point by point} -body {
+    measure::difference {0 1.0 1 3.0} {0 0.5 1 1.0}
+} -result {0 0.5 1 2.0}
+
+test difference-garbled {waves of different lengths are an error} -body {
+    measure::difference {0 1.0 1 3.0} {0 0.5}
+} -returnCodes error -match glob -result {*different lengths}
+
+test last-before {the last time before the instant, in any order of the instants} -body {
+    list [measure::last_before {1 2 3 4} 3.5] [measure::last_before {1 2 3 4} 0.5]
+} -result {3 {}}
+
 cleanupTests

@@ -262,3 +262,54 @@ proc measure::line {points} {
     set slope [expr {$sxy / $sxx}]
     return [list [expr {$my - $slope * $mx}] $slope]
 }
+
+# Subtract two waves sampled on the same time points
+proc measure::difference {first second} {
+    if {[llength $first] != [llength $second]} {
+        error "measure: the two waves have different lengths"
+    }
+    set result {}
+    foreach {time value} $first {other reference} $second {
+        if {$time != $other} {
+            error "measure: the two waves are sampled at different times"
+        }
+        lappend result $time [expr {$value - $reference}]
+    }
+    return $result
+}
+
+# Last of a list of times before a time, or an empty string
+proc measure::last_before {times at} {
+    set found {}
+    foreach time $times {
+        if {$time < $at} {
+            set found $time
+        }
+    }
+    return $found
+}
+
+# Release instants of a ramp from the line through its early rise
+# The held level is read where DIS falls through mid-supply, before the ramp
+# cell's own buffer has turned the switch off. The line is fitted between 10 and
+# 60 mV above it and followed back to the held level.
+proc measure::releases {ramp dis level} {
+    set result {}
+    foreach falling [crossings $dis $level fall] {
+        set held [value_at $ramp $falling]
+        set points {}
+        foreach {time value} $ramp {
+            if {$time < $falling} continue
+            set rise [expr {$value - $held}]
+            if {$rise > 0.06 || $time > $falling + 10e-9} break
+            if {$rise >= 0.01} {
+                lappend points $time $value
+            }
+        }
+        if {[llength $points] < 6} continue
+        lassign [line $points] offset slope
+        lappend result [dict create dis $falling held $held start [expr {($held - $offset) / $slope}]]
+    }
+    return $result
+}
+
