@@ -2,9 +2,9 @@
 .subckt ramp VDD VSS RAMP DIS
 
 * timing capacitor
-* 23 x 23 um for 0.80 pF at 1.5 fF/um2. With the FG array C_eff is about 1.85 pF,
-* which puts 20 MHz near code 73 with the present crossing-to-release delay.
-XC1 RAMP VSS cap_cmim w=23u l=23u
+* 26.5 x 26.5 um for 1.06 pF at 1.5 fF/um2. With the FG array C_eff is about
+* 2.1 pF, which puts 20 MHz near code 73 with the present crossing-to-release delay.
+XC1 RAMP VSS cap_cmim w=26.5u l=26.5u
 * estimated wire load of RAMP
 XCW RAMP VSS cparasitic c=20f
 
