@@ -15,8 +15,8 @@ sim:
 test:
 	$(TCLSH) tests/run.tcl
 
-# Run the tests, then the whole sign-off of every configuration
-check: test signoff
+# Run the tests, draw and check the comparator, then the whole sign-off of every configuration
+check: test layout signoff
 
 signoff:
 	@status=0; for config in $(CONFIGS); do \

@@ -4,7 +4,7 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts fgic.tcl]
 source [file join $root scripts trim.tcl]
-foreach library {measure decks start} {
+foreach library {measure decks start toggles} {
     source [file join $root benches lib $library.tcl]
 }
 
@@ -14,14 +14,19 @@ foreach library {measure decks start} {
 set centring_pct 0.0
 set target [expr {20e6 * (1.0 + $centring_pct / 100.0)}]
 
-# Measure one code, once
-proc frequency {vdd temp code} {
-    global frequency_cache
+# Run one code once, saving the sequence and both references beside the clock
+proc waves {vdd temp code} {
+    global wave_cache
     set key "$vdd $temp $code"
-    if {![info exists frequency_cache($key)]} {
-        set frequency_cache($key) [start::frequency "osc_[start::tag $vdd $temp]_code$code" $vdd $temp $code]
+    if {![info exists wave_cache($key)]} {
+        set wave_cache($key) [start::clock_waves "osc_[start::tag $vdd $temp]_code$code" $vdd $temp $code {} \
+            [list v(clk) {*}[toggles::vectors]]]
     }
-    return $frequency_cache($key)
+    return $wave_cache($key)
+}
+
+proc frequency {vdd temp code} {
+    return [start::window_frequency [lindex [waves $vdd $temp $code] 0] $vdd]
 }
 
 # Trim at 1.2 V and 27 C
@@ -29,14 +34,44 @@ puts "trim: corner [decks::environment SIGNOFF_CORNER], target [format %.6g $tar
 set code [trim::predict {frequency 1.2 27} $target]
 puts "code = $code"
 
-# Measure the trimmed frequency over supply and temperature
+# Measure the trimmed frequency, the sequence and both references over supply and temperature
 set errors {}
+set drift {}
 foreach vdd {1.08 1.2 1.32} {
     foreach temp {-40 27 125} {
+        set tag [start::tag $vdd $temp]
         set value [frequency $vdd $temp $code]
-        puts [format "f_%s_mhz = %.6f" [start::tag $vdd $temp] [expr {$value * 1e-6}]]
+        puts [format "f_%s_mhz = %.6f" $tag [expr {$value * 1e-6}]]
         lappend errors [expr {100.0 * ($value / 20e6 - 1.0)}]
+
+        set toggled [toggles::measure [toggles::sort [lrange [waves $vdd $temp $code] 1 end]] $vdd]
+        set point [dict create temp $temp]
+        foreach {name key} {td delays vref_open vref_opens vref_cross vref_crosses vb vb_errors} {
+            dict set point $name [toggles::mean [dict get $toggled $key]]
+        }
+        puts [format "td_%s_ns = %.4f" $tag [expr {[dict get $point td] * 1e9}]]
+        dict set drift $tag $point
     }
+}
+
+# Drift of t_d after a straight line in temperature, and of both references from 1.2 V and 27 C
+set points {}
+dict for {tag point} $drift {
+    lappend points [dict get $point temp] [dict get $point td]
+}
+lassign [measure::line $points] intercept slope
+set residuals [lmap {temp td} $points {expr {$td - $intercept - $slope * $temp}}]
+puts [format "td_slope_ps_k = %.4f" [expr {$slope * 1e12}]]
+puts [format "td_drift_ps = %.3f" [expr {([tcl::mathfunc::max {*}$residuals] - [tcl::mathfunc::min {*}$residuals]) * 1e12}]]
+set reference [dict get $drift [start::tag 1.2 27]]
+foreach {figure names} {vref_drift_mv {vref_open vref_cross} vb_drift_mv {vb}} {
+    set worst 0.0
+    dict for {tag point} $drift {
+        foreach name $names {
+            set worst [expr {max($worst, abs([dict get $point $name] - [dict get $reference $name]))}]
+        }
+    }
+    puts [format "%s = %.4f" $figure [expr {$worst * 1e3}]]
 }
 lassign [measure::worst $errors 0.0] worst
 

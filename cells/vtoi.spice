@@ -1,13 +1,13 @@
 * V-to-I converter
 
 * Reference resistor R, 10 kOhm at 27 C
-* The rhigh section is 7.2% of R at typ. That share gives the least deviation of
-* R(T)/R(27 C) over the typ, wcs and bcs corners together, once the heads of
-* the two rppd bars (TC1 -950 ppm/K) are counted.
+* The rhigh section is about 11% of R at typ, more than the flattest R(T) needs.
+* R then falls about 100 ppm/K, which takes out the rise of the crossing-to-release
+* delay with temperature, so the whole oscillator's typical curve is flattest.
 .subckt vtoi_rref TOP BOT SUB
-xbar1 TOP bar SUB rppd w=1u l=17.8u
-xbar2 bar split SUB rppd w=1u l=17.8u
-xtc split BOT SUB rhigh w=2u l=0.9u
+xbar1 TOP bar SUB rppd w=1u l=17.05u
+xbar2 bar split SUB rppd w=1u l=17.05u
+xtc split BOT SUB rhigh w=2u l=1.39u
 .ends vtoi_rref
 
 .subckt vtoi VDD VSS VREF EN IRA IRB VB NBIAS READY

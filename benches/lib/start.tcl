@@ -151,22 +151,30 @@ proc start::waves {name vectors} {
 # Run until the clock shows periods + 2 rising edges and return the clock
 # A run too short for them is lengthened, and later runs keep the length.
 proc start::clock_run {name vdd temp code {extra {}}} {
+    return [lindex [clock_waves $name $vdd $temp $code $extra {v(clk)}] 0]
+}
+
+# The same, saving more vectors after the clock and returning every wave
+proc start::clock_waves {name vdd temp code extra vectors} {
     variable periods
     variable stop_ns
-    lassign [run $name $vdd $temp $code {v(clk)} $extra] wave
-    set edges [measure::crossings $wave [expr {$vdd / 2.0}] rise]
+    if {[lindex $vectors 0] ne "v(clk)"} {
+        error "start: the clock must be the first vector"
+    }
+    set waves [run $name $vdd $temp $code $vectors $extra]
+    set edges [measure::crossings [lindex $waves 0] [expr {$vdd / 2.0}] rise]
     if {[llength $edges] < $periods + 2 && [llength $edges] >= 2} {
         set period [expr {([lindex $edges end] - [lindex $edges 0]) / ([llength $edges] - 1)}]
         set needed [expr {[lindex $edges 0] + ($periods + 1) * $period + 10e-9}]
         set stop_ns [expr {int(ceil($needed * 1e9 / 10.0) * 10)}]
         puts "start: $name too short for $periods periods, run again to $stop_ns ns"
-        lassign [run $name $vdd $temp $code {v(clk)} $extra] wave
-        set edges [measure::crossings $wave [expr {$vdd / 2.0}] rise]
+        set waves [run $name $vdd $temp $code $vectors $extra]
+        set edges [measure::crossings [lindex $waves 0] [expr {$vdd / 2.0}] rise]
     }
     if {[llength $edges] < $periods + 2} {
         error "only [llength $edges] rising clock edges in $name"
     }
-    return $wave
+    return $waves
 }
 
 # Frequency over five periods after the first
