@@ -9,9 +9,11 @@ foreach library {measure decks start toggles} {
 }
 
 # Target of the one-point trim at 1.2 V and 27 C
-# The trim aims above or below 20 MHz by the centring offset of the typical
-# temperature curve, so that the resistor's curvature splits evenly about 20 MHz.
-set centring_pct 0.0
+# The trim aims above 20 MHz by the centring offset of the typical curve over
+# supply and temperature, so that its highest and lowest points split evenly about
+# 20 MHz. The offset is the mean of -(high + low) / 2 about the trim point, 0.17 to
+# 0.46% in eight typical mismatch samples of a `signoff sim` run of this bench.
+set centring_pct 0.36
 set target [expr {20e6 * (1.0 + $centring_pct / 100.0)}]
 
 # Run one code once, saving the sequence and both references beside the clock

@@ -139,6 +139,79 @@ Comparator slower than planned
    tail to the balance level, slowed by the gain stage's Miller capacitance. Smaller
    copies gained 0.8 ns but raised the trip shift to 1.4 to 4.8 mV. This is open.
 
+Revised sequence
+----------------
+
+Start from .ic lines drifted 7% over 300 ns
+   The .ic line on half B's gate pinned VB at 0.575 V through the closed refresh,
+   while VB runs at about 0.548 V. The bias deck now runs at the running VREF, VB
+   gets its own .ic line, VREF starts at its dip after a toggle, and the trims in
+   the gate's charge use that level. Code 64 at typical then runs within 0.3% of
+   its settled period from the first period (timing bench).
+
+Ramp and gate read after the switch's kick
+   Reading the idle ramp where REF crosses mid-supply took in the refresh switch's
+   own gate charge. The timing bench reads both where REF leaves 90% of the supply.
+
+T6 settled in 16.8 ns at slow_cold
+   The first shared rail had a 16 um pass to VREF against up to 64 units of trim.
+   It is now 64 um, and T6 settles in 2.3 ns (drvsettle, slow_cold).
+
+Crossing-to-release delay above 2 ns
+   With the new sequence the delay from the crossing to DIS is 2.55 ns, then 0.37 ns
+   to the fitted start of the ramp (timing, typical, first comparator), so the
+   comparator dominates. The resized comparator brought t_d to 2.57 ns at typical
+   (timing bench, `signoff sim`). The first stage's gain-bandwidth sets the time:
+   its output must move 100 to 150 mV past the balance at about 120 mV/ns. A smaller
+   mirror load gained 0.8 ns in the first cut but moved the trip point, and a larger
+   sink or a reversed pair were no faster. This row stays open after one attempt.
+
+Idle ramp creeps after its discharge
+   The held ramp sits about 2.5 mV up, the mirror current through the on switch,
+   and creeps by about 0.03 mV/ns for many ns after a discharge, so the ramp at the
+   refresh opening is 0.29 to 0.56 mV from the ramp at release against 0.05 mV
+   (timing bench at the three corners). The tail is in the mirror or the ramp cell,
+   not in the switch, and t_p can't absorb it within the preparation margin. This
+   row stays open after one attempt.
+
+Whole-circuit transient above 20 s
+   The shared trim rail cut trimdrv from 178 to 71 MOS and the deck from 520 to
+   324, but a 360 ns run still takes 33 to 44 s on one core (timing bench). Device
+   evaluation is about 90% of the time, and the 0.1 ns step cap sets a floor of
+   3600 time points against about 5000 taken. Gear was slower and reltol=1e-3 saved
+   about 16%. This stays open.
+
+Comparator
+----------
+
+Resistor load between the mirror's sides
+   An rppd load between out and dio, with or without a cap_cmim, was meant to make
+   the delay track R * C. The mirror halves the resistor and doubles its noise, and
+   the first-stage gain fell to about 2.6, so the gain stage's own mismatch gave
+   230 to 450 ps of trip shift. The gain stage's sink is cascoded from VB instead,
+   with no resistor.
+
+Sink took more than its share
+   The first cut's sink drew about 10% more than its share of the tail because of
+   their different drain voltages, which gave 6 to 10 mV of offset at the trip. The
+   cascode from VB holds the sink's drain at the tail's voltage, and the trip shift
+   is now 18 to 21 ps at the three corners (fgtrip).
+
+Glitch when the gain stage is armed
+   With the cascode's drain left low while disarmed, charge sharing pulled STAGE
+   down when ARM rose and TRIP glitched high. A small PMOS holds that node high
+   while disarmed.
+
+Noise at FG three times the target
+   The estimate at slow_cold is 0.21 mV against 0.065 mV (fgcomp_delay bench). In
+   that estimate 69% of the noise power at the first stage's output comes from VB,
+   that is the converter's OTA, resistors and mirror behind the replica's 6 kOhm and
+   3.75 pF. With an ideal VB the comparator alone gives about 0.12 mV, and by the
+   gm-times-time estimate 0.065 mV at a 1 ns first stage needs about 1.8 mS, some
+   145 uA in the pair, beyond the budget. The estimate refers VB to ground, although
+   VB's slow noise is common to the refresh and the crossing 25 ns later. This row
+   stays open after one attempt.
+
 Testbenches
 -----------
 
@@ -158,13 +231,20 @@ Code range quarters started unsettled
    codes early brought the three seams within 0.008% (coderange, fast_hot).
 
 Steps after a carry read from one period
-   Each code's frequency is one period in a window of 1.7 periods, taken right after
-   the code changes. At fast_hot the step into code 96, where six bits flip, reads
-   0.578% and the step into code 97 only 0.103%, while both should be near 0.34%, so
-   the first period after that carry is disturbed. VREF recovering from the change
-   in the drivers' load is the likely cause, which is not confirmed yet. The largest
-   step is overstated at such carries. Measuring each code from its own .ic start
-   is the fix, and this is open.
+   Each code's frequency was one period in a window of 1.7 periods, taken right
+   after the code changed. At fast_hot the step into code 96, where six bits flip,
+   read 0.578% and the step into code 97 only 0.103%, while both should be near
+   0.34%. The coderange bench now runs each code from its own .ic start, and the
+   stepped sweep is gone.
+
+Frequency depended on the length of the run
+   The first per-code runs measured the last five periods, and a run that had been
+   lengthened put its window later. Code 127 then read 0.56% away from code 126's
+   run (coderange, typical, first cut), because the .ic start is still settling
+   VREF's sag for the first few periods. Every frequency is now taken over the same
+   five periods after the first, whatever the run's length. The same error had
+   made the fgleak bench's 10 nA shift read 0.24% at fast_hot, and with the fixed
+   window it reads 0.035%, a tenth of the 100 nA shift as it should.
 
 Measures that feed later measures
    A .meas result cannot be used inside a later ``.meas par()``, and a ``find
