@@ -3,27 +3,29 @@
 # Active devices: name, type, w (total, um), l (um), fingers, drain, gate, source
 # The pair is split into single fingers for its common-centroid row.
 set devices {
-    m1  n 16  1    4 dio   fg    tail
-    m2  n 16  1    4 out   VB    tail
-    m3  n 16  1    4 tail  NBIAS VSS
-    m4  p 4   0.5  2 dio   dio   VDD
-    m5  p 4   0.5  2 out   dio   VDD
-    m6  p 4   0.5  2 stage out   VDD
-    m7  n 8   1    2 stage NBIAS sink
-    m8  n 2   0.13 1 sink  ARM   VSS
-    m9  p 0.5 0.13 1 stage ARM   VDD
-    m10 n 1   0.13 1 TRIP  stage VSS
-    m11 p 2   0.13 1 TRIP  stage VDD
-    m12 n 4   0.13 2 fg    REF   VB
-    m13 p 16  0.13 4 fg    REFB  VB
+    m1  n 32  1    8  dio   fg    tail
+    m2  n 32  1    8  out   VB    tail
+    m3  n 20  1    10 tail  NBIAS VSS
+    m4  p 5   0.25 10 dio   dio   VDD
+    m5  p 5   0.25 10 out   dio   VDD
+    m6  p 2   0.25 4  stage out   VDD
+    m14 n 12  1    3  armed VB    sink
+    m7  n 4   1    2  sink  NBIAS VSS
+    m8  n 4   0.13 2  stage ARM   armed
+    m15 p 0.5 0.13 1  armed ARM   VDD
+    m9  p 0.5 0.13 1  stage ARM   VDD
+    m10 n 0.5 0.13 1  TRIP  stage VSS
+    m11 p 2   0.13 1  TRIP  stage VDD
+    m12 n 4   0.13 2  fg    REF   VB
+    m13 p 16  0.13 4  fg    REFB  VB
 }
 
 # Row order, left to right, with the pair and the switches next to the array
-set nmos_row {m10 m8 m7 m3 pair m12}
-set pmos_row {m11 m9 m6 m4 m5 m13}
+set nmos_row {m10 m8 m14 m7 m3 pair m12}
+set pmos_row {m11 m9 m15 m6 m4 m5 m13}
 
 # Channel tracks, bottom to top, and the ports labelled on them
-set tracks {fg VSS VB NBIAS tail dio out stage sink ARM TRIP REF REFB VDD}
+set tracks {fg VSS VB NBIAS tail dio out stage sink armed ARM TRIP REF REFB VDD}
 set channel_ports {VSS VB NBIAS ARM TRIP REF REFB VDD}
 
 # Capacitor array: interior columns and rows, trim core, pitch
@@ -212,9 +214,9 @@ proc add_pin {net x} {
 }
 
 # Place a row of MOS devices and drop their stubs to the channel
-proc place_row {items kind} {
+proc place_row {items kind {x ""}} {
     global left_x nmos_gate_y pmos_gate_y track_y
-    set x [expr {$left_x + 1.5}]
+    if {$x eq ""} { set x [expr {$left_x + 1.5}] }
     set bottom 1e9
     set top -1e9
     foreach item $items {
@@ -288,7 +290,15 @@ proc stub {kind x y net} {
 
 # MOS rows
 lassign [place_row [row_items $nmos_row] n] nmos_end nmos_bottom nmos_top
-lassign [place_row [row_items $pmos_row] p] pmos_end pmos_bottom pmos_top
+lassign [place_row [row_items [lrange $pmos_row 0 end-1]] p] -> pmos_bottom pmos_top
+
+# Align the PMOS switch with the row end, so both halves of the refresh switch sit at fg
+set switch [lindex [row_items [lrange $pmos_row end end]] 0]
+set switch_box [dict get [mos_cell {*}[lrange $switch 1 4]] bbox]
+set switch_x [expr {$nmos_end - ([lindex $switch_box 2] - [lindex $switch_box 0]) - 1.8}]
+lassign [place_row [list $switch] p $switch_x] pmos_end switch_bottom switch_top
+set pmos_bottom [expr {min($pmos_bottom, $switch_bottom)}]
+set pmos_top [expr {max($pmos_top, $switch_top)}]
 set block_end [expr {max($nmos_end, $pmos_end)}]
 puts "fgcomp: MOS rows end at $block_end um"
 
