@@ -751,16 +751,5 @@ xcu6_62 fg T6 cap_cmim w=2u l=2u
 xcu6_63 fg T6 cap_cmim w=2u l=2u
 xcu6_64 fg T6 cap_cmim w=2u l=2u
 
-* Estimated wire loads
-xwfg fg VSS cparasitic c=20f
-xwramp RAMP VSS cparasitic c=20f
-xwth TH VSS cparasitic c=20f
-xwt0 T0 VSS cparasitic c=5f
-xwt1 T1 VSS cparasitic c=5f
-xwt2 T2 VSS cparasitic c=5f
-xwt3 T3 VSS cparasitic c=10f
-xwt4 T4 VSS cparasitic c=10f
-xwt5 T5 VSS cparasitic c=15f
-xwt6 T6 VSS cparasitic c=20f
 
 .ends fgcomp
