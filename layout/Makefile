@@ -18,7 +18,7 @@ $(BUILD)/fgcomp.gds: layout/fgcomp.tcl
 
 # Magic full rules on a flat copy, the kit's KLayout deck on one thread, then LU.b and wide-metal spacing
 layout-drc: $(BUILD)/fgcomp.gds
-	$(MAGIC) layout/drc.tcl > $(BUILD)/magic_drc.log 2>&1 || { tail -5 $(BUILD)/magic_drc.log; exit 1; }
+	$(MAGIC) layout/drc.tcl > $(BUILD)/magic_drc.log 2>&1 || { grep "^magic drc:" $(BUILD)/magic_drc.log || tail -5 $(BUILD)/magic_drc.log; exit 1; }
 	@grep "^magic drc:" $(BUILD)/magic_drc.log
 	rm -rf $(BUILD)/klayout_drc
 	$(PYTHON_EXE) $(KLAYOUT_DRC) --path=$(BUILD)/fgcomp.gds --topcell=fgcomp --run_dir=$(BUILD)/klayout_drc \

@@ -22,7 +22,10 @@ set report [open ../magic_drc.txt w]
 foreach {rule boxes} [drc listall why] {
     set count [llength $boxes]
     incr total $count
-    if {$rule ne $known} { incr unexpected $count }
+    if {$rule ne $known} {
+        incr unexpected $count
+        puts "magic drc: $count $rule"
+    }
     puts $report "$count $rule"
     foreach area [lrange $boxes 0 4] { puts $report "    $area" }
 }

@@ -233,6 +233,7 @@ proc place_row {items kind {x ""}} {
         set ox [snap $ox]
         set oy [snap $oy]
         place [dict get $info cell] $ox $oy
+        if {$name in {m1 m2} && ![info exists ::pair_x]} { set ::pair_x [expr {$ox + $bx1}] }
         set bottom [expr {min($bottom, $oy + $by1)}]
         set top [expr {max($top, $oy + $by2)}]
 
@@ -302,13 +303,22 @@ set pmos_top [expr {max($pmos_top, $switch_top)}]
 set block_end [expr {max($nmos_end, $pmos_end)}]
 puts "fgcomp: MOS rows end at $block_end um"
 
-# Substrate tie under the NMOS row and NWell tie over the PMOS row
+# Substrate tie under the NMOS row, left of the pair
 set tie_x1 [expr {$left_x - 0.3}]
 set tie_x2 [expr {$block_end - 0.5}]
 set ptap_y [expr {$nmos_bottom - 1.3}]
-rect psd $tie_x1 $ptap_y $tie_x2 [expr {$ptap_y + 0.6}]
-rect psc [expr {$tie_x1 + 0.1}] [expr {$ptap_y + 0.22}] [expr {$tie_x2 - 0.1}] [expr {$ptap_y + 0.38}]
+set pair_tie_x [expr {$pair_x - 0.6}]
+rect psd $tie_x1 $ptap_y $pair_tie_x [expr {$ptap_y + 0.6}]
+rect psc [expr {$tie_x1 + 0.1}] [expr {$ptap_y + 0.22}] [expr {$pair_tie_x - 0.2}] [expr {$ptap_y + 0.38}]
+
+# Substrate tie beside the input pair and the NMOS switch
+rect psd $pair_tie_x $ptap_y $tie_x2 [expr {$ptap_y + 0.6}]
+rect psc [expr {$pair_tie_x + 0.2}] [expr {$ptap_y + 0.22}] [expr {$tie_x2 - 0.1}] [expr {$ptap_y + 0.38}]
+
+# Rail over both substrate ties
 rect metal1 $tie_x1 [expr {$ptap_y + 0.12}] $tie_x2 [expr {$ptap_y + 0.48}]
+
+# NWell tie over the PMOS row
 set ntap_y [expr {$pmos_top + 0.8}]
 rect nsd $tie_x1 $ntap_y $tie_x2 [expr {$ntap_y + 1.0}]
 rect nsc [expr {$tie_x1 + 0.1}] [expr {$ntap_y + 0.42}] [expr {$tie_x2 - 0.1}] [expr {$ntap_y + 0.58}]
