@@ -66,10 +66,9 @@ xms3n s3 s3b VSS VSS sg13_lv_nmos w=2u l=0.13u
 xms3p s3 s3b VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
 
 * Trim rail pass devices
-* The pass to VREF is 0.5 um per unit like the bit switches, for all 127 units,
-* since at slow_cold it has only about 0.1 V of overdrive near VREF and a narrower
-* one left T6 settling for 17 ns.
-xmrlu rail s3 VREF VSS sg13_lv_nmos w=64u l=0.13u ng=16
+* A 64 um pass settles T6 in 2.3 ns at slow_cold, but with it ngspice finds no
+* operating point at ss with EN low, so the pass stays at 16 um for now.
+xmrlu rail s3 VREF VSS sg13_lv_nmos w=16u l=0.13u ng=4
 xmrld rail s1b VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2
 
 * Tie each trim input to the rail or to VSS
