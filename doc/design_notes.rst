@@ -181,6 +181,23 @@ Whole-circuit transient above 20 s
    3600 time points against about 5000 taken. Gear was slower and reltol=1e-3 saved
    about 16%. This stays open.
 
+No operating point with the wide rail pass
+   With the trim rail's pass to VREF at 64 um, ngspice found no operating point at
+   ss with EN low (gmin and source stepping both failed), so the osc, startup,
+   supply and headroom decks stopped at slow_cold. The same deck converged at tt, and
+   at ss with the pass at 16 um. Stepping the pass to 32 um, splitting 64 um into
+   four devices, adding rshunt or lowering gmin did not help. The pass is back at
+   16 um, and T6 settles 29 ns after the refresh opening at slow_cold (drvsettle),
+   which is listed. The cause is not found.
+
+Temperature slope from the delay
+   With the revised sequence the trimmed frequency at typical fell 1.7% from -40 to
+   125 C at 1.2 V, and t_d rose 2.0 to 3.2 ps/K (trim bench, typical, first run).
+   The rhigh share of R went from 7.2 to about 11%, so that R falls about 90 ppm/K
+   (resistor bench) and the ramp current rises to match. The same grid then spans
+   -0.5 to +0.2% over temperature at 1.2 V (trim bench, typical, eight samples), and
+   the resistor residual after its best line is 0.26% against 0.45%.
+
 Comparator
 ----------
 
@@ -211,6 +228,16 @@ Noise at FG three times the target
    145 uA in the pair, beyond the budget. The estimate refers VB to ground, although
    VB's slow noise is common to the refresh and the crossing 25 ns later. This row
    stays open after one attempt.
+
+Layout
+------
+
+Extracted RAMP far heavier than its estimate
+   The drawn comparator carries about 0.8 pF of wiring on RAMP, 0.4 pF of it to the
+   VSS mesh that shields FG and the rest to TH, T0 and T6, against the 20 fF
+   estimate. Run from its extracted netlist in the whole circuit, code 64 at typical
+   fell from 19.5 to 14.2 MHz (osc bench). The whole-circuit runs keep the schematic
+   until the shield is moved off RAMP or the timing capacitor is retuned.
 
 Testbenches
 -----------

@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before any circuit was drawn, by reviewers who read only the
 specification, the locked limits, the plan and the kit's model files, and who worked
 concrete cases through it by hand. Every finding below was fixed in the plan, and no
-limit was eased. The last column gives the state of the test or run that covers each
+limit was eased. Findings 11 to 15 come from the review of the revision after the
+first cut, and findings 16 to 18 from the review of an auto-zeroed refresh, which
+was dropped. The last column gives the state of the test or run that covers each
 finding in this tree: *run* (it runs in ``make check``), *pending* (it runs and its
 figure is on the pending list), or *not yet built*.
 
@@ -26,9 +28,9 @@ figure is on the pending list), or *not yet built*.
        slow_cold and fast_hot
      - coderange bench at every corner, printing the 20 MHz code; trim bench printing
        each sample's code
-     - run; 20 MHz falls at code 77 at typical, 126 at slow_cold and 17 at fast_hot, and
-       the trim chose codes 122 to 127 at slow_cold and 6 to 17 at fast_hot, which miss
-       the fix (pending)
+     - run; on the revised circuit 20 MHz falls at code 74.5 at typical, 120.2 at
+       slow_cold and 9.6 at fast_hot on the fitted law (coderange, `signoff sim` at each
+       corner), and the trim chose codes 71 to 78 in eight typical samples
    * - 2
      - C_U of 4 um2 with C_R of 1 pF puts the code-0 threshold at 0.82 V, which drives
        the mirror into triode at slow_cold for codes below 77.
@@ -69,7 +71,9 @@ figure is on the pending list), or *not yet built*.
      - rhigh share of 7 to 8%, t_d small and biased from I, production trim aimed at the
        centring offset, resistor line 0.45%
      - resistor bench printing R(T)/R(27 C) at each corner; trim bench's 125 C column
-     - run; the centring offset is not measured yet (trim target is 20 MHz)
+     - run; the rhigh share is now about 11%, which takes out the whole oscillator's
+       typical temperature slope, and the trim aims at a centring offset of 0.36%
+       measured in eight typical samples
    * - 7
      - Discharge switch leakage rises about 140 times to 125 C and drops the frequency
        up to 0.36% there.
@@ -82,7 +86,8 @@ figure is on the pending list), or *not yet built*.
      - blocks trim_step
      - N - 127 = 212 and DNL under 0.06 LSB from code 112 up (common-centroid array)
      - coderange at every corner, on the schematic and again on the extracted fgcomp
-     - run on the schematic; extracted not yet built
+     - run on the schematic, largest step 0.42 to 0.45% at the three corners; the
+       extracted comparator is signed off alone but not yet run in the whole circuit
    * - 9
      - The CI time left out the fault reruns and the model bench, and cycle counting on
        transistors needs about 140 us a run.
@@ -98,3 +103,70 @@ figure is on the pending list), or *not yet built*.
      - wide pass devices
      - drvsettle bench at slow_cold, settling within the blanking delay
      - run
+   * - 11
+     - Start-up deadlock in the revised sequence. At READY half A only opens its
+       discharge switch, but A was never prepared, so its ramp climbs to the mirror's
+       limit and never trips.
+     - blocks startup at every corner
+     - on every EN rise, once READY is high, both halves prepare with both ramps held,
+       and only then is half A released; .ic starts begin in that state
+     - startup bench at every corner, also from EN after EN was low for one period
+     - run; startup at typical, slow_cold and fast_hot after the first EN rise and again after EN was low for 50 ns (0.46 and 0.46 us at typical, 0.59 and 0.56 us at slow_cold, 0.37 and 0.38 us at fast_hot, `signoff sim` of the startup bench)
+   * - 12
+     - The refresh captures FG while the ramp may still be discharging. A ramp 2.6 mV
+       above its held level at the refresh opening makes the clock 0.45% slow at 125 C.
+     - blocks trimmed_frequency at fast_hot if the switch shrinks
+     - the refresh opens only after the ramp has settled within 0.05 mV of its held level
+     - timing bench printing the ramp at the refresh opening less the ramp at release,
+       codes 0 and 127, at every corner
+     - pending; the refresh opens 7.7 to 11.9 ns after the toggle, but the held ramp creeps 0.25 to 0.56 mV against 0.05 mV (timing bench)
+   * - 13
+     - A follower that settles the drivers' VREF within 0.2 mV after each step needs
+       0.2 mA or more, and a starved copy drifts about 1% with temperature.
+     - blocks supply_current or trimmed_frequency
+     - the requirement is on drift: at a fixed code and corner, VREF at the drivers moves
+       0.2 mV or less and VB 0.1 mV or less over supply and temperature, at the refresh
+       opening and at the crossing
+     - trim bench printing both drifts over its grid of supply and temperature
+     - pending; VREF drifts 1.06 to 1.44 mV and VB 0.52 to 0.65 mV at typical (trim bench, eight samples), and no redesign of the references has been tried yet
+   * - 14
+     - With t_d of 1.3 ns and C_TH of 325 units, N - 127 is 210.6 at slow_cold, and with
+       0.06 LSB of DNL the step into 127 is 0.503%. A step taken from two frequencies
+       with 0.05% of numerical error each is known only to about 0.1 points.
+     - blocks trim_step at slow_cold
+     - t_d of 1.6 to 2.0 ns, C_TH of 329 units, steps measured with 0.005% or less of
+       numerical error
+     - coderange bench at every corner printing N - 127 from the fitted law and the
+       numerical error of the top step
+     - run; C_TH of 329 units gives N - 127 of 230 at typical, 217 at slow_cold and 241 at fast_hot, the largest step is 0.45% or less, and the top step's numerical error is 0.0034% or less (coderange, `signoff sim` at each corner); t_d is 2.57 ns at typical, above 2.0 ns (pending)
+   * - 15
+     - The CI budget overruns on the plan's own figures, about 38 minutes on 8 cores and
+       150 on 2, past the 120 minute stop.
+     - breaks the 30 minute aim, and CI would not land on 2 cores
+     - 20 s for a 360 ns transient, .ic lines on every slow node, about 170 core-minutes
+     - .ci/run printing its wall time and CPU minutes; timing bench printing the time of
+       one 360 ns transient
+     - pending; the shared trim rail cut the deck from 520 to 324 MOS, but a 360 ns run takes 33 to 62 s (timing bench)
+   * - 16
+     - An auto-zeroed refresh taken from the first stage's output gives a loop gain of
+       about +19 (positive feedback), and taken from the gain stage about 35 degrees of
+       phase margin.
+     - blocks every frequency row
+     - the option is dropped, and FG stays refreshed from VB
+     - none needed
+     - closed by the choice; fgcomp refreshes FG from VB
+   * - 17
+     - In unity feedback the stored level sits off the gain stage's trip level by
+       (VDD - VSG - VB)/(A + 1), 12 mV at FG from 1.08 to 1.32 V.
+     - blocks trimmed_frequency and comparator_trip_shift
+     - the option is dropped, and the gain stage keeps the PMOS copy of the mirror load
+     - fgtrip bench over supply and temperature
+     - run; the trip shift is 18 to 21 ps at the three corners (fgtrip)
+   * - 18
+     - The feedback loop's time constant of 4 to 5.3 ns leaves 1.2 to 2.2 mV of the last
+       overshoot in the stored level within t_p, about 0.55% at 125 C.
+     - blocks trimmed_frequency at 125 C, or supply_current
+     - the option is dropped, and the dominant mismatch term is cut by device area
+     - trim bench with 10 samples printing the chosen codes; an own run with mismatch in
+       one block at a time
+     - pending; the input pair is 32 um2 a side, and the run that draws mismatch in one block at a time (make mismatch-blocks) is written but not run yet

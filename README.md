@@ -31,10 +31,15 @@ which swaps the two halves. CLK is the latch, buffered.
                                       +---------+
 ```
 
-In the idle half each floating gate is refreshed to VB while its threshold input sits at
-VREF and its trim inputs at VSS. At the start of the active half the refresh opens, the
-threshold input falls to VSS, each trim input whose bit is set rises to VREF, and the ramp
-is released. The comparator trips when the gate returns to VB, at
+Each half prepares its floating gate while it is idle. At the toggle the half that goes
+idle holds its ramp at zero, returns its threshold input to VREF and its trim inputs to
+VSS, and refreshes its gate to VB. After a delay t_p, set by a current from I, the refresh
+opens, the threshold input falls to VSS, each trim input whose bit is set rises to VREF
+through a rail shared by the seven bits, and the gain stage is armed. The half that goes
+active only releases its ramp, so the crossing-to-release delay t_d is the comparator,
+the latch and the discharge switch's driver. The latch takes a trip only from the active
+half, and only once the idle half is prepared. After EN rises, both halves prepare before
+half A is released. The comparator trips when the gate returns to VB, at
 
     C_R * V_ramp = VREF * (C_TH - code * C_U)
 
@@ -86,14 +91,17 @@ prints.
 
 ## Using it
 
-You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45, Tcl 8.6 with tcltest, GNU make
-and the sign-off command `signoff`. The project does not build `signoff`; it is a tool
+You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45, Tcl 8.6 with tcltest, GNU make,
+Magic, netgen, a Python with the klayout module in `$PYTHON_EXE`, and the sign-off command
+`signoff`. The project does not build `signoff`; it is a tool
 that the project needs, and only a run whose last line is SIGNOFF PASS is signed off.
 
 | Command | What it does |
 |---|---|
 | `make sim` | runs the whole oscillator at typical, code 64, and prints its frequency |
-| `make check` | runs the script tests, then `signoff run` on every configuration in `signoff/` |
+| `make check` | runs the script tests, draws and checks the comparator, then runs `signoff run` on every configuration in `signoff/` |
+| `make layout` | draws fgcomp in Magic (`layout/fgcomp.tcl`), runs Magic DRC, the kit's KLayout deck, the own checks of rules LU.b and wide-metal spacing (`layout/rules.tcl`) and netgen LVS, and extracts it with capacitance, all under `build/layout/` |
+| `make mismatch-blocks` | draws mismatch in one block at a time at typical and prints each block's frequency spread, outside CI |
 | `make pending` | prints the open items |
 
 `.ci/run` installs the system packages that the tests use and then runs `make check`.
