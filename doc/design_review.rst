@@ -95,7 +95,7 @@ figure is on the pending list), or *not yet built*.
      - period by interpolated crossings over five periods from .ic starts; cycle counting
        on the model
      - one trim run timed with signoff sim; the whole sign-off timed in CI
-     - run; the last CI run took 64 minutes on 8 cores and 488 core-minutes, against
+     - run; the last CI run took 46 minutes on 8 cores and 352 core-minutes, against
        the 30 minute aim (pending)
    * - 10
      - The NMOS pass devices to VREF have about 0.1 V of overdrive at slow_cold.
@@ -146,7 +146,7 @@ figure is on the pending list), or *not yet built*.
      - 20 s for a 360 ns transient, .ic lines on every slow node, about 170 core-minutes
      - .ci/run printing its wall time and CPU minutes; timing bench printing the time of
        one 360 ns transient
-     - pending; the shared trim rail cut the deck from 520 to 324 MOS, but a 360 ns run takes 33 to 62 s (timing bench)
+     - pending; the shared trim rail cut the deck from 520 to 324 MOS, but a 360 ns run takes 33 to 62 s (timing bench), and the last CI run took 46 minutes and 352 core-minutes
    * - 16
      - An auto-zeroed refresh taken from the first stage's output gives a loop gain of
        about +19 (positive feedback), and taken from the gain stage about 35 degrees of

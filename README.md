@@ -61,30 +61,41 @@ and the top cell `andolin`.
 
 | Row | Limit | typical | slow_cold | fast_hot | State |
 |---|---|---|---|---|---|
-| oscillation_typical, frequency at code 64 | 18 to 22 MHz | 19.16 MHz | 15.85 MHz | 22.82 MHz | met at typical |
+| oscillation_typical, frequency at code 64 | 18 to 22 MHz | 19.58 MHz | | | met |
 | oscillation, output swing | at least 90% | 106% | 109% | 104% | met |
-| startup, first full-swing edge after EN | at most 1.5 us | 0.45 us | 0.57 us | 0.37 us | met |
-| supply_current | at most 700 uA | 425 uA | | | met |
-| vtoi_stability, phase margin | at least 45 deg | 70.3 deg | 72.3 deg | 68.2 deg | met |
+| startup, first full-swing edge after EN | at most 1.5 us | 0.46 us | 0.59 us | 0.37 us | met |
+| supply_current | at most 700 uA | 424 uA | | | met |
+| vtoi_stability, phase margin | at least 45 deg | 70.3 deg | 72.2 deg | 68.5 deg | met |
 | vtoi_startup, settling to 1% | at most 1.5 us | 0.14 us | 0.19 us | 0.11 us | met |
-| duty_cycle, 10 samples | 47 to 53% | 49.50 to 50.69% | 49.46 to 50.73% | 49.29 to 50.74% | met on the schematic; the row asks for the extracted comparator |
-| code_range_low, lowest frequency | at most 20 MHz | 15.95 MHz | 13.11 MHz | 19.18 MHz | met |
-| code_range_high, highest frequency | at least 20 MHz | 23.99 MHz | 20.09 MHz | 28.20 MHz | met |
-| code nearest 20 MHz | | 77 | 126 | 17 | |
-| trim_step, largest step | at most 0.5% | 0.61% | 0.57% | 0.58% | pending |
-| trimmed_frequency, 10 samples | at most 2% | 1.62 to 2.44% (codes 74 to 85) | 1.98 to 4.70% (codes 122 to 127) | 1.68 to 2.29% (codes 6 to 17) | pending |
-| period_jitter, estimate | at most 25 ps | 69.3 ps | 94.4 ps | 65.9 ps | pending |
-| fgleak, 100 nA on each gate / 5 fC at each refresh | at most 0.15% | | 0.64% / 0.61% | 0.57% / 0.72% | pending |
-| comparator trip shift over supply and temperature | at most 50 ps | 60.8 ps | 152 ps | 44.1 ps | pending |
-| resistor residual after the best line | at most 0.45% | 0.23% | 0.24% | 0.23% | met |
+| duty_cycle, 10 samples | 47 to 53% | 48.98 to 51.09% | 48.97 to 51.05% | 48.95 to 51.09% | met on the schematic; the row asks for the extracted comparator |
+| code_range_low, lowest frequency | at most 20 MHz | 15.98 MHz | 13.13 MHz | 19.56 MHz | met |
+| code_range_high, highest frequency | at least 20 MHz | 24.71 MHz | 20.75 MHz | 29.71 MHz | met |
+| trim_step, largest step | at most 0.5% | 0.42% | 0.46% | 0.40% | met |
+| code of 20 MHz on the fitted law | 73 within 3, 4 from either end | 71.8 | 118.5 | 7.7 | met |
+| N - 127 on the fitted law | at least 214 | 232 | 218 | 244 | met |
+| trimmed_frequency, 10 samples | at most 2% | 0.99 to 1.74% | 1.65 to 2.98% | 0.79 to 1.41% | pending (slow_cold) |
+| period_jitter, estimate | at most 25 ps | 80.8 ps | 87.1 ps | 67.2 ps | pending |
+| crossing-to-release delay t_d | at most 2.0 ns | 2.57 ns | | | pending |
+| preparation margin at code 127 | at least 3 ns | 6.8 ns | 6.4 ns | 8.2 ns | met |
+| ramp settling at the refresh opening | at most 0.05 mV | 0.29 mV | 0.46 mV | 0.25 mV | pending |
+| t_d drift after the temperature line, 10 samples | at most 75 ps | 172 to 199 ps | 128 to 170 ps | 164 to 184 ps | pending |
+| VREF drift at the drivers, 10 samples | at most 0.2 mV | 1.11 to 1.47 mV | 1.14 to 1.81 mV | 1.10 to 1.45 mV | pending |
+| VB drift at the crossing, 10 samples | at most 0.1 mV | 0.52 to 0.66 mV | 0.69 to 0.83 mV | 0.29 to 0.43 mV | pending |
+| comparator trip shift over supply and temperature | at most 50 ps | 19.2 ps | 17.8 ps | 20.7 ps | met |
+| comparator noise at FG, estimate | at most 0.065 mV | | 0.206 mV | | pending |
+| fgleak, shift at the refresh switch's own leakage | at most 0.15% | | 0.0001% | 0.017% | met |
+| fgleak, 5 fC at each refresh opening | at most 0.15% | | 0.65% | 0.82% | pending |
+| driver settling margin | at least 0 ns | 1.48 ns | -11.75 ns | 1.78 ns | pending (slow_cold) |
+| resistor residual after the best line | at most 0.45% | 0.26% | 0.27% | 0.25% | met |
+| fgcomp alone, extracted: trip shift | at most 50 ps | 19.2 ps | 17.8 ps | 20.7 ps | met, SIGNOFF PASS |
 
-Every figure in this table comes from the schematic, in one run of `.ci/run` on a clean
-clone of the tree that added the 0.1 ns step cap and the code range in quarters. The
-frequency at code 64 is printed by the osc bench at every corner, and only the typical
-figure is held to a limit. The largest step is taken from one period right after each
-code change, which overstates the steps after carries that flip several bits (Design
-notes, "Steps after a carry read from one period"). The jitter figures are estimates
-from .noise, not transient noise simulations.
+Every figure in this table comes from one run of `.ci/run` on a clean clone of the tree
+that added the revised sequence, the resized comparator and the drawn comparator. The
+whole-circuit rows come from the schematic. The comparator is drawn and signed off alone
+on its extracted netlist (the last row), but the whole-circuit runs keep its schematic
+until the wiring on RAMP is reduced (Design notes, "Extracted RAMP far heavier than its
+estimate"). The jitter and noise figures are estimates from .noise, not transient noise
+simulations.
 
 The rows not met, and every part not built yet, are listed in `signoff/pending`, which CI
 prints.
@@ -106,9 +117,8 @@ that the project needs, and only a run whose last line is SIGNOFF PASS is signed
 
 `.ci/run` installs the system packages that the tests use and then runs `make check`.
 It prints its wall time and the CPU time of every process that it ran. The last run took
-3814 s (64 minutes) on 8 cores and 488 core-minutes, against an aim of 30 minutes and
-about 200 core-minutes, and the run before it on the same tree less its documents
-took 4604 s and 594 core-minutes with the same figures. The trim bench, with 30 runs of about 13 transients each, takes
+2734 s (46 minutes) on 8 cores and 352 core-minutes, against an aim of 30 minutes and
+about 200 core-minutes. The trim bench, with 30 runs of about 12 transients each, takes
 most of it.
 
 ## Scripts
