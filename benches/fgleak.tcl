@@ -16,12 +16,7 @@ set code 64
 # crossing, so both ends of that span are taken and the larger current kept.
 puts "fgleak: refresh switch leakage"
 set deck [join [list [decks::preamble "Refresh switch leakage" $vdd $temp] \
-    "VDD vdd 0 {vdd}" \
-    "VREFIN vrefin 0 {vref}" \
-    "RREF vrefin vref 1k" \
-    "XBIAS vdd 0 vref vdd ira irb vb nbias ready vtoi" \
-    "VRA ira 0 0.3" \
-    "VRB irb 0 0.3" \
+    {*}[decks::bias] \
     "XCOMP vdd 0 0 0 0 0 0 0 0 0 0 vb nbias 0 vdd vdd trip fgcomp" \
     "* FG is held by this source from VB, and every current it gives is leakage" \
     "VFG xcomp.fg vb dc 0" \

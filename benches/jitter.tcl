@@ -44,12 +44,7 @@ puts [format "output_slope_mv_ns = %.4f" [expr {$output_slope * 1e-6}]]
 puts "jitter: comparator noise"
 set deck [join [list [decks::preamble "Comparator noise at balance" $vdd $temp] \
     ".option sparse" \
-    "VDD vdd 0 {vdd}" \
-    "VREFIN vrefin 0 {vref}" \
-    "RREF vrefin vref 1k" \
-    "XBIAS vdd 0 vref vdd ira irb vb nbias ready vtoi" \
-    "VRA ira 0 0.3" \
-    "VRB irb 0 0.3" \
+    {*}[decks::bias] \
     "XCOMP vdd 0 0 0 0 0 0 0 0 0 0 vb nbias 0 vdd vdd trip fgcomp" \
     "* FG is held by this source, its DC path for the sweep and the noise run" \
     "VFG xcomp.fg 0 dc 0.5 ac 1" \

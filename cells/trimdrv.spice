@@ -61,7 +61,7 @@ xms3na s3b pr s3_s VSS sg13_lv_nmos w=1u l=0.13u
 xms3nb s3_s s2 VSS VSS sg13_lv_nmos w=1u l=0.13u
 xms3pa s3b pr VDD VDD sg13_lv_pmos w=1u l=0.13u
 xms3pb s3b s2 VDD VDD sg13_lv_pmos w=1u l=0.13u
-* drives the 64 um rail pass device
+* kept at the size for a 64 um pass while the operating-point fault below is open
 xms3n s3 s3b VSS VSS sg13_lv_nmos w=2u l=0.13u
 xms3p s3 s3b VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
 

@@ -23,7 +23,9 @@ layout-drc: $(BUILD)/fgcomp.gds
 	rm -rf $(BUILD)/klayout_drc
 	$(PYTHON_EXE) $(KLAYOUT_DRC) --path=$(BUILD)/fgcomp.gds --topcell=fgcomp --run_dir=$(BUILD)/klayout_drc \
 	    --mp=1 --no_density > $(BUILD)/klayout_drc.log 2>&1
-	@count=$$(cat $(BUILD)/klayout_drc/*.lyrdb | grep -c "<item>"); \
+	@reports=$$(ls $(BUILD)/klayout_drc/*.lyrdb 2>/dev/null | wc -l); \
+	    test $$reports -ge 1 || { echo "klayout drc: no report written"; exit 1; }; \
+	    count=$$(cat $(BUILD)/klayout_drc/*.lyrdb | grep -c "<item>"); \
 	    echo "klayout drc: $$count violations"; test $$count -eq 0
 	PYTHON_EXE=$(PYTHON_EXE) tclsh layout/rules.tcl $(BUILD)/fgcomp.gds > $(BUILD)/rules.txt || { cat $(BUILD)/rules.txt; exit 1; }
 	@tail -1 $(BUILD)/rules.txt

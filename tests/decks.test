@@ -55,4 +55,9 @@ test run-all-error {one broken deck among several fails the whole run} -body {
     list $status [string match {decks: ngspice*broken*} $message]
 } -result {1 1} -output {*} -match glob
 
+test bias-lines {the converter's bias deck lines hold its supply, reference and instance} -body {
+    set lines [decks::bias]
+    list [llength $lines] [lindex $lines 0] [expr {[lsearch -glob $lines "XBIAS *vtoi"] >= 0}]
+} -result {6 {VDD vdd 0 {vdd}} 1}
+
 cleanupTests

@@ -99,6 +99,18 @@ proc decks::value {log name} {
     return $found
 }
 
+# Supplies, reference through 1 kOhm and the V-to-I converter enabled alone
+# Both ramp outputs go into 0.3 V sources, about the middle of a ramp.
+proc decks::bias {} {
+    return [list \
+        "VDD vdd 0 {vdd}" \
+        "VREFIN vrefin 0 {vref}" \
+        "RREF vrefin vref 1k" \
+        "XBIAS vdd 0 vref vdd ira irb vb nbias ready vtoi" \
+        "VRA ira 0 0.3" \
+        "VRB irb 0 0.3"]
+}
+
 # Supplies, reference through 1 kOhm, enable held high and the code through drivers
 proc decks::stimulus {code} {
     return [join [list \
