@@ -2,8 +2,8 @@
 
 * Reference resistor R, 10 kOhm at 27 C
 * The rhigh section is about 11% of R at typ, more than the flattest R(T) needs.
-* R then falls about 100 ppm/K, which takes out the rise of the crossing-to-release
-* delay with temperature, so the whole oscillator's typical curve is flattest.
+* R then falls about 90 ppm/K, which takes out part of the rise of the
+* crossing-to-release delay with temperature.
 .subckt vtoi_rref TOP BOT SUB
 xbar1 TOP bar SUB rppd w=1u l=17.05u
 xbar2 bar split SUB rppd w=1u l=17.05u

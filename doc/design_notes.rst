@@ -194,9 +194,11 @@ Temperature slope from the delay
    With the revised sequence the trimmed frequency at typical fell 1.7% from -40 to
    125 C at 1.2 V, and t_d rose 2.0 to 3.2 ps/K (trim bench, typical, first run).
    The rhigh share of R went from 7.2 to about 11%, so that R falls about 90 ppm/K
-   (resistor bench) and the ramp current rises to match. The same grid then spans
-   -0.5 to +0.2% over temperature at 1.2 V (trim bench, typical, eight samples), and
-   the resistor residual after its best line is 0.26% against 0.45%.
+   (resistor bench) and the ramp current rises with temperature. At 1.2 V the ten
+   typical samples then move -0.19 to +0.32% at -40 C and -0.49 to -1.39% at 125 C
+   about the trim point (trim bench, typical, `signoff sim` before the last CI run),
+   so only part of the slope is taken out. The resistor residual after its best line
+   is 0.26% against 0.45%.
 
 Comparator
 ----------

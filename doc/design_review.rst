@@ -71,9 +71,10 @@ figure is on the pending list), or *not yet built*.
      - rhigh share of 7 to 8%, t_d small and biased from I, production trim aimed at the
        centring offset, resistor line 0.45%
      - resistor bench printing R(T)/R(27 C) at each corner; trim bench's 125 C column
-     - run; the rhigh share is now about 11%, which takes out the whole oscillator's
-       typical temperature slope, and the trim aims at a centring offset of 0.36%
-       measured in eight typical samples
+     - run; the rhigh share is now about 11%, which takes out part of the whole
+       oscillator's typical temperature slope (125 C still reads 0.5 to 1.4% low at
+       1.2 V), and the trim aims at a centring offset of 0.36% measured in eight
+       typical samples
    * - 7
      - Discharge switch leakage rises about 140 times to 125 C and drops the frequency
        up to 0.36% there.
