@@ -3,7 +3,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TCLSH ?= tclsh
 
-.PHONY: all sim test check signoff pending lock clean mismatch-blocks layout
+.PHONY: all sim test check signoff pending lock clean mismatch-blocks crossings layout
 
 all: check
 
@@ -24,9 +24,21 @@ signoff:
 	    signoff run $$config || status=1; \
 	done; exit $$status
 
-# Draw mismatch in one block at a time at typical, outside CI
+# Draw mismatch in one block at a time at typical, outside CI, in two runs at once
 mismatch-blocks:
-	$(TCLSH) benches/mismatch_blocks.tcl 10
+	mkdir -p build/mismatch_blocks
+	$(TCLSH) benches/mismatch_blocks.tcl 10 fgcomp ramp vtoi > build/mismatch_blocks/first.log 2>&1 & \
+	$(TCLSH) benches/mismatch_blocks.tcl 10 trimdrv latch > build/mismatch_blocks/second.log 2>&1; \
+	status=$$?; wait $$! || status=1; cat build/mismatch_blocks/first.log build/mismatch_blocks/second.log; exit $$status
+
+# Run every block's own benches at the crossed corners, outside CI
+CROSSINGS := cross_slow_cold_high,cross_fast_hot_low,cross_ss_bcs,cross_ff_wcs
+CROSSING_BENCHES := vtoi_loop vtoi_start resistor rampleak fgtrip fgcomp_delay latch drvsettle fghalf
+crossings:
+	@status=0; for bench in $(CROSSING_BENCHES); do \
+	    signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) -j 2 \
+	        --out build/crossings/$$bench || status=1; \
+	done; exit $$status
 
 # Print the open items
 pending:

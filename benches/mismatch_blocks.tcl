@@ -7,24 +7,41 @@ foreach library {measure decks start} {
     source [file join $root benches lib $library.tcl]
 }
 
-set blocks {vtoi ramp fgcomp latch trimdrv}
+set cells {vtoi ramp fgcomp latch trimdrv}
 set samples [expr {[llength $argv] > 0 ? [lindex $argv 0] : 10}]
+set blocks [expr {[llength $argv] > 1 ? [lrange $argv 1 end] : $cells}]
+foreach block $blocks {
+    if {$block ni $cells} {
+        puts stderr "mismatch_blocks: no block $block"
+        exit 1
+    }
+}
 set code 64
-set folder [file join $root build mismatch_blocks]
+
+# Give each set of blocks its own run folder, so that two can run at once
+set folder [file join $root build mismatch_blocks [join $blocks _]]
 file mkdir $folder
 set pdk [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
 
-# Keep ngspice on one thread, as signoff does
+# Keep ngspice on one thread and load the kit's compact models, as signoff does
 set handle [open [file join $folder .spiceinit] w]
 puts $handle "set num_threads=1\nset ng_nomodcheck\nset numdgt=10"
+set models [lsort [glob -nocomplain -directory [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi] *.osdi]]
+if {[llength $models] == 0} {
+    puts stderr "mismatch_blocks: no compact models under PDK_ROOT"
+    exit 1
+}
+foreach model $models {
+    puts $handle "osdi '$model'"
+}
 close $handle
 
 # Write the leaf cells with mismatch switched off outside one block
 # mm_ok=0 on a kit device takes it out of the mismatch draw.
 proc netlist {path keep} {
-    global root blocks
+    global root cells
     set handle [open $path w]
-    foreach block $blocks {
+    foreach block $cells {
         set source [open [file join $root cells $block.spice] r]
         foreach line [split [read $source] \n] {
             if {$block ne $keep && [regexp {^\s*x\S*\s.*\s(sg13_lv_nmos|sg13_lv_pmos|cap_cmim|rppd|rhigh)\s} $line]} {
@@ -59,7 +76,7 @@ foreach block $blocks {
             ".lib $pdk/cornerHBT.lib hbt_typ_mismatch" \
             ".lib $pdk/cornerDIO.lib dio_tt" \
             ".include $pdk/sg13g2_bondpad.lib" \
-            ".option seed=$seed method=gear reltol=1e-4" \
+            ".option seed=$seed method=gear reltol=1e-4 noopiter" \
             ".param vref=0.4"] \n]
         close $handle
         set env(SIGNOFF_HEADER) $header

@@ -186,9 +186,17 @@ No operating point with the wide rail pass
    ss with EN low (gmin and source stepping both failed), so the osc, startup,
    supply and headroom decks stopped at slow_cold. The same deck converged at tt, and
    at ss with the pass at 16 um. Stepping the pass to 32 um, splitting 64 um into
-   four devices, adding rshunt or lowering gmin did not help. The pass is back at
-   16 um, and T6 settles 29 ns after the refresh opening at slow_cold (drvsettle),
-   which is listed. The cause is not found.
+   four devices, adding rshunt or lowering gmin did not help. The pass went back to
+   16 um, and T6 settles 29 ns after the refresh opening at slow_cold (drvsettle).
+   The latch bench then stopped the same way at ss, 1.32 V and -40 C in the crossing
+   runs, with every node NaN, and dropping any one of its three load capacitors let
+   it converge. Both decks converge when the operating point skips its first direct
+   Newton iteration (option noopiter), or with a stricter pivot ratio (pivrel of
+   1e-2), while KLU, a lower pivot tolerance alone and gmin did not help the
+   whole-circuit deck. The direct iteration ends in NaN at ss and cold, and ngspice
+   starts gmin and source stepping from that state, so both fail. Every
+   configuration now sets noopiter, which leaves the transient's own solves as
+   they were.
 
 Temperature slope from the delay
    With the revised sequence the trimmed frequency at typical fell 1.7% from -40 to
@@ -230,6 +238,33 @@ Noise at FG three times the target
    145 uA in the pair, beyond the budget. The estimate refers VB to ground, although
    VB's slow noise is common to the refresh and the crossing 25 ns later. This row
    stays open after one attempt.
+
+Mismatch and crossings
+----------------------
+
+Spread before trim set by two offsets
+   With mismatch drawn in one block at a time (``make mismatch-blocks``, 10 samples
+   a block at typical, code 64), the frequency spread is 0.66% (one sigma) for
+   fgcomp and 0.54% for vtoi, against 0.04% for trimdrv and 0.02% each for ramp and
+   latch. Together they give about 0.85%, or some 2.6% and 6 codes at three sigma,
+   which the code range must hold on top of the corners. In fgcomp the pair and its
+   mirror load give about 1 mV at FG, while the array's ratios of some 300 units
+   give a few hundredths of a percent. In vtoi the OTA's 10 x 1 um input pair gives
+   about 2 mV against the 0.4 V of VREF. The trim takes both out at 1.2 V and 27 C,
+   so they cost code range rather than trimmed error. Enlarging both pairs is the
+   next step, and the comparator's pair is bounded by the load it adds to FG.
+
+Crossed corners
+   Every block bench ran at four crossed corners (``make crossings``): ss with wcs
+   passives at -40 C and 1.32 V, ff with bcs passives at 125 C and 1.08 V, ss with
+   bcs passives at -40 C and 1.08 V, and ff with wcs passives at 125 C and 1.32 V.
+   The trip shift (17.8 to 20.7 ps), the ramp switch leakage, the resistor residual
+   (0.25 to 0.27%), the converter's phase margin (68.6 to 72.4 degrees) and start-up
+   (0.13 to 0.16 us) held at all four. The comparator noise (0.17 to 0.28 mV) and the
+   driver settling (-9.98 ns with ss transistors and bcs passives) missed there as at
+   the listed corners. The latch bench found no operating point at ss, 1.32 V and
+   -40 C until the operating point skipped its direct Newton iteration (see the note
+   on the wide rail pass), and then held its states at all four.
 
 Layout
 ------
