@@ -279,6 +279,17 @@ Extracted RAMP far heavier than its estimate
 Testbenches
 -----------
 
+Step bench read the references' memory
+   The first half-circuit step bench changed the code in every period and read steps
+   of 0.8 to 8% instead of about 0.4%. FG's level at each release moved by 1.2 to
+   1.6 mV for one code against the 0.53 mV of the capacitor law, because VB's
+   stand-in (10 pF behind some 6 kOhm) and the single reservoir on VREF carried the
+   previous code's charge into the next period, and the ramp ran on to VDD in the
+   long active half. The bench now holds each code for two periods and measures the
+   second, stops the ramp current once TRIP rises, and takes VREF and VB from ideal
+   sources, so that it shows the array and the comparator. Its 10 mismatch samples
+   at typical gave largest steps of 0.43 to 0.48% (fgstep).
+
 Duty run too short at slow_cold
    The duty bench ran 360 ns from its .ic lines and needs seven rising edges, which
    a period of 63 ns at slow_cold, and three of the typical mismatch samples, did
