@@ -113,6 +113,7 @@ that the project needs, and only a run whose last line is SIGNOFF PASS is signed
 | `make check` | runs the script tests, draws and checks the comparator, then runs `signoff run` on every configuration in `signoff/` |
 | `make layout` | draws fgcomp in Magic (`layout/fgcomp.tcl`), runs Magic DRC, the kit's KLayout deck, the own checks of rules LU.b and wide-metal spacing (`layout/rules.tcl`) and netgen LVS, and extracts it with capacitance, all under `build/layout/` |
 | `make mismatch-blocks` | draws mismatch in one block at a time at typical and prints each block's frequency spread, outside CI |
+| `make crossings` | runs every block's own benches at four crossed corners (`benches/crossings.toml`), outside CI |
 | `make pending` | prints the open items |
 
 `.ci/run` installs the system packages that the tests use and then runs `make check`.
