@@ -61,14 +61,12 @@ xms3na s3b pr s3_s VSS sg13_lv_nmos w=1u l=0.13u
 xms3nb s3_s s2 VSS VSS sg13_lv_nmos w=1u l=0.13u
 xms3pa s3b pr VDD VDD sg13_lv_pmos w=1u l=0.13u
 xms3pb s3b s2 VDD VDD sg13_lv_pmos w=1u l=0.13u
-* kept at the size for a 64 um pass while the operating-point fault below is open
 xms3n s3 s3b VSS VSS sg13_lv_nmos w=2u l=0.13u
 xms3p s3 s3b VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
 
 * Trim rail pass devices
-* A 64 um pass settles T6 in 2.3 ns at slow_cold, but with it ngspice finds no
-* operating point at ss with EN low, so the pass stays at 16 um for now.
-xmrlu rail s3 VREF VSS sg13_lv_nmos w=16u l=0.13u ng=4
+* The pass is wide so that T6 settles within 3 ns of ARM at slow_cold.
+xmrlu rail s3 VREF VSS sg13_lv_nmos w=64u l=0.13u ng=16
 xmrld rail s1b VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2
 
 * Tie each trim input to the rail or to VSS

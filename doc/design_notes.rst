@@ -208,6 +208,30 @@ Temperature slope from the delay
    so only part of the slope is taken out. The resistor residual after its best line
    is 0.26% against 0.45%.
 
+References
+----------
+
+Reservoir sampled at the toggle, not kept
+   VREF at the drivers moves 1.10 to 1.81 mV over supply and temperature against
+   0.2 mV (vref_drift, last CI run), since TH follows VREF until the refresh opens
+   at t_p and the rail draws its charge at t_p, so both are read on a recovery
+   timed by t_p, which moves about 0.9 ns with supply. The first attempt gave each
+   trimdrv its own 10 pF reservoir behind a pass closed only while the half is
+   active, shared it with TH at the toggle (k = 0.81 of the sample, with C_TH at
+   372 units) and raised the rail from the isolated reservoir, so that VREF is
+   drawn and sampled only at toggles. The drift did not fall (1.73 to 1.77 mV, trim
+   bench, typical, 2 samples, read as TH over k at the opening). TH moved with
+   supply because its hold let go 420 ps after the toggle at 1.08 V and 279 ps at
+   1.32 V while the ramp's discharge moved FG, and the sample rose 1.4 mV from 1.08
+   to 1.32 V because the pass's resistance adds to the 1 kOhm. The trimmed error
+   fell to 0.62 to 0.76% at typical, but one code took 12% longer (0.196 against
+   0.174 ns), because the trims sat at the depleted reservoir's level until the
+   release, so N - 127 fell to 196.5 and the largest step rose to 0.549% at
+   slow_cold (coderange), which breaks trim_step. Sharing 8 ns after the toggle, once
+   FG sat on VB, moved VB by 93 mV instead. The circuit went back to one reservoir on
+   VREF. A sample for the rail apart from the threshold's, and a TH share that ends
+   at a fixed point of the ramp's discharge, are the next things to try.
+
 Comparator
 ----------
 
