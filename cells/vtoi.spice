@@ -55,6 +55,40 @@ xrv1 vs VSS VSS vtoi_rref
 xrv2 vs VSS VSS vtoi_rref
 xcvb VB VSS cap_cmim w=50u l=50u
 
+* Hold VB on gate capacitance
+* About 55 pF of NMOS in inversion, drawn under the MIMs of xcvb and xclp. The
+* refresh charge and the cascode's kick at arming then move VB about 13 times
+* less, and VB's noise band falls below 1 MHz. Gate leakage, up to about 0.3 uA
+* at fast_hot, only moves VB's DC level.
+xmcvb1 VSS VB VSS VSS sg13_lv_nmos w=500u l=5u ng=50
+xmcvb2 VSS VB VSS VSS sg13_lv_nmos w=500u l=5u ng=50
+
+* Charge VB quickly until READY
+* Until READY rises, VB is tied to vbf, a copy of the replica at seven times its
+* current, so that VB's 59 pF reaches its level within the READY delay. The copy
+* holds its own level, so opening the switch leaves VB with the copy's mismatch
+* only. Its source resistor is R/14, one section of each kind 14 times as wide.
+xfpn pg rdb pgf VSS sg13_lv_nmos w=1u l=0.13u
+xfpp pg READY pgf VDD sg13_lv_pmos w=1u l=0.13u
+xfoff pgf rdl VDD VDD sg13_lv_pmos w=1u l=0.13u
+xrsf VDD sf VSS rppd w=7u l=12.5u
+xm1f vbf pgf sf VDD sg13_lv_pmos w=280u l=1u ng=28
+xvbf vbf vbf vsf VSS sg13_lv_nmos w=196u l=1u ng=49
+xrfa vsf rfa VSS rppd w=14u l=17.05u
+xrfb rfa rfb VSS rppd w=14u l=17.05u
+xrfc rfb VSS VSS rhigh w=28u l=1.39u
+
+* Tie VB to the copy
+* The copy's current is cut by a weak pull-up on its wide gate, which takes
+* several ns, so this switch and the path from pg open before the copy's level
+* falls. A copy that collapsed first would pull VB down.
+xfsn vbf rdl VB VSS sg13_lv_nmos w=40u l=0.13u ng=8
+xfsp vbf rdh VB VDD sg13_lv_pmos w=80u l=0.13u ng=16
+xri3p rdl READY VDD VDD sg13_lv_pmos w=2u l=0.13u
+xri3n rdl READY VSS VSS sg13_lv_nmos w=1u l=0.13u
+xri4p rdh rdl VDD VDD sg13_lv_pmos w=4u l=0.13u
+xri4n rdh rdl VSS VSS sg13_lv_nmos w=2u l=0.13u
+
 * Bias the cascode gates
 xrsc1 VDD sc1 VSS rppd w=1u l=12.5u
 xrsc2 sc1 sc2 VSS rppd w=1u l=12.5u
@@ -116,6 +150,8 @@ xwo1 o1 VSS cparasitic c=5f
 xwpt pt VSS cparasitic c=10f
 xwnb NBIAS VSS cparasitic c=10f
 xwvb VB VSS cparasitic c=10f
+xwvbf vbf VSS cparasitic c=10f
+xwpgf pgf VSS cparasitic c=10f
 xwia IRA VSS cparasitic c=10f
 xwib IRB VSS cparasitic c=10f
 

@@ -89,6 +89,43 @@ Resistor share
    a 7.1% rhigh section give the least residual over the typ, wcs and bcs corners
    (resistor bench, 0.23% after the best straight line).
 
+VB moved by the gain stage's arming
+   VB at each crossing less VB at that half's refresh opening drifted 0.29 to
+   0.83 mV over the supply and temperature grid, against 0.1 mV (trim bench, last CI
+   run). The refresh charge is not the main cause. In the timing bench at typical,
+   code 64, the refresh closing at the toggle pulls VB down by about 2.4 mV, while
+   the idle half's arming, about 0.4 ns after its refresh opens, pulls it down by
+   about 8 mV. The fall of TH moves the pair's tail by about 1 mV of that, and the
+   rest is the channel charge of the gain stage's cascode xm14, whose gate is on VB
+   (the fgcomp_delay stimulus at typical with the first cut's VB). The pair's own
+   kickback at the crossing is spread over the ramp and shows no step. With 3.75 pF
+   behind the replica's 6 kOhm, VB recovered with a time constant of about 25 ns,
+   so it was still rising by 0.4 to 0.5 mV/ns at every opening and crossing, and the
+   0.9 ns that t_p moves with supply put the opening on a different point of that
+   slope. A stiffer source was weighed first, but by estimate a follower that
+   recovers within t_p adds its own white noise over tens of MHz, which the
+   comparator sees. About
+   55 pF of NMOS gate capacitance, drawn under the MIMs of xcvb and xclp, makes each
+   kick and the slope after it about 13 times smaller (0.19 and 0.6 mV, and 0.07
+   mV/ns at the opening), and filters VREF's 5 mV of ripple at the OTA's input with
+   a time constant of about 350 ns. VB's error at typical fell from -3.44 to
+   -0.16 mV (timing bench, typical), and its drift over the grid to 0.062 to
+   0.063 mV (trim bench, typical, 2 samples). The gate leakage, up to about 0.3 uA
+   at fast_hot, only moves VB's DC level.
+
+VB too slow after enable
+   With VB's 59 pF charged by the replica's 40 uA alone, VB took about 4 us to
+   settle after enable. The first periods then ran 4 to 19% long, and the supply
+   bench at typical found five rising edges after 0.9 us against the six it needs.
+   Until READY rises, VB is now tied to a copy of the replica at seven times its
+   current, which holds its own level, so opening the switch leaves VB with the
+   copy's mismatch only. Switching the copy's source and sink off on VB itself
+   moved VB by 7 to 38 mV, because the two stopped at different instants. VB is
+   now within 0.4 mV of its level 0.5 us after enable at typical, and within 2.1 mV
+   after 1 us at slow_cold. The bias deck behind the .ic starts runs for 8 us,
+   because a VB started a few mV off drifts through the whole 360 ns run, which
+   the trim bench reads as VB error.
+
 Ramp and discharge switch
 -------------------------
 
@@ -130,8 +167,8 @@ Refresh did not settle
 VB disturbed by the refresh
    A 2 pF stand-in for VB's decoupling moved VB by 5 to 15 mV between the refresh
    opening and the crossing, which gave about 2.4% error against the threshold
-   law. The stand-in now has 10 pF. The V-to-I converter's VB has 3.8 pF behind
-   about 7 kOhm, which is still open.
+   law. The stand-in now has 10 pF. The V-to-I converter's VB now has about 59 pF
+   behind about 6 kOhm (V-to-I converter, "VB moved by the gain stage's arming").
 
 Comparator slower than planned
    The comparator takes 1.8 to 2.6 ns from the crossing to TRIP, against about
@@ -230,6 +267,17 @@ Noise at FG three times the target
    145 uA in the pair, beyond the budget. The estimate refers VB to ground, although
    VB's slow noise is common to the refresh and the crossing 25 ns later. This row
    stays open after one attempt.
+
+   Replacing VB at the noise comparator by an ideal source of the same level gives
+   a lower share for VB than the one above. At slow_cold the first stage's output
+   noise falls from 3.04 to 2.38 mV, so VB gave 39% of its power and the comparator
+   alone gives about 0.16 mV. Most of VB's noise was white, from the converter's OTA,
+   the mirror copy xm1v with its source resistor, and the reference branch, within
+   the 7 MHz band of the replica's 6 kOhm and 3.75 pF. VB's gate capacitance narrows
+   that band below 1 MHz, and the estimate falls to 0.162 mV, of which VB gives 7%,
+   mostly the flicker noise of the OTA's input pair and of the mirror (fgcomp_delay
+   bench, slow_cold). The mirror load xm4 and xm5 gives 52% of that power and the
+   pair 41%, so the row now depends on the comparator alone.
 
 Layout
 ------

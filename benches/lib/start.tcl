@@ -14,6 +14,9 @@ namespace eval start {
     # Extra .option lines, trapezoidal with KLU for speed
     # A bench may loosen the tolerance as well.
     variable options {{.option method=trap klu}}
+
+    # Settling time of the converter's bias deck
+    variable bias_us 8
 }
 
 # Read the coupling capacitances of fgcomp's floating gate from the netlist
@@ -43,7 +46,10 @@ proc start::running_vref {code} {
 
 # Settle the V-to-I converter alone at the running VREF and read VB
 # VB follows VREF through the replica, so it is taken at the level the whole
-# circuit runs at rather than at the pin's.
+# circuit runs at rather than at the pin's. After READY, VB's 59 pF settles
+# through about 6 kOhm, so the deck runs 8 us to bring VB within 0.01 mV of its
+# final level at slow_cold. A level read earlier leaves VB drifting through the
+# whole run.
 proc start::bias {vdd temp {code 64}} {
     variable bias_cache
     set level [running_vref $code]
@@ -51,7 +57,18 @@ proc start::bias {vdd temp {code 64}} {
     if {[info exists bias_cache($key)]} {
         return $bias_cache($key)
     }
-    set deck [join [list [decks::preamble "V-to-I converter bias" $vdd $temp] \
+    set log [decks::run "bias_[tag $vdd $temp]_[string map {. p} $level]" [bias_deck $vdd $temp $level]]
+    set bias_cache($key) [decks::value $log vb_settled]
+    return $bias_cache($key)
+}
+
+# Build the bias deck, which reads VB at the end of its run
+proc start::bias_deck {vdd temp level} {
+    variable bias_us
+    if {![string is double -strict $level]} {
+        error "start: VREF level '$level' is not a number"
+    }
+    return [join [list [decks::preamble "V-to-I converter bias" $vdd $temp] \
         "VDD vdd 0 {vdd}" \
         "VREFIN vref 0 $level" \
         "VENIN enin 0 pulse(0 {vdd} 10n 100p 100p 1 2)" \
@@ -59,11 +76,8 @@ proc start::bias {vdd temp {code 64}} {
         "XBIAS vdd 0 vref en ira irb vb nbias ready vtoi" \
         "VRA ira 0 0.3" \
         "VRB irb 0 0.3" \
-        ".tran 1n 1u" \
-        ".meas tran vb_settled find v(vb) at=1u"] \n]
-    set log [decks::run "bias_[tag $vdd $temp]_[string map {. p} $level]" $deck]
-    set bias_cache($key) [decks::value $log vb_settled]
-    return $bias_cache($key)
+        ".tran 1n ${bias_us}u" \
+        ".meas tran vb_settled find v(vb) at=${bias_us}u"] \n]
 }
 
 # Write the .ic lines for half A just released with the given code
