@@ -233,7 +233,8 @@ No operating point with the wide rail pass
    whole-circuit deck. The direct iteration ends in NaN at ss and cold, and ngspice
    starts gmin and source stepping from that state, so both fail. Every
    configuration now sets noopiter, which leaves the transient's own solves as
-   they were.
+   they were, and the pass is 64 um again. The driver margin is then 1.54 ns
+   at slow_cold, 2.29 ns at typical and 2.45 ns at fast_hot (drvsettle).
 
 Temperature slope from the delay
    With the revised sequence the trimmed frequency at typical fell 1.7% from -40 to
