@@ -11,7 +11,7 @@ layout: layout-drc layout-lvs layout-extract
 
 layout-gds: $(BUILD)/fgcomp.gds
 
-$(BUILD)/fgcomp.gds: layout/fgcomp.tcl
+$(BUILD)/fgcomp.gds: layout/fgcomp.tcl cells/fgcomp.spice
 	@mkdir -p $(BUILD)
 	$(MAGIC) layout/fgcomp.tcl > $(BUILD)/draw.log 2>&1 || { tail -20 $(BUILD)/draw.log; exit 1; }
 	@grep "^fgcomp:" $(BUILD)/draw.log
@@ -38,6 +38,7 @@ $(BUILD)/fgcomp_pex.spice: $(BUILD)/fgcomp.gds layout/extract.tcl
 	@! grep -i -E "failure|couldn't be read" $(BUILD)/extract.log
 	@grep "^extract:" $(BUILD)/extract.log
 	$(PYTHON_EXE) layout/fg_caps.py $@ $(BUILD)/fg_caps.txt
+	$(PYTHON_EXE) layout/wire_caps.py $@ RAMP $(BUILD)/ramp_caps.txt
 
 layout-lvs: $(BUILD)/fgcomp_pex.spice
 	netgen -batch source layout/lvs.tcl > $(BUILD)/lvs.log 2>&1

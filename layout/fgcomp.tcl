@@ -28,16 +28,41 @@ set pmos_row {m11 m9 m15 m6 m4 m5 m13}
 set tracks {fg VSS VB NBIAS tail dio out stage sink armed ARM TRIP REF REFB VDD}
 set channel_ports {VSS VB NBIAS ARM TRIP REF REFB VDD}
 
-# Capacitor array: interior columns and rows, trim core, pitch
-set array_columns 33
+# Capacitor array: rows, trim core, pitch
 set array_rows 21
 set core_columns 15
 set core_rows 9
 set pitch_x 4.2
 set pitch_y 5.0
-set unit_counts {RAMP 233 TH 329 T0 1 T1 2 T2 4 T3 8 T4 16 T5 32 T6 64}
 
-# Bit buses under the array, top to bottom
+# Count the units on each input from the schematic
+set schematic cells/fgcomp.spice
+if {[info exists env(LAYOUT_SCHEMATIC)]} { set schematic $env(LAYOUT_SCHEMATIC) }
+set unit_counts [dict create RAMP 0 TH 0 T0 0 T1 0 T2 0 T3 0 T4 0 T5 0 T6 0]
+set handle [open $schematic]
+foreach line [split [read $handle] \n] {
+    if {![regexp -nocase {^x\S+\s+fg\s+(\S+)\s+cap_cmim\s+(.*)$} $line -> net parameters]} continue
+    if {![dict exists $unit_counts $net]} { error "unit on fg from unknown net $net" }
+    if {![regexp {w=2u\s+l=2u} $parameters]} { error "unit is not 2 x 2 um: $line" }
+    dict incr unit_counts $net
+}
+close $handle
+if {[dict get $unit_counts T0] != 1} { error "the centre unit needs exactly one T0 unit" }
+foreach bit {T1 T2 T3 T4 T5 T6 RAMP TH} {
+    if {[dict get $unit_counts $bit] == 0} { error "no units on $bit in $schematic" }
+}
+foreach bit {T1 T2 T3 T4 T5 T6} {
+    if {[dict get $unit_counts $bit] % 2} { error "$bit needs an even unit count" }
+}
+set unit_total [tcl::mathop::+ {*}[dict values $unit_counts]]
+
+# Widen the array by column pairs until every unit fits
+set array_columns $core_columns
+while {$array_columns * $array_rows < $unit_total} { incr array_columns 2 }
+set spare_count [expr {$array_columns * $array_rows - $unit_total}]
+puts "fgcomp: $unit_total units in $array_columns x $array_rows, $spare_count spare"
+
+# Bit buses under the array, top to bottom, with RAMP's set apart
 set bit_tracks {RAMP T0 T1 T2 T3 T4 T5 T6 TH}
 set fg_bars {3 10 17}
 
@@ -362,24 +387,31 @@ set center_column [expr {($array_columns - 1) / 2}]
 set center_row [expr {($array_rows - 1) / 2}]
 set core_dx [expr {($core_columns - 1) / 2}]
 set core_dy [expr {($core_rows - 1) / 2}]
-set spares [list [list 0 0] [list 1 0]]
+set spares {}
+for {set column 0} {$column < $spare_count / 2} {incr column} { lappend spares [list $column 0] }
+set odd_spare [list [expr {$spare_count / 2}] 0]
 set core_pairs {}
+set band_pairs {}
 set outer_pairs {}
 for {set row 0} {$row < $array_rows} {incr row} {
     for {set column 0} {$column < $array_columns} {incr column} {
         if {$row > $center_row || ($row == $center_row && $column >= $center_column)} continue
         if {[lsearch $spares [list $column $row]] >= 0} continue
+        if {$spare_count % 2 && [list $column $row] eq $odd_spare} continue
         set dx [expr {($column - $center_column) * $pitch_x}]
         set dy [expr {($row - $center_row) * $pitch_y}]
         set key [list [expr {round(($dx * $dx + $dy * $dy) * 1000)}] [expr {atan2($dy, $dx)}] $column $row]
-        if {abs($column - $center_column) <= $core_dx && abs($row - $center_row) <= $core_dy} {
+        if {abs($column - $center_column) > $core_dx} {
+            lappend outer_pairs $key
+        } elseif {abs($row - $center_row) <= $core_dy} {
             lappend core_pairs $key
         } else {
-            lappend outer_pairs $key
+            lappend band_pairs $key
         }
     }
 }
 set core_pairs [lsort -index 0 -integer [lsort -index 1 -real $core_pairs]]
+set band_pairs [lsort -index 0 -integer [lsort -index 1 -real $band_pairs]]
 set outer_pairs [lsort -index 0 -integer [lsort -index 1 -real $outer_pairs]]
 
 # Spread each group over the pairs in proportion, innermost first
@@ -404,24 +436,47 @@ proc spread {pairs groups} {
 }
 
 set trim_pairs {}
-foreach bit {1 2 3 4 5 6} { lappend trim_pairs T$bit [expr {1 << ($bit - 1)}] }
-set trim_count [expr {[llength $core_pairs] - 4}]
+set trim_count 0
+foreach bit {T1 T2 T3 T4 T5 T6} {
+    lappend trim_pairs $bit [expr {[dict get $unit_counts $bit] / 2}]
+    incr trim_count [expr {[dict get $unit_counts $bit] / 2}]
+}
+if {$trim_count > [llength $core_pairs]} { error "the trim needs $trim_count pairs, the core holds [llength $core_pairs]" }
 set leftover [lrange $core_pairs $trim_count end]
 set assigned [spread [lrange $core_pairs 0 [expr {$trim_count - 1}]] $trim_pairs]
 set ramp_pairs [expr {[dict get $unit_counts RAMP] / 2}]
 set th_pairs [expr {[dict get $unit_counts TH] / 2}]
-lappend assigned {*}[spread [concat $leftover $outer_pairs] [list RAMP $ramp_pairs TH $th_pairs MIX 1]]
 
+# Fill the trim core's columns with TH and keep RAMP to the outer columns
+# Every RAMP track that ran up a core column lay beside the trim tracks for its
+# whole length, which loaded the ramp with about 0.15 pF.
+set inner_pairs [concat $leftover $band_pairs]
+if {$th_pairs < [llength $inner_pairs]} { error "TH has too few units to fill the core columns" }
+foreach pair $inner_pairs { lappend assigned [list $pair TH] }
+set outer_groups [list RAMP $ramp_pairs TH [expr {$th_pairs - [llength $inner_pairs]}]]
+if {[dict get $unit_counts RAMP] % 2 && [dict get $unit_counts TH] % 2} { lappend outer_groups MIX 1 }
+lappend assigned {*}[spread $outer_pairs $outer_groups]
+
+proc mirror {slot} {
+    global array_columns array_rows
+    return [list [expr {$array_columns - 1 - [lindex $slot 0]}] [expr {$array_rows - 1 - [lindex $slot 1]}]]
+}
 set slot_group [dict create]
 dict set slot_group [list $center_column $center_row] T0
 foreach spare $spares {
     dict set slot_group $spare DUMMY
-    dict set slot_group [list [expr {$array_columns - 1 - [lindex $spare 0]}] [expr {$array_rows - 1 - [lindex $spare 1]}]] DUMMY
+    dict set slot_group [mirror $spare] DUMMY
+}
+
+# Pair a lone RAMP or TH unit with the odd spare in the corner
+if {$spare_count % 2} {
+    dict set slot_group $odd_spare DUMMY
+    dict set slot_group [mirror $odd_spare] [expr {[dict get $unit_counts RAMP] % 2 ? "RAMP" : "TH"}]
 }
 foreach entry $assigned {
     lassign $entry pair group
     lassign $pair -> -> column row
-    set mirror [list [expr {$array_columns - 1 - $column}] [expr {$array_rows - 1 - $row}]]
+    set mirror [mirror [list $column $row]]
     if {$group eq "MIX"} {
         dict set slot_group [list $column $row] RAMP
         dict set slot_group $mirror TH
@@ -432,6 +487,7 @@ foreach entry $assigned {
 }
 
 # Check the unit counts and centroids
+if {[dict size $slot_group] != $array_columns * $array_rows} { error "[dict size $slot_group] slots filled, not [expr {$array_columns * $array_rows}]" }
 set tally [dict create]
 dict for {slot group} $slot_group {
     lassign $slot column row
@@ -460,16 +516,29 @@ for {set row -1} {$row <= $array_rows} {incr row} {
 # Trim tracks sit in the column, RAMP and TH alternate on the column boundaries
 set index 0
 foreach bit {T0 T1 T2 T3 T4 T5 T6} {
-    dict set trim_dx $bit [expr {-1.5 + 0.5 * $index}]
+    dict set trim_dx $bit [expr {-1.26 + 0.42 * $index}]
     incr index
 }
 proc boundary_net {boundary} { return [expr {$boundary % 2 ? "TH" : "RAMP"}] }
+set core_first [expr {$center_column - $core_dx}]
+set core_last [expr {$center_column + $core_dx}]
+
+# A RAMP track on the edge of the trim core moves 1 um under the outer plates, away from the trim tracks
+proc boundary_x {boundary} {
+    global pitch_x core_first core_last
+    set x [expr {[slot_x $boundary] - $pitch_x / 2.0}]
+    if {[boundary_net $boundary] eq "RAMP"} {
+        if {$boundary == $core_first} { set x [expr {$x - 1.0}] }
+        if {$boundary == $core_last + 1} { set x [expr {$x + 1.0}] }
+    }
+    return $x
+}
+
 proc track_x {column group} {
-    global trim_dx pitch_x
-    set x [slot_x $column]
-    if {[dict exists $trim_dx $group]} { return [expr {$x + [dict get $trim_dx $group]}] }
-    if {[boundary_net $column] eq $group} { return [expr {$x - $pitch_x / 2.0}] }
-    return [expr {$x + $pitch_x / 2.0}]
+    global trim_dx
+    if {[dict exists $trim_dx $group]} { return [expr {[slot_x $column] + [dict get $trim_dx $group]}] }
+    if {[boundary_net $column] eq $group} { return [boundary_x $column] }
+    return [boundary_x [expr {$column + 1}]]
 }
 
 # Bottom-plate extension, with its via stack and stub to the bit track
@@ -505,18 +574,17 @@ foreach column $ring_columns {
 }
 
 # Spare slots join the ring next to them
-foreach spare $spares {
-    lassign $spare column row
-    foreach {c r} [list $column $row [expr {$array_columns - 1 - $column}] [expr {$array_rows - 1 - $row}]] {
-        set x [slot_x $c]
-        set y [slot_y $r]
-        if {$r == 0} {
-            rect metal5 [expr {$x - 1.6}] [expr {$y - 3.4}] [expr {$x + 1.6}] [expr {$y - 2.4}]
-            rect metal6 [expr {$x - 0.82}] [expr {$y - 5.0}] [expr {$x + 0.82}] [expr {$y + 0.82}]
-        } else {
-            rect metal5 [expr {$x - 1.6}] [expr {$y + 1.6}] [expr {$x + 1.6}] [expr {$y + 2.6}]
-            rect metal6 [expr {$x - 0.82}] [expr {$y - 0.82}] [expr {$x + 0.82}] [expr {$y + 5.0}]
-        }
+dict for {slot group} $slot_group {
+    if {$group ne "DUMMY"} continue
+    lassign $slot c r
+    set x [slot_x $c]
+    set y [slot_y $r]
+    if {$r == 0} {
+        rect metal5 [expr {$x - 1.6}] [expr {$y - 3.4}] [expr {$x + 1.6}] [expr {$y - 2.4}]
+        rect metal6 [expr {$x - 0.82}] [expr {$y - 5.0}] [expr {$x + 0.82}] [expr {$y + 0.82}]
+    } else {
+        rect metal5 [expr {$x - 1.6}] [expr {$y + 1.6}] [expr {$x + 1.6}] [expr {$y + 2.6}]
+        rect metal6 [expr {$x - 0.82}] [expr {$y - 0.82}] [expr {$x + 0.82}] [expr {$y + 5.0}]
     }
 }
 
@@ -534,26 +602,41 @@ foreach row $fg_bars {
     rect metal6 [expr {[slot_x 0] - 0.82}] [expr {$y - 0.82}] [expr {[slot_x [expr {$array_columns - 1}]] + 0.82}] [expr {$y + 0.82}]
 }
 
-# Shield mesh on Metal4 under the plate gaps, tied to VSS
-set mesh_x1 [expr {[slot_x -1] - 2.45}]
-set mesh_x2 [expr {[slot_x $array_columns] + 2.45}]
-set mesh_y1 [expr {[slot_y -1] - 3.6}]
+# Shield on Metal4 under the plate gaps, tied to VSS
+# Only the TH tracks and, inside the trim core's columns, the trim tracks run under
+# a gap, so only those gaps are covered. The TH strips are narrow and centred,
+# 0.35 um clear of the plate edges, because a strip that reaches under a plate's
+# edge loads that plate's input. RAMP's tracks get no shield.
+set mesh_y1 [expr {[slot_y -1] - 3.05}]
 set mesh_y2 [expr {[slot_y $array_rows] + 1.6}]
-for {set column -2} {$column <= $array_columns} {incr column} {
-    set x [slot_x $column]
-    rect metal4 [expr {$x + 1.75}] $mesh_y1 [expr {$x + 2.45}] $mesh_y2
+proc shielded {boundary} {
+    global array_columns
+    return [expr {$boundary >= 0 && $boundary <= $array_columns && [boundary_net $boundary] eq "TH"}]
 }
-for {set row -1} {$row <= $array_rows} {incr row} {
-    set y [slot_y $row]
-    rect metal4 $mesh_x1 [expr {$y - 3.6}] $mesh_x2 [expr {$y - 2.35}]
+for {set column -1} {$column < $array_columns} {incr column} {
+    if {![shielded [expr {$column + 1}]]} continue
+    set x [slot_x $column]
+    rect metal4 [expr {$x + 1.95}] $mesh_y1 [expr {$x + 2.25}] $mesh_y2
 }
 foreach column $ring_columns {
     set x [slot_x $column]
     rect metal4 [expr {$x - 0.4}] $mesh_y1 [expr {$x + 0.4}] $mesh_y2
 }
 
+# Close the gaps over the trim tracks and join each patch to its column's TH strip
+for {set column $core_first} {$column <= $core_last} {incr column} {
+    set x [slot_x $column]
+    set side [expr {[boundary_net $column] eq "TH" ? -1 : 1}]
+    for {set row -1} {$row <= $center_row + $core_dy} {incr row} {
+        set y [slot_y $row]
+        rect metal4 [expr {$x - 1.46}] [expr {$y - 3.4}] [expr {$x + 1.46}] [expr {$y - 2.4}]
+        rect metal4 [expr {$x + $side * 1.4}] [expr {$y - 3.05}] [expr {$x + $side * 2.0}] [expr {$y - 2.75}]
+    }
+}
+
 # Mesh to ring vias, and ring TopMetal1 to its Metal5
 for {set column -1} {$column < $array_columns} {incr column} {
+    if {![shielded [expr {$column + 1}]]} continue
     foreach row $ring_rows {
         via via4 [expr {[slot_x $column] + 2.1}] [slot_y $row]
     }
@@ -592,17 +675,25 @@ net_label fg metal7 $inner_x $exit_y
 set bus_y [dict create]
 set index 0
 foreach bit $bit_tracks {
-    dict set bus_y $bit [expr {[slot_y -1] - 4.5 - 0.72 * $index}]
+    dict set bus_y $bit [expr {[slot_y -1] - 4.5 - 0.72 * $index - ($index > 0 ? 0.78 : 0.0)}]
     incr index
 }
 set core_top [expr {$center_row + $core_dy}]
-set core_first [expr {$center_column - $core_dx}]
-set core_last [expr {$center_column + $core_dx}]
 set bus_left [expr {$ring_x1 - 1.0}]
 set track_top [dict create]
-for {set boundary 0} {$boundary <= $array_columns} {incr boundary} {
-    dict lappend track_top [boundary_net $boundary] \
-        [list [expr {[slot_x $boundary] - $pitch_x / 2.0}] [expr {$array_rows - 1}]]
+
+# End each RAMP and TH track at the highest unit that it serves
+set boundary_top [dict create]
+dict for {slot group} $slot_group {
+    if {$group ni {RAMP TH}} continue
+    lassign $slot column row
+    set boundary [expr {[boundary_net $column] eq $group ? $column : $column + 1}]
+    if {![dict exists $boundary_top $boundary] || [dict get $boundary_top $boundary] < $row} {
+        dict set boundary_top $boundary $row
+    }
+}
+dict for {boundary top_row} $boundary_top {
+    dict lappend track_top [boundary_net $boundary] [list [boundary_x $boundary] $top_row]
 }
 foreach bit {T0 T1 T2 T3 T4 T5 T6} {
     for {set column $core_first} {$column <= $core_last} {incr column} {
