@@ -2,9 +2,10 @@
 .subckt ramp VDD VSS RAMP DIS
 
 * timing capacitor
-* 26.5 x 26.5 um for 1.06 pF at 1.5 fF/um2. With the FG array C_eff is about
-* 2.1 pF, which puts 20 MHz near code 73 with the present crossing-to-release delay.
-XC1 RAMP VSS cap_cmim w=26.5u l=26.5u
+* 19.35 x 19.35 um for 0.56 pF at 1.5 fF/um2. The drawn comparator adds about
+* 0.28 pF of wiring on RAMP, and with the FG array C_eff is about 2.0 pF, which
+* puts code 64 at 19.6 MHz at typical with the present crossing-to-release delay.
+XC1 RAMP VSS cap_cmim w=19.35u l=19.35u
 * estimated wire load of RAMP
 XCW RAMP VSS cparasitic c=20f
 

@@ -68,6 +68,26 @@ Whole-circuit runs too slow for CI
    against about 200, which is
    open.
 
+Timing capacitor for the extracted comparator
+   With the comparator's extraction in the whole circuit the timing capacitor was
+   cut from 26.5 to 19.35 um a side (1.06 to 0.56 pF), which gives 19.58 MHz at code
+   64 (osc, typical). Sizing it from the extracted capacitances alone gave 21.8 um
+   and 18.42 MHz, since the comparator's own delay also grows when extracted. Of
+   RAMP's extracted capacitance, the 0.27 pF of wiring load adds to the timing
+   capacitor. The 105 fF to fg raises C_R by 7%, but TH's and the trim inputs'
+   wiring to fg raise C_TH and C_U by about the same share, so the threshold at
+   code 64 moves only 0.9%. At typical the code range is then 16.50 to 24.44 MHz,
+   N - 127 is 264.7 and 20 MHz falls at code 68.7 (coderange, `signoff sim`), below
+   the 70 to 76 that the typical row asks.
+
+No operating point at slow_cold with the extracted comparator
+   The coderange deck of code 15 at slow_cold stopped with "Transient op failed"
+   after gmin and source stepping failed, while codes 0, 7, 8, 16 and 127 ran. The
+   same deck converged with the comparator's schematic, and with the extraction
+   when its MOS had the kit's default pre_layout=1 in place of signoff's 0, which
+   only moves the overlap and charge lengths. The singular node that ngspice names
+   is in half B's trim driver. The cause is not found.
+
 20 MHz at the ends of the code range
    The trim on the schematic chose codes 122 to 127 at slow_cold and 6 to 17 at
    fast_hot (CI run), against the plan's 4 codes from either end. The code range at
@@ -235,11 +255,54 @@ Layout
 ------
 
 Extracted RAMP far heavier than its estimate
-   The drawn comparator carries about 0.8 pF of wiring on RAMP, 0.4 pF of it to the
-   VSS mesh that shields FG and the rest to TH, T0 and T6, against the 20 fF
-   estimate. Run from its extracted netlist in the whole circuit, code 64 at typical
-   fell from 19.5 to 14.2 MHz (osc bench). The whole-circuit runs keep the schematic
-   until the shield is moved off RAMP or the timing capacitor is retuned.
+   The first drawing carried 0.70 pF of wiring load on RAMP against the 20 fF
+   estimate: 0.40 pF to VSS, 0.14 pF to TH and 0.15 pF to T0 and T6 (make layout,
+   Magic's extraction). Run from its extracted netlist in the whole circuit, code 64
+   at typical fell from 19.5 to 14.2 MHz (osc bench). Three parts of the drawing
+   gave most of it. The shield strips were 0.7 and 1.25 um wide in 1 um gaps, so
+   they reached under the edge of every plate, and a strip ran over every RAMP
+   track. The RAMP tracks of the columns above and below the trim core ran beside
+   the trim tracks for their whole length. RAMP's bus lay 0.36 um from T0's.
+
+   The shield now covers only the gaps over TH and trim tracks, with strips of
+   0.3 um centred in the TH gaps, and RAMP's tracks have none. RAMP's units fill the
+   columns outside the trim core, and TH fills the core's columns, both still in
+   point-symmetric pairs. RAMP's bus is 1.1 um from the next one. The load is now
+   0.27 pF: 0.16 pF to VSS, 0.11 pF to TH and 10 fF to the trim inputs. Most of what
+   remains is the plates' own, beside TH plates and over the substrate. RAMP's
+   coupling to fg rose from 99 to 105 fF, and TH's wiring load fell from 0.84 to
+   0.57 pF (same runs).
+
+Narrow shield opened the trim tracks to fg
+   With a 0.3 um strip in every gap, each trim input's wiring to fg rose by about
+   0.35 fF, and T0's from 0.58 to 0.93 fF, 5% of its unit (make layout). In the
+   trim core's columns fg crosses the gaps right above the trim tracks. Those gaps
+   are now closed by a patch over the trim tracks that spans the gap between the
+   plates, and T0 is back at 0.61 fF.
+
+Trim tracks packed too closely
+   Packing the trim tracks at 0.42 um, to keep them away from RAMP's tracks, raised
+   the coupling between neighbouring trim inputs from 191 to 269 fF (T0 to T1, make
+   layout). With RAMP out of the core's columns the tracks are back at 0.5 um, and a
+   VSS track takes each empty RAMP boundary inside the core, since there T0 faced
+   the T6 track of the next column through 25 fF.
+
+Uneven trim steps on the extracted comparator
+   With the extracted comparator in the whole circuit, the steps into codes with bit
+   0 set and bit 1 clear read -0.10 to -0.16%, and the largest step is 0.90%, where
+   the schematic gave 0.42% (coderange, typical, `signoff sim`). The mean step from
+   code 112 to 127 is 0.39%, as the code law gives, so the low bits take effect only
+   in part in some codes. Each trim track runs in every column of the core, so T0
+   couples to T1 through 193 fF against its own 6.9 fF to fg, which is the first
+   suspect. The pattern was the same with the tracks packed at 0.42 um. The cause is
+   not found.
+
+Comparator twice as slow when extracted
+   The delay from the ideal trip level to TRIP is 1.72 ns on the schematic and
+   3.33 ns on the extracted comparator (fgdelay bench, typical, `signoff sim`). The
+   channel tracks of the first stage's output and of the mirror's gate run the length
+   of the MOS rows beside their neighbours, so out carries 28 fF and dio 34 fF of
+   wiring. This is open.
 
 Testbenches
 -----------

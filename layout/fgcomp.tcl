@@ -37,7 +37,6 @@ set pitch_y 5.0
 
 # Count the units on each input from the schematic
 set schematic cells/fgcomp.spice
-if {[info exists env(LAYOUT_SCHEMATIC)]} { set schematic $env(LAYOUT_SCHEMATIC) }
 set unit_counts [dict create RAMP 0 TH 0 T0 0 T1 0 T2 0 T3 0 T4 0 T5 0 T6 0]
 set handle [open $schematic]
 foreach line [split [read $handle] \n] {
@@ -516,7 +515,7 @@ for {set row -1} {$row <= $array_rows} {incr row} {
 # Trim tracks sit in the column, RAMP and TH alternate on the column boundaries
 set index 0
 foreach bit {T0 T1 T2 T3 T4 T5 T6} {
-    dict set trim_dx $bit [expr {-1.26 + 0.42 * $index}]
+    dict set trim_dx $bit [expr {-1.5 + 0.5 * $index}]
     incr index
 }
 proc boundary_net {boundary} { return [expr {$boundary % 2 ? "TH" : "RAMP"}] }
@@ -629,7 +628,7 @@ for {set column $core_first} {$column <= $core_last} {incr column} {
     set side [expr {[boundary_net $column] eq "TH" ? -1 : 1}]
     for {set row -1} {$row <= $center_row + $core_dy} {incr row} {
         set y [slot_y $row]
-        rect metal4 [expr {$x - 1.46}] [expr {$y - 3.4}] [expr {$x + 1.46}] [expr {$y - 2.4}]
+        rect metal4 [expr {$x - 1.68}] [expr {$y - 3.4}] [expr {$x + 1.68}] [expr {$y - 2.4}]
         rect metal4 [expr {$x + $side * 1.4}] [expr {$y - 3.05}] [expr {$x + $side * 2.0}] [expr {$y - 2.75}]
     }
 }
@@ -670,6 +669,21 @@ rect metal4 [expr {$fg_exit_x - 0.25}] [expr {$exit_y - 0.25}] [expr {$fg_exit_x
 via via4 $fg_exit_x $exit_y
 via via3 $fg_exit_x $exit_y
 net_label fg metal7 $inner_x $exit_y
+
+# VSS tracks on the empty RAMP boundaries inside the trim core, tied to the ring
+# Without them the trim tracks of neighbouring columns face each other, and T6's
+# step couples into T0 through about 25 fF.
+for {set boundary [expr {$core_first + 1}]} {$boundary <= $core_last} {incr boundary} {
+    if {[boundary_net $boundary] ne "RAMP"} continue
+    set x [boundary_x $boundary]
+    set y [slot_y -1]
+    rect metal2 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {[slot_y [expr {$center_row + $core_dy}]] - 1.77}]
+    via via2 $x $y
+    rect metal3 [expr {$x - 0.25}] [expr {$y - 0.15}] [expr {$x + 0.25}] [expr {$y + 0.15}]
+    via via3 $x $y
+    rect metal4 [expr {$x - 0.25}] [expr {$y - 0.15}] [expr {$x + 0.25}] [expr {$y + 0.15}]
+    via via4 $x $y
+}
 
 # Bit tracks down to their buses under the array
 set bus_y [dict create]
