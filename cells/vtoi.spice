@@ -102,19 +102,23 @@ xmpt pt pt VDD VDD sg13_lv_pmos w=10u l=1u
 xnpt pt NBIAS VSS VSS sg13_lv_nmos w=2u l=1u
 
 * Compare x with VREF
+* The pair and its load are large for matching, since the OTA's offset against
+* 0.4 V sets most of I's spread before trim.
 xmtail tail pt VDD VDD sg13_lv_pmos w=10u l=1u
-xinp o1m vrefin tail tail sg13_lv_pmos w=10u l=1u
-xinn o1 x tail tail sg13_lv_pmos w=10u l=1u
-xld1 o1m o1m VSS VSS sg13_lv_nmos w=2u l=2u
-xld2 o1 o1m VSS VSS sg13_lv_nmos w=2u l=2u
+xinp o1m vrefin tail tail sg13_lv_pmos w=40u l=2u ng=4
+xinn o1 x tail tail sg13_lv_pmos w=40u l=2u ng=4
+xld1 o1m o1m VSS VSS sg13_lv_nmos w=4u l=4u ng=2
+xld2 o1 o1m VSS VSS sg13_lv_nmos w=4u l=4u ng=2
 
 * Drive the mirror gates
-* M6 and M7 use the finger widths of xld1 and xmpt. The model shifts with
-* finger width, and wider single fingers gave over 1 mV of systematic offset.
-xm6 pg o1 VSS VSS sg13_lv_nmos w=8u l=2u ng=4
+* M6 and M7 use the finger widths of xld1 and xmpt, and M6 the load's length.
+* The model shifts with finger width, and wider single fingers gave over 1 mV of
+* systematic offset. The larger Miller capacitor keeps the margin with the input
+* pair's gate on x.
+xm6 pg o1 VSS VSS sg13_lv_nmos w=16u l=4u ng=8
 xm7 pg pt VDD VDD sg13_lv_pmos w=20u l=1u ng=2
 xrz o1 cz VSS rppd w=0.5u l=5u
-xcc cz pg cap_cmim w=40u l=40u
+xcc cz pg cap_cmim w=50u l=50u
 
 * Start the loop from zero current
 * With no current in the mirror, xsdn holds st low and xsk lifts o1, so the

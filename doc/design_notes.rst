@@ -349,8 +349,13 @@ Spread before trim set by two offsets
    mirror load give about 1 mV at FG, while the array's ratios of some 300 units
    give a few hundredths of a percent. In vtoi the OTA's 10 x 1 um input pair gives
    about 2 mV against the 0.4 V of VREF. The trim takes both out at 1.2 V and 27 C,
-   so they cost code range rather than trimmed error. Enlarging both pairs is the
-   next step, and the comparator's pair is bounded by the load it adds to FG.
+   so they cost code range rather than trimmed error. The OTA's pair went from
+   10 x 1 um to 40 x 2 um and its load from 2 x 2 um to 4 x 4 um, with the Miller
+   capacitor from 40 to 50 um a side to hold the phase margin (55.6 to 59.6 degrees
+   against 68.5 to 72.2, vtoi_loop) and start-up within 0.22 to 0.33 us. vtoi's
+   spread fell to 0.39% (make mismatch-blocks, vtoi alone). The rest is the mirror
+   and the resistors. The comparator's pair is bounded by the load it adds to FG
+   and is not changed yet.
 
 Crossed corners
    Every block bench ran at four crossed corners (``make crossings``): ss with wcs
