@@ -76,12 +76,13 @@ xmlp tripb trip vdd vdd sg13_lv_pmos w=1u l=0.13u
 .meas tran release_delay_ns param='(release0 - phrise0) * 1e9'
 
 * Threshold law: the ramp voltage at the crossing against (C_TH VREF - code C_U VREF) / C_R,
-* with the capacitors from the kit's 1.5 fF/um2 and 40 aF/um. TH takes VREF as it was
-* when the refresh opened and the trim inputs take it at the crossing, so VREF droop
-* is left out of this check and reported on its own.
+* with the 2 x 2 um units from the kit's 1.5 fF/um2 and 40 aF/um, 329 for C_TH and
+* 233 for C_R. TH takes VREF as it was when the refresh opened and the trim inputs
+* take it at the crossing, so VREF droop is left out of this check and reported on
+* its own.
 .param cunit='4 * 1.5f + 8 * 0.04f'
-.param cthreshold='16 * (9.2 * 9.2 * 1.5f + 4 * 9.2 * 0.04f)'
-.param cramp='12 * (9 * 9 * 1.5f + 4 * 9 * 0.04f)'
+.param cthreshold='329 * cunit'
+.param cramp='233 * cunit'
 .meas tran ramp_at_cross0 find v(ramp) when v(xcomp.fg)=v(vb) rise=1 td=28n
 .meas tran ramp_at_cross64 find v(ramp) when v(xcomp.fg)=v(vb) rise=1 td=103n
 .meas tran ramp_at_cross127 find v(ramp) when v(xcomp.fg)=v(vb) rise=1 td=178n
