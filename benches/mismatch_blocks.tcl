@@ -76,7 +76,7 @@ foreach block $blocks {
             ".lib $pdk/cornerHBT.lib hbt_typ_mismatch" \
             ".lib $pdk/cornerDIO.lib dio_tt" \
             ".include $pdk/sg13g2_bondpad.lib" \
-            ".option seed=$seed method=gear reltol=1e-4 pivrel=1e-2" \
+            ".option seed=$seed method=gear reltol=1e-4 pivrel=1e-2 noopiter" \
             ".param vref=0.4"] \n]
         close $handle
         set env(SIGNOFF_HEADER) $header

@@ -145,9 +145,12 @@ VB too slow after enable
    copy's mismatch only. Switching the copy's source and sink off on VB itself
    moved VB by 7 to 38 mV, because the two stopped at different instants. VB is
    now within 0.4 mV of its level 0.5 us after enable at typical, and within 2.1 mV
-   after 1 us at slow_cold. The bias deck behind the .ic starts runs for 8 us,
-   because a VB started a few mV off drifts through the whole 360 ns run, which
-   the trim bench reads as VB error.
+   after 1 us at slow_cold. A VB started a few mV off drifts through the whole
+   360 ns run, which the trim bench reads as VB error, so the bias deck behind the
+   .ic starts first ran for 8 us, several seconds for each of the few hundred bias
+   levels of a CI run. It now solves the converter's operating point with EN high,
+   which gave the same VB to seven digits at typical, slow_cold and fast_hot, and
+   checks that READY is high there.
 
 Ramp and discharge switch
 -------------------------
@@ -250,16 +253,19 @@ No operating point with the wide rail pass
    16 um, and T6 settles 29 ns after the refresh opening at slow_cold (drvsettle).
    The latch bench then stopped the same way at ss, 1.32 V and -40 C in the crossing
    runs, with every node NaN, and dropping any one of its three load capacitors let
-   it converge, and so did the code-range deck of code 15 at slow_cold on the
-   extracted comparator, which runs with KLU. All three converge with a stricter
-   pivot ratio (pivrel of 1e-2 against the default 1e-3). Skipping the direct
-   Newton iteration (noopiter) cured the first two but not the third, and KLU, a
-   lower pivot tolerance and gmin did not help the whole-circuit deck. The
-   operating point's first iterations accept a pivot too small for the off
-   currents at ss and cold, end in NaN, and ngspice starts gmin and source stepping
-   from that state, so both fail. Every configuration now sets pivrel=1e-2, and
-   the pass is 64 um again. The driver margin is then 1.54 ns at slow_cold,
-   2.29 ns at typical and 2.45 ns at fast_hot (drvsettle).
+   it converge. So did the code-range deck of code 15 at slow_cold on the extracted
+   comparator, the trim deck of code 126 at 1.32 V and -40 C, and the latch at ss
+   with bcs passives. The operating point's first iterations accept a pivot too
+   small for the off currents at ss and cold and end in NaN, and ngspice starts gmin
+   and source stepping from that state, so both fail. Skipping the direct Newton
+   iteration (noopiter) cured three of the five decks and a stricter pivot ratio
+   (pivrel of 1e-2 against 1e-3) four, with the sparse solver; KLU, a lower pivot
+   tolerance and gmin did not help. Both options together cure all five, and every
+   configuration now sets them. The whole-circuit runs also dropped KLU, which was no
+   faster (47.7 s with the sparse solver against 48.8 s for the timing deck of code
+   64 at typical) and still failed the code-126 deck. The pass is 64 um again, and
+   the driver margin is 1.54 ns at slow_cold, 2.29 ns at typical and 2.45 ns at
+   fast_hot (drvsettle).
 
 Temperature slope from the delay
    With the revised sequence the trimmed frequency at typical fell 1.7% from -40 to

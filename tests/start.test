@@ -8,14 +8,14 @@ source [file join $here .. benches lib start.tcl]
 set ::env(SIGNOFF_HEADER) header.spice
 set ::env(SIGNOFF_NETLIST) cells.spice
 
-test bias-read-at-end {the bias deck reads VB at the end of its run} -body {
+test bias-operating-point {the bias deck reads VB and READY at the operating point with EN high} -body {
     set lines [split [start::bias_deck 1.2 27 0.3587] \n]
-    set run [lsearch -inline -glob $lines ".tran *"]
-    set read [lsearch -inline -glob $lines ".meas tran vb_settled *"]
-    regexp {^\.tran \S+ (\S+)$} $run -> stop
-    regexp {at=(\S+)$} $read -> instant
-    list $stop $instant [expr {[lsearch $lines "VREFIN vref 0 0.3587"] >= 0}]
-} -result {8u 8u 1}
+    list [expr {[lsearch $lines "op"] >= 0}] \
+        [expr {[lsearch $lines "let vb_settled = v(vb)"] >= 0}] \
+        [expr {[lsearch $lines "VENIN enin 0 {vdd}"] >= 0}] \
+        [expr {[lsearch $lines "VREFIN vref 0 0.3587"] >= 0}] \
+        [expr {[lsearch -glob $lines ".tran*"] < 0}]
+} -result {1 1 1 1 1}
 
 test bias-garbled-level {a VREF level that is not a number fails} -body {
     start::bias_deck 1.2 27 0.35x

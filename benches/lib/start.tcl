@@ -11,12 +11,11 @@ namespace eval start {
     # so the run stops with a time step too small.
     variable max_step_ns 0.1
 
-    # Extra .option lines, trapezoidal with KLU for speed
-    # A bench may loosen the tolerance as well.
-    variable options {{.option method=trap klu}}
-
-    # Settling time of the converter's bias deck
-    variable bias_us 8
+    # Extra .option lines, trapezoidal
+    # KLU ran no faster than the sparse solver, and at ss and -40 C it found no
+    # operating point even with the stricter pivot ratio. A bench may loosen the
+    # tolerance as well.
+    variable options {{.option method=trap}}
 }
 
 # Read the coupling capacitances of fgcomp's floating gate from the netlist
@@ -44,12 +43,12 @@ proc start::running_vref {code} {
     return [format %.4f [expr {$vref - $sag}]]
 }
 
-# Settle the V-to-I converter alone at the running VREF and read VB
+# Solve the V-to-I converter alone at the running VREF and read VB
 # VB follows VREF through the replica, so it is taken at the level the whole
-# circuit runs at rather than at the pin's. After READY, VB's 59 pF settles
-# through about 6 kOhm, so the deck runs 8 us to bring VB within 0.01 mV of its
-# final level at slow_cold. A level read earlier leaves VB drifting through the
-# whole run.
+# circuit runs at rather than at the pin's. The operating point with EN high gives
+# the level that a transient reaches once VB's 59 pF has settled (0.01 mV within
+# 8 us), at a small part of the cost, because the start-up circuit leaves the
+# converter no state without current.
 proc start::bias {vdd temp {code 64}} {
     variable bias_cache
     set level [running_vref $code]
@@ -58,26 +57,32 @@ proc start::bias {vdd temp {code 64}} {
         return $bias_cache($key)
     }
     set log [decks::run "bias_[tag $vdd $temp]_[string map {. p} $level]" [bias_deck $vdd $temp $level]]
+    if {[decks::value $log ready_level] < 0.5 * $vdd} {
+        error "start: the converter's operating point at $key has READY low"
+    }
     set bias_cache($key) [decks::value $log vb_settled]
     return $bias_cache($key)
 }
 
-# Build the bias deck, which reads VB at the end of its run
+# Build the bias deck, which reads VB at the operating point
 proc start::bias_deck {vdd temp level} {
-    variable bias_us
     if {![string is double -strict $level]} {
         error "start: VREF level '$level' is not a number"
     }
     return [join [list [decks::preamble "V-to-I converter bias" $vdd $temp] \
         "VDD vdd 0 {vdd}" \
         "VREFIN vref 0 $level" \
-        "VENIN enin 0 pulse(0 {vdd} 10n 100p 100p 1 2)" \
+        "VENIN enin 0 {vdd}" \
         "XEN enin en vdd 0 driver" \
         "XBIAS vdd 0 vref en ira irb vb nbias ready vtoi" \
         "VRA ira 0 0.3" \
         "VRB irb 0 0.3" \
-        ".tran 1n ${bias_us}u" \
-        ".meas tran vb_settled find v(vb) at=${bias_us}u"] \n]
+        ".control" \
+        "op" \
+        "let vb_settled = v(vb)" \
+        "let ready_level = v(ready)" \
+        "print vb_settled ready_level" \
+        ".endc"] \n]
 }
 
 # Write the .ic lines for half A just released with the given code
