@@ -367,13 +367,14 @@ Crossed corners
    Every block bench ran at four crossed corners (``make crossings``): ss with wcs
    passives at -40 C and 1.32 V, ff with bcs passives at 125 C and 1.08 V, ss with
    bcs passives at -40 C and 1.08 V, and ff with wcs passives at 125 C and 1.32 V.
-   The trip shift (17.8 to 20.7 ps), the ramp switch leakage, the resistor residual
-   (0.25 to 0.27%), the converter's phase margin (68.6 to 72.4 degrees) and start-up
-   (0.13 to 0.16 us) held at all four. The comparator noise (0.17 to 0.28 mV) and the
-   driver settling (-9.98 ns with ss transistors and bcs passives) missed there as at
-   the listed corners. The latch bench found no operating point at ss, 1.32 V and
-   -40 C until the operating point skipped its direct Newton iteration (see the note
-   on the wide rail pass), and then held its states at all four.
+   On the present circuit the trip shift (17.8 to 20.7 ps), the ramp switch
+   leakage, the resistor residual (0.25 to 0.27%), the converter's phase margin
+   (55.8 to 59.4 degrees), its start-up (0.21 to 0.28 us) and the driver margin
+   (1.53 to 2.41 ns) held at all four. The comparator noise (0.14 to 0.24 mV) and
+   the trip shift with mismatch (12 of 40 samples over 50 ps, up to 121 ps) missed
+   there as at the listed corners. The latch bench found no operating point at ss
+   and -40 C, at either supply, until both options of the note on the wide rail
+   pass were set, and then held its states at all four.
 
 Layout
 ------
