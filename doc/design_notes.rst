@@ -244,6 +244,18 @@ Whole-circuit transient above 20 s
    3600 time points against about 5000 taken. Gear was slower and reltol=1e-3 saved
    about 16%. This stays open.
 
+   The timing deck of code 64 at typical, run alone in ngspice on one thread with
+   ``rusage all``, took 39.7 s: 32.4 s of matrix load (device evaluation), 2.4 s of
+   factoring and 1.0 s of solving, over 2774 equations, 6000 time points (908 of
+   them rejected) and 19198 Newton iterations, about 3.2 a point. Each cap_cmim
+   brings an internal node behind its 55 mOhm series resistor, which is half of
+   the equations, but merging the array's units into one capacitor an input saved
+   only 14%. Removing the 0.1 ns step cap saved about 8%. The cost is the MOS
+   evaluation at each iteration (some 5 us a device, about 310 devices), and the
+   half period is full of fast edges in the sequencer, drivers and latch, so the
+   step stays near 60 ps on average. The 20 s aim needs fewer devices switching in
+   every half period, or fewer of them at all, rather than simulator options.
+
 No operating point with the wide rail pass
    With the trim rail's pass to VREF at 64 um, ngspice found no operating point at
    ss with EN low (gmin and source stepping both failed), so the osc, startup,
