@@ -235,7 +235,41 @@ Idle ramp creeps after its discharge
    refresh opening is 0.29 to 0.56 mV from the ramp at release against 0.05 mV
    (timing bench at the three corners). The tail is in the mirror or the ramp cell,
    not in the switch, and t_p can't absorb it within the preparation margin. This
-   row stays open after one attempt.
+   was the first attempt. The second, in the next note, found the tail outside the
+   ramp and its mirror and left the row at 0.218 mV (typical) and 0.437 mV
+   (slow_cold).
+
+Idle ramp read inside the refresh's own kick
+   A bench of the converter with both ramp cells and 1 pF stand-ins for the arrays
+   (rampsettle) moves the held ramp by -0.4 uV at typical and -0.8 uV at slow_cold
+   between the refresh opening and the release, so the mirror and the ramp cell
+   make no tail of their own. The held ramp sits at the mirror current times the
+   switch's 68 Ohm at typical and 80 Ohm at slow_cold, and a current through C_R
+   moves it by the same impedance.
+
+   In the whole circuit at code 127 and slow_cold, the ramp 1 ns before REF leaves
+   90% of the supply is 0.039 to 0.064 mV above its level at the release (timing
+   deck). The current through C_R gives about +0.06 mV of this, because FG is still
+   being pulled toward VB while TH follows VREF's recovery (fg_refresh_error_mv is
+   10.1 at slow_cold). The mirror current gives about -0.013 mV, because it follows
+   VREF through the converter's 19 ns input filter. At typical the same figure is
+   -0.01 to +0.03 mV.
+
+   Most of the row comes from the read point. At typical the TH pass starts to open
+   (s1b) up to 0.8 ns before REF leaves 90%, and the PMOS half of the refresh switch
+   turns off (REFB) just before it. Their charge reaches the ramp through C_R and
+   adds 0.07 to 0.20 mV at the read point at typical and about 0.28 mV at slow_cold
+   (timing deck, codes 0, 64 and 127). The ramp follows these edges through the
+   capacitive divider, so a lower hold impedance does not remove them.
+
+   Three ramp-cell changes were tried on the timing deck at typical, and none was
+   kept. Steering the mirror current to VSS with ideal switches while the ramp is
+   held left code 0 at 0.15 to 0.24 mV. A switch twice as wide, with its buffer
+   and dummy scaled, cut the tail ahead of the sequence to 0.013 mV but read up to
+   0.29 mV at code 0 and added 0.13 ns to t_d. Four times as wide read 0.20 mV and
+   added about 0.2 ns. The row needs the refresh to settle FG at slow_cold and a read point
+   ahead of s1b, which lie in fgcomp, trimdrv and the timing bench. It stays open
+   after two attempts.
 
 Whole-circuit transient above 20 s
    The shared trim rail cut trimdrv from 178 to 71 MOS and the deck from 520 to
