@@ -1,4 +1,5 @@
 Held ramp against the mirror
+.include benches/fixture.spice
 
 vdd vdd 0 {vdd}
 vrefsrc vrefsrc 0 {vref}
