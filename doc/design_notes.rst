@@ -414,20 +414,46 @@ Trim tracks packed too closely
 
 Uneven trim steps on the extracted comparator
    With the extracted comparator in the whole circuit, the steps into codes with bit
-   0 set and bit 1 clear read -0.10 to -0.16%, and the largest step is 0.90%, where
-   the schematic gave 0.42% (coderange, typical, `signoff sim`). The mean step from
-   code 112 to 127 is 0.39%, as the code law gives, so the low bits take effect only
-   in part in some codes. Each trim track runs in every column of the core, so T0
-   couples to T1 through 193 fF against its own 6.9 fF to fg, which is the first
-   suspect. The pattern was the same with the tracks packed at 0.42 um. The cause is
-   not found.
+   0 set and bit 1 clear read -0.10 to -0.16%, and the largest step was 0.90%, where
+   the schematic gave 0.42% (coderange, typical). The static law is not the cause.
+   Computed with scripts/fgic.tcl from the extracted couplings, every step into a
+   code ending in 01 moves FG by 0.54 mV, as the other steps do. The cause is the
+   charge that T0's wiring drew from VREF. T0's track ran up all 15 core columns,
+   which gave T0 0.35 pF of wiring (193 fF of it to T1) against its 6.3 fF unit.
+   With T0 set and T1 clear the rail charges all of it from the VREF reservoir, and
+   with T1 also set the 193 fF moves at both ends and draws nothing. In the
+   drvsettle deck run at codes 112 and 113 (typical, extracted comparator), VREF
+   3 ns after ARM was 9.8 mV lower at code 113, and every set bit fell with it, so
+   FG at the earliest release was 1.03 mV lower at code 113 than at code 112.
+
+   Each trim track now runs only in the columns that hold units of its bit, up to
+   its highest unit, and the tracks present in a column are spread across it. T0's
+   wiring fell to 25.5 fF, T0 to T1 to 8.6 fF, and T6's from 454 to 290 fF (make
+   layout). In the same deck the two codes are 0.8 mV apart on VREF, and FG rises by
+   0.38 mV into code 113. The steps into 113, 117, 121 and 125 now read 0.315,
+   0.331, 0.315 and 0.328% (coderange, typical, with the faster comparator below).
+   The largest step is still 0.54% at code 64, with 0.53% at code 112, so the
+   trim_step row misses on the extracted comparator. Both are carries in which
+   several low bits clear. The low bits still carry more wiring for each unit
+   (T0 25.5 fF, T3 13.2 fF, T6 4.5 fF) and draw more from VREF, and T6's wiring to
+   fg alone makes the static step into code 64 1.2 mean steps.
 
 Comparator twice as slow when extracted
-   The delay from the ideal trip level to TRIP is 1.72 ns on the schematic and
-   3.33 ns on the extracted comparator (fgdelay bench, typical, `signoff sim`). The
-   channel tracks of the first stage's output and of the mirror's gate run the length
-   of the MOS rows beside their neighbours, so out carries 28 fF and dio 34 fF of
-   wiring. This is open.
+   The delay from the ideal trip level to TRIP was 1.72 ns on the schematic and
+   3.33 ns on the extracted comparator (fgdelay, typical). The channel tracks of the
+   first stage's output (out) and of the mirror's gate (dio) ran from the mirror to
+   the far end of a 54 um pair, 0.4 um from tail and from each other, so out carried
+   28 fF and dio 34 fF of wiring. The pair now sits under the mirror, in four-finger
+   cells, and is 35 um long. Every even-fingered device places its sources on the
+   outer columns, so that the drains on out, dio and stage are shared. An empty
+   track lies on each side of dio and of out. Supply sources tie to the rails on
+   Metal1, since their via stacks sat 0.37 um from each drain stack and gave out,
+   dio and stage most of their load to VDD. Out now carries 11.4 fF, dio 13.2 fF and
+   stage 10.8 fF, and the delay is 2.69 ns (fgdelay, typical). With the wiring on
+   the comparator's inner nodes removed from the extraction the delay is 2.04 ns,
+   and out and stage each add about 0.4 ns of what remains. Moving armed and sink
+   down beside the NMOS row cut stage to 9.5 fF but gave 2.72 ns, so it was not
+   kept. The row stays open.
 
 Testbenches
 -----------

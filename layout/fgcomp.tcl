@@ -1,7 +1,7 @@
 # Floating-gate comparator layout
 
 # Active devices: name, type, w (total, um), l (um), fingers, drain, gate, source
-# The pair is split into single fingers for its common-centroid row.
+# The pair is split into four-finger cells for its common-centroid row.
 set devices {
     m1  n 32  1    8  dio   fg    tail
     m2  n 32  1    8  out   VB    tail
@@ -20,12 +20,13 @@ set devices {
     m13 p 16  0.13 4  fg    REFB  VB
 }
 
-# Row order, left to right, with the pair and the switches next to the array
-set nmos_row {m10 m8 m14 m7 m3 pair m12}
+# Row order, left to right, with the pair under the mirror and the switches next to the array
+set nmos_row {m10 m8 m14 m7 pair m3 m12}
 set pmos_row {m11 m9 m15 m6 m4 m5 m13}
 
 # Channel tracks, bottom to top, and the ports labelled on them
-set tracks {fg VSS VB NBIAS tail dio out stage sink armed ARM TRIP REF REFB VDD}
+# An empty slot (-) on each side of dio and out keeps their neighbours off them.
+set tracks {fg VSS VB NBIAS tail - dio - out - stage sink armed ARM TRIP REF REFB VDD}
 set channel_ports {VSS VB NBIAS ARM TRIP REF REFB VDD}
 
 # Capacitor array: rows, trim core, pitch
@@ -203,10 +204,10 @@ proc row_items {row} {
             continue
         }
         lassign [dict get $sizes m1] type w l fingers
-        for {set i 0} {$i < 2 * $fingers} {incr i} {
+        for {set i 0} {$i < $fingers / 2} {incr i} {
             set side [expr {($i % 4 == 0 || $i % 4 == 3) ? "m1" : "m2"}]
             lassign [dict get $sizes $side] type w l fingers drain gate source
-            lappend items [list $side $type [expr {double($w) / $fingers}] $l 1 $drain $gate $source]
+            lappend items [list $side $type [expr {4.0 * $w / $fingers}] $l 4 $drain $gate $source]
         }
     }
     return $items
@@ -224,13 +225,14 @@ box values 0 0 0 0
 set track_y [dict create]
 set index 0
 foreach net $tracks {
-    dict set track_y $net [expr {1.2 + 0.7 * $index}]
+    if {$net ne "-"} { dict set track_y $net [expr {1.2 + 0.7 * $index}] }
     incr index
 }
 set pmos_gate_y [expr {[dict get $track_y [lindex $tracks end]] + 1.2}]
 set nmos_gate_y 0.0
 set left_x 0.0
 set pins [dict create]
+set rail_columns {}
 
 proc add_pin {net x} {
     global pins
@@ -275,13 +277,19 @@ proc place_row {items kind {x ""}} {
         }
         stub $kind $gate_x $via_y $gate
 
-        # Source and drain columns alternate, drain first
+        # Source and drain columns alternate, source first
+        # With an even finger count every drain is then shared by two fingers, which
+        # halves the junction on out, dio and stage against drains at the ends.
         set index 0
         foreach column [dict get $info columns] {
             lassign $column cx1 cy1 cx2 cy2
             set cx [expr {$ox + ($cx1 + $cx2) / 2.0}]
-            set net [expr {$index % 2 == 0 ? $drain : $source}]
-            if {$kind eq "n"} {
+            set net [expr {$index % 2 == 0 ? $source : $drain}]
+            if {$kind eq "n" && $net eq "VSS"} {
+                lappend ::rail_columns [list n $cx [expr {$oy + $cy1 + 0.1}]]
+            } elseif {$kind eq "p" && $net eq "VDD"} {
+                lappend ::rail_columns [list p $cx [expr {$oy + $cy2 - 0.1}]]
+            } elseif {$kind eq "n"} {
                 stub n $cx [expr {$oy + $cy2 - 0.15}] $net
             } else {
                 stub p $cx [expr {$oy + $cy1 + 0.15}] $net
@@ -347,6 +355,18 @@ set ntap_y [expr {$pmos_top + 0.8}]
 rect nsd $tie_x1 $ntap_y $tie_x2 [expr {$ntap_y + 1.0}]
 rect nsc [expr {$tie_x1 + 0.1}] [expr {$ntap_y + 0.42}] [expr {$tie_x2 - 0.1}] [expr {$ntap_y + 0.58}]
 rect metal1 $tie_x1 [expr {$ntap_y + 0.32}] $tie_x2 [expr {$ntap_y + 0.68}]
+
+# Supply columns straight to the rails on Metal1
+# A via stack on every source column sat 0.37 um from each drain stack and gave
+# out, dio and stage most of their wiring load to VDD.
+foreach column $rail_columns {
+    lassign $column kind cx y
+    if {$kind eq "n"} {
+        rect metal1 [expr {$cx - 0.08}] [expr {$ptap_y + 0.3}] [expr {$cx + 0.08}] $y
+    } else {
+        rect metal1 [expr {$cx - 0.08}] $y [expr {$cx + 0.08}] [expr {$ntap_y + 0.5}]
+    }
+}
 rect nwell [expr {$tie_x1 - 0.5}] [expr {$pmos_bottom - 0.6}] [expr {$tie_x2 + 0.5}] [expr {$ntap_y + 1.5}]
 
 # Tie the wells to the rails at the left end
@@ -368,6 +388,7 @@ proc slot_y {row} { global array_y pitch_y; return [expr {$array_y + ($row + 1) 
 dict lappend pins fg $fg_exit_x
 dict lappend pins VSS $array_x
 foreach net $tracks {
+    if {$net eq "-"} continue
     set xs [dict get $pins $net]
     set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
     set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
@@ -512,11 +533,31 @@ for {set row -1} {$row <= $array_rows} {incr row} {
     }
 }
 
-# Trim tracks sit in the column, RAMP and TH alternate on the column boundaries
-set index 0
-foreach bit {T0 T1 T2 T3 T4 T5 T6} {
-    dict set trim_dx $bit [expr {-1.5 + 0.5 * $index}]
-    incr index
+# Trim tracks run only in the columns that hold their bit, up to the bit's highest unit
+# A track through every core column loaded T0 with 0.35 pF of wiring against its
+# 6.9 fF unit and a switch sized for one unit.
+set trim_top [dict create]
+dict for {slot group} $slot_group {
+    if {$group ni {T0 T1 T2 T3 T4 T5 T6}} continue
+    lassign $slot column row
+    set key [list $column $group]
+    if {![dict exists $trim_top $key] || [dict get $trim_top $key] < $row} { dict set trim_top $key $row }
+}
+
+# Spread the tracks present in each column evenly, RAMP and TH alternate on the column boundaries
+set trim_dx [dict create]
+for {set column 0} {$column < $array_columns} {incr column} {
+    set present {}
+    foreach bit {T0 T1 T2 T3 T4 T5 T6} {
+        if {[dict exists $trim_top [list $column $bit]]} { lappend present $bit }
+    }
+    set count [llength $present]
+    set index 0
+    foreach bit $present {
+        set dx [expr {$count == 1 ? 0.0 : -1.5 + 3.0 * $index / ($count - 1)}]
+        dict set trim_dx [list $column $bit] $dx
+        incr index
+    }
 }
 proc boundary_net {boundary} { return [expr {$boundary % 2 ? "TH" : "RAMP"}] }
 set core_first [expr {$center_column - $core_dx}]
@@ -535,7 +576,7 @@ proc boundary_x {boundary} {
 
 proc track_x {column group} {
     global trim_dx
-    if {[dict exists $trim_dx $group]} { return [expr {[slot_x $column] + [dict get $trim_dx $group]}] }
+    if {[dict exists $trim_dx [list $column $group]]} { return [expr {[slot_x $column] + [dict get $trim_dx [list $column $group]]}] }
     if {[boundary_net $column] eq $group} { return [boundary_x $column] }
     return [boundary_x [expr {$column + 1}]]
 }
@@ -692,7 +733,6 @@ foreach bit $bit_tracks {
     dict set bus_y $bit [expr {[slot_y -1] - 4.5 - 0.72 * $index - ($index > 0 ? 0.78 : 0.0)}]
     incr index
 }
-set core_top [expr {$center_row + $core_dy}]
 set bus_left [expr {$ring_x1 - 1.0}]
 set track_top [dict create]
 
@@ -709,10 +749,9 @@ dict for {slot group} $slot_group {
 dict for {boundary top_row} $boundary_top {
     dict lappend track_top [boundary_net $boundary] [list [boundary_x $boundary] $top_row]
 }
-foreach bit {T0 T1 T2 T3 T4 T5 T6} {
-    for {set column $core_first} {$column <= $core_last} {incr column} {
-        dict lappend track_top $bit [list [track_x $column $bit] $core_top]
-    }
+dict for {key top_row} $trim_top {
+    lassign $key column bit
+    dict lappend track_top $bit [list [track_x $column $bit] $top_row]
 }
 foreach bit $bit_tracks {
     set by [dict get $bus_y $bit]
