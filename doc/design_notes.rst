@@ -434,7 +434,8 @@ Uneven trim steps on the extracted comparator
    0.331, 0.315 and 0.328% (coderange, typical, with the faster comparator below).
    The largest step is still 0.54% at code 64, with 0.53% at code 112, so the
    trim_step row misses on the extracted comparator. Both are carries in which
-   several low bits clear. The low bits still carry more wiring for each unit
+   several low bits clear, and the schematic reads 0.43 and 0.45% there in a run of
+   the same day (coderange, typical). The low bits still carry more wiring for each unit
    (T0 25.5 fF, T3 13.2 fF, T6 4.5 fF) and draw more from VREF, and T6's wiring to
    fg alone makes the static step into code 64 1.2 mean steps.
 
@@ -451,7 +452,8 @@ Comparator twice as slow when extracted
    dio and stage most of their load to VDD. Out now carries 11.4 fF, dio 13.2 fF and
    stage 10.8 fF, and the delay is 2.69 ns (fgdelay, typical). With the wiring on
    the comparator's inner nodes removed from the extraction the delay is 2.04 ns,
-   and out and stage each add about 0.4 ns of what remains. Moving armed and sink
+   and out and stage each add about 0.4 ns of what remains. The trip shift over
+   supply and temperature stays at 19.2 ps (fgtrip, typical). Moving armed and sink
    down beside the NMOS row cut stage to 9.5 fF but gave 2.72 ns, so it was not
    kept. The row stays open.
 
