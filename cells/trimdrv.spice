@@ -30,15 +30,18 @@ xmprpb pr tm VDD VDD sg13_lv_pmos w=1u l=0.13u
 
 * Return TH and the rail to their idle levels, then close the refresh
 * s1b is high only once the threshold pulldown and the rail's pass to VREF are
-* off, so it drives both pass devices of the idle level directly, and the
-* refresh closes two stages later. The chain breaks before it makes in both
-* directions, which is what keeps VREF from being shorted to VSS.
+* off, so it drives both pass devices of the idle level directly. The refresh
+* closes only once TH has its top-up, so that the gate is not kicked while it is
+* held. The chain breaks before it makes in both directions, which is what keeps
+* VREF from being shorted to VSS.
 xms1na s1b pr VSS VSS sg13_lv_nmos w=1u l=0.13u
 xms1nb s1b s2 VSS VSS sg13_lv_nmos w=1u l=0.13u
 xms1pa s1_s pr VDD VDD sg13_lv_pmos w=4u l=0.13u
 xms1pb s1b s2 s1_s VDD sg13_lv_pmos w=4u l=0.13u
-xmrefbn REFB s1b VSS VSS sg13_lv_nmos w=1u l=0.13u
-xmrefbp REFB s1b VDD VDD sg13_lv_pmos w=2u l=0.13u
+xmrefbna REFB s1b refb_s VSS sg13_lv_nmos w=2u l=0.13u
+xmrefbnb refb_s topup VSS VSS sg13_lv_nmos w=2u l=0.13u
+xmrefbpa REFB s1b VDD VDD sg13_lv_pmos w=2u l=0.13u
+xmrefbpb REFB topup VDD VDD sg13_lv_pmos w=2u l=0.13u
 xmrefn REF REFB VSS VSS sg13_lv_nmos w=1u l=0.13u
 xmrefp REF REFB VDD VDD sg13_lv_pmos w=2u l=0.13u
 
@@ -50,9 +53,45 @@ xms2pb s2b REFB VDD VDD sg13_lv_pmos w=1u l=0.13u
 xms2n s2 s2b VSS VSS sg13_lv_nmos w=1u l=0.13u
 xms2p s2 s2b VDD VDD sg13_lv_pmos w=2u l=0.13u
 
+* Delay the threshold's top-up by about 1.5 ns
+* An NBIAS unit discharges about 25 fF, and the node is reset at once when s1b
+* falls, so only the rising edge is slow.
+xmdlp dl s1b VDD VDD sg13_lv_pmos w=1u l=0.13u
+xmdlna dl s1b dl_s VSS sg13_lv_nmos w=1u l=0.13u
+xmdlnb dl_s NBIAS VSS VSS sg13_lv_nmos w=2u l=1u
+xcdl dl VSS cap_cmim w=4u l=4u
+xmupn up dl VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xmupp up dl VDD VDD sg13_lv_pmos w=1u l=0.13u
+xmupbn upb up VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xmupbp upb up VDD VDD sg13_lv_pmos w=1u l=0.13u
+xmtopn topup upb VSS VSS sg13_lv_nmos w=1u l=0.13u
+xmtopp topup upb VDD VDD sg13_lv_pmos w=2u l=0.13u
+
+* Share the precharge capacitor with TH until the top-up starts
+* share is s1b and not up, so it opens before topup closes the path to VREF.
+xms1n s1 s1b VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xms1p s1 s1b VDD VDD sg13_lv_pmos w=1u l=0.13u
+xmshna share s1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xmshnb share up VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xmshpa share_s s1 VDD VDD sg13_lv_pmos w=2u l=0.13u
+xmshpb share up share_s VDD sg13_lv_pmos w=2u l=0.13u
+xmsh TH share precharge VSS sg13_lv_nmos w=16u l=0.13u ng=4
+
+* Precharge capacitor for the threshold
+* Most of the threshold's charge comes from here, and it is recharged from VREF
+* through about 5.5 kOhm over the whole period, so VREF sees a near steady current
+* instead of the full step at each toggle. Only the top-up is drawn as a step.
+xrpre VREF precharge VSS rppd w=0.5u l=10.5u
+xcpre1 precharge VSS cap_cmim w=58u l=58u
+xcpre2 precharge VSS cap_cmim w=58u l=58u
+
 * Threshold pass devices
-* Wide pass device, which has about 0.1 V of overdrive at slow_cold
-xmthu TH s1b VREF VSS sg13_lv_nmos w=16u l=0.13u ng=4
+* Two in series, so that s1b still turns the path off at once when the refresh
+* opens, while topup holds it off until the share is over. Each is twice the
+* width of the single pass it replaces, which had about 0.1 V of overdrive at
+* slow_cold.
+xmthu TH s1b th_s VSS sg13_lv_nmos w=32u l=0.13u ng=8
+xmthv th_s topup VREF VSS sg13_lv_nmos w=32u l=0.13u ng=8
 * Pulldown sized for 2 pF in well under 1 ns
 xmthd TH s2 VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2
 
@@ -118,13 +157,13 @@ xwrail rail VSS cparasitic c=20f
 * VREF reservoir
 * The drivers draw their charge here, since VREF arrives through 1 kOhm with no
 * capacitor outside. About 10 pF here, so 20 pF in the macro.
-xcres1 VREF VSS cap_cmim w=29u l=29u
-xcres2 VREF VSS cap_cmim w=29u l=29u
-xcres3 VREF VSS cap_cmim w=29u l=29u
-xcres4 VREF VSS cap_cmim w=29u l=29u
-xcres5 VREF VSS cap_cmim w=29u l=29u
-xcres6 VREF VSS cap_cmim w=29u l=29u
-xcres7 VREF VSS cap_cmim w=29u l=29u
-xcres8 VREF VSS cap_cmim w=29u l=29u
+xcres1 VREF VSS cap_cmim w=58u l=58u
+xcres2 VREF VSS cap_cmim w=58u l=58u
+xcres3 VREF VSS cap_cmim w=58u l=58u
+xcres4 VREF VSS cap_cmim w=58u l=58u
+xcres5 VREF VSS cap_cmim w=58u l=58u
+xcres6 VREF VSS cap_cmim w=58u l=58u
+xcres7 VREF VSS cap_cmim w=58u l=58u
+xcres8 VREF VSS cap_cmim w=58u l=58u
 
 .ends trimdrv

@@ -92,10 +92,17 @@ proc start::initial_conditions {vdd code vb} {
     set vref [running_vref $code]
 
     # Start VREF at its level just after a toggle
-    # The threshold return draws about 0.8 pC from the 20 pF reservoir, so VREF
-    # dips 16 mV below its mean and recovers within the half period. Half A's trims
-    # start at that level, while its gate was refreshed with TH near the mean.
-    set toggled [format %.4f [expr {$vref - 0.016}]]
+    # The threshold's top-up draws about 0.2 pC from the 80 pF reservoir, so VREF
+    # dips about 2 mV below its mean. Half A's trims start at that level, while its
+    # gate was refreshed with TH near the mean.
+    set toggled [format %.4f [expr {$vref - 0.002}]]
+
+    # Start both precharge capacitors on their running levels
+    # Each shares with its TH once a period and recharges through about 56 ns, which
+    # leaves about 0.89 of VREF before a share and 0.74 just after. Half B is about
+    # to share, and half A shared half a period ago.
+    set precharge_a [format %.4f [expr {0.835 * $vref}]]
+    set precharge_b [format %.4f [expr {0.894 * $vref}]]
     set couplings [couplings]
     set start [dict create ramp 0.0 th 0.0 ref 0.0 refb $vdd vss 0.0 vdd $vdd vb $vb]
     set refresh [dict create ramp 0.0 th $vref ref $vdd refb 0.0 vss 0.0 vdd $vdd vb $vb]
@@ -122,7 +129,8 @@ proc start::initial_conditions {vdd code vb} {
         ".ic v(vref)=$toggled v(xdut.xbias.vrefin)=$vref" \
         ".ic v(xdut.pha)=$vdd v(xdut.phb)=0" \
         ".ic v(xdut.xlatch.qa)=$vdd v(xdut.xlatch.qb)=0 v(xdut.xlatch.flag)=$vdd" \
-        ".ic v(xdut.xdrva.tm)=$vdd v(xdut.xdrvb.tm)=$vdd"]
+        ".ic v(xdut.xdrva.tm)=$vdd v(xdut.xdrvb.tm)=$vdd" \
+        ".ic v(xdut.xdrva.precharge)=$precharge_a v(xdut.xdrvb.precharge)=$precharge_b"]
 }
 
 # Run the whole circuit from .ic lines, saving the named vectors each to its own file
