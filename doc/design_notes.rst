@@ -347,6 +347,44 @@ Reservoir sampled at the toggle, not kept
    VREF. A sample for the rail apart from the threshold's, and a TH share that ends
    at a fixed point of the ramp's discharge, are the next things to try.
 
+Threshold charge metered from a precharge capacitor
+   The reservoir is charged through the outside 1 kOhm by a nearly steady current
+   and drawn in steps, so between steps VREF climbs at the mean drive current over
+   the reservoir, about 1.7 mV/ns with 20 pF. A sample read a time t after a step
+   moves by that slope times any change of t, whatever the step. The threshold's
+   return at the toggle is the largest step (about 0.8 pC), and it is read at the
+   refresh opening, which moved from 9.08 to 9.63 ns over supply and from 9.47 to
+   9.11 ns from -40 to 125 C, so the opening error moved by 0.18 to 0.55 mV at code 73
+   while the error at the crossing moved by 0.18 mV or less (scratch runs of the trim
+   deck at five points, typical). Quadrupling the reservoir to 80 pF, alone, brought
+   vref_drift to 0.27 to 0.36 mV (trim bench, typical, 2 samples), as the slope
+   falls only with the capacitance.
+
+   Each trimdrv now meters most of the threshold's charge from a 10 pF precharge
+   capacitor, which is recharged from VREF through about 5.5 kOhm (rppd) over the
+   whole period, so VREF sees a near steady current for it. At the toggle TH shares
+   with the precharge capacitor for about 1.5 ns, set by an NBIAS unit discharging
+   25 fF, and only then is connected to VREF for the top-up, so the step drawn from
+   the reservoir falls to about a quarter. TH still follows VREF until the refresh
+   opens, so the threshold law and t_d are as before. The refresh
+   now closes only once the top-up has started. When it closed at the toggle, the
+   top-up's step kicked the held gate and the refresh had not settled it by the
+   opening, which moved the frequency at code 73 by 4% between 1.08 and 1.2 V
+   (same runs). The threshold's pass is two 32 um devices in series, the
+   first turned off by s1b at the opening as before, the second held off by the
+   delayed signal until the share is over. The reservoir is 80 pF.
+
+   vref_drift is now 0.110 to 0.116 mV and vb_drift 0.045 to 0.062 mV (trim bench,
+   typical, 2 samples), with the trimmed error at 1.02%. N - 127 is 232.1 and the
+   largest step 0.424% (coderange, typical), and the driver margin is 2.31 ns at
+   typical and 1.80 ns at slow_cold (drvsettle). The frequency at a given code fell
+   about 2.7% (19.57 against 20.11 MHz at code 73, 1.2 V and 27 C, scratch runs,
+   typical), because the trims are no longer read near the top of a large VREF
+   recovery. Code 64 runs at 19.20 MHz (osc, typical), the trim chose codes 80 and
+   85 against 70 to 78 before, and 20 MHz falls at code 79.4 on the fitted law
+   (coderange, typical), outside code_20mhz_typical. The timing capacitor must bring
+   it back to code 73.
+
 Comparator
 ----------
 
