@@ -2,9 +2,9 @@
 .subckt ramp VDD VSS RAMP DIS
 
 * timing capacitor
-* 26.5 x 26.5 um for 1.06 pF at 1.5 fF/um2. With the FG array C_eff is about
+* 25.8 x 25.8 um for 1.0 pF at 1.5 fF/um2. With the FG array C_eff is about
 * 2.1 pF, which puts 20 MHz near code 73 with the present crossing-to-release delay.
-XC1 RAMP VSS cap_cmim w=26.5u l=26.5u
+XC1 RAMP VSS cap_cmim w=25.8u l=25.8u
 * estimated wire load of RAMP
 XCW RAMP VSS cparasitic c=20f
 

@@ -156,7 +156,9 @@ xwrail rail VSS cparasitic c=20f
 
 * VREF reservoir
 * The drivers draw their charge here, since VREF arrives through 1 kOhm with no
-* capacitor outside. About 10 pF here, so 20 pF in the macro.
+* capacitor outside. About 40 pF here, so 80 pF in the macro, which keeps the
+* slope of its recovery small enough for the VREF drift row (Design notes,
+* "Threshold charge metered from a precharge capacitor").
 xcres1 VREF VSS cap_cmim w=58u l=58u
 xcres2 VREF VSS cap_cmim w=58u l=58u
 xcres3 VREF VSS cap_cmim w=58u l=58u

@@ -33,14 +33,56 @@ proc start::tag {vdd temp} {
     return [string map {. p - m} "${vdd}v_${temp}c"]
 }
 
+# Running levels at each process corner, read off 0.5 to 1.5 us runs from .ic
+# starts at codes 0 and 127, with the 25.8 um timing capacitor
+# charge: what the threshold and trim drivers draw from VREF in a period at code 0,
+# which grows as 325 + code; slope and ends: the period law T = slope * (ends - code);
+# precharge_tau: the recharge time constant of the threshold's precharge capacitor.
+# They only place the .ic start near the state that the circuit settles to (VB's
+# 59 pF takes about 15 periods), and the benches measure what the circuit does.
+namespace eval start {
+    variable levels {
+        typical   {charge 1.611e-12 slope 0.1747e-9 ends 358.2 precharge_tau 61e-9}
+        slow_cold {charge 1.753e-12 slope 0.2160e-9 ends 353.4 precharge_tau 68e-9}
+        fast_hot  {charge 1.478e-12 slope 0.1389e-9 ends 368.5 precharge_tau 46e-9}
+    }
+}
+
+proc start::running {key} {
+    variable levels
+    set corner [decks::environment SIGNOFF_CORNER]
+    if {![dict exists $levels $corner]} {
+        error "start: no running levels for corner '$corner'"
+    }
+    return [dict get $levels $corner $key]
+}
+
+# Period at a code, from the corner's law
+proc start::period {code} {
+    return [expr {[running slope] * ([running ends] - $code)}]
+}
+
 # Mean level of VREF at the drivers and at the converter's filtered input
-# The threshold and trim drivers draw about 2 * VREF * (C_TH + code * C_U) a
-# period, so VREF sags through the outside 1 kOhm by 41.5 mV at code 64 at
-# typical, scaled here by that charge and by the period's code law.
+# The drivers' charge in a period, drawn through the outside 1 kOhm, sags VREF by
+# 1 kOhm times that charge over the period.
 proc start::running_vref {code} {
     set vref [decks::environment SIGNOFF_VREF]
-    set sag [expr {0.0415 * (325.0 + $code) / 389.0 * 46.3 / (56.4 - 0.1536 * $code)}]
+    set charge [expr {[running charge] * (325.0 + $code) / 325.0}]
+    set sag [expr {1e3 * $charge / [period $code]}]
     return [format %.4f [expr {$vref - $sag}]]
+}
+
+# Levels of the two precharge capacitors when half A is released
+# A share leaves k = 0.815 of the capacitor's level (its ratio to TH's load), and the
+# capacitor then recharges towards VREF with precharge_tau. In the steady state the
+# gap to VREF just after a share is X = VREF (1 - k) / (1 - k E), with E the decay
+# over a period. Half B has just shared, and half A shared half a period ago.
+proc start::precharge_levels {vref code} {
+    set k 0.815
+    set tau [running precharge_tau]
+    set period [period $code]
+    set gap [expr {$vref * (1.0 - $k) / (1.0 - $k * exp(-$period / $tau))}]
+    return [list [expr {$vref - $gap * exp(-0.5 * $period / $tau)}] [expr {$vref - $gap}]]
 }
 
 # Solve the V-to-I converter alone at the running VREF and read VB
@@ -85,24 +127,34 @@ proc start::bias_deck {vdd temp level} {
         ".endc"] \n]
 }
 
+# How far the gate runs below the charge equation's level after a real refresh
+# In 0.5 to 1.5 us runs from .ic starts at codes 0 and 127 at all three corners, half
+# A's gate 3 ns after its release settled 7.6 to 8.6 mV below its first value at code
+# 0 and 4.8 to 5.3 mV below it at code 127, the same at each corner within 1 mV,
+# while half B, whose refresh ran within the run, started within 1 mV of its own.
+# At slow_cold the refresh switch's PMOS, the only half of it that conducts there,
+# has about 7.4 kOhm, so the gate keeps about 0.7 of its error from one period
+# to the next and a start off this level drifts over ten periods.
+proc start::gate_offset {code} {
+    return [expr {1e-3 * (8.3 - 3.3 * $code / 127.0)}]
+}
+
 # Write the .ic lines for half A just released with the given code
 # Half A is prepared and its ramp just let go, half B has just toggled to idle with
 # its refresh closed and its timer about to run, and the latch's flag is set.
 proc start::initial_conditions {vdd code vb} {
     set vref [running_vref $code]
 
-    # Start VREF at its level just after a toggle
-    # The threshold's top-up draws about 0.2 pC from the 80 pF reservoir, so VREF
-    # dips about 2 mV below its mean. Half A's trims start at that level, while its
-    # gate was refreshed with TH near the mean.
-    set toggled [format %.4f [expr {$vref - 0.002}]]
+    # Start VREF at its mean
+    # The threshold's top-up draws about 0.2 pC from the 80 pF reservoir about 1.5 ns
+    # after the toggle, and VREF is within 0.7 mV of its mean at the toggle itself.
+    # Half A's trims start at that level, and its gate was refreshed with TH there.
+    set toggled $vref
 
     # Start both precharge capacitors on their running levels
-    # Each shares with its TH once a period and recharges through about 56 ns, which
-    # leaves about 0.89 of VREF before a share and 0.74 just after. Half B is about
-    # to share, and half A shared half a period ago.
-    set precharge_a [format %.4f [expr {0.835 * $vref}]]
-    set precharge_b [format %.4f [expr {0.894 * $vref}]]
+    lassign [precharge_levels $vref $code] precharge_a precharge_b
+    set precharge_a [format %.4f $precharge_a]
+    set precharge_b [format %.4f $precharge_b]
     set couplings [couplings]
     set start [dict create ramp 0.0 th 0.0 ref 0.0 refb $vdd vss 0.0 vdd $vdd vb $vb]
     set refresh [dict create ramp 0.0 th $vref ref $vdd refb 0.0 vss 0.0 vdd $vdd vb $vb]
@@ -119,7 +171,7 @@ proc start::initial_conditions {vdd code vb} {
         }
     }
     set q0 [fgic::charge $couplings $refresh $vb]
-    set vfg [fgic::voltage $couplings $start $q0]
+    set vfg [expr {[fgic::voltage $couplings $start $q0] - [gate_offset $code]}]
 
     # Start the filtered copy of VREF and VB at their mean levels
     # The idle half's refresh is closed, so its gate starts on VB as well.
