@@ -38,8 +38,9 @@ xm11 TRIP stage VDD VDD sg13_lv_pmos w=2u l=0.13u
 
 * Refresh switch
 * A transmission gate, because VB leaves the NMOS little gate drive at 1.08 V
-* Sized for a settling time constant under 2 ns on 4.5 pF at slow_cold, and kept at
-* minimum length to limit charge injection
+* Kept at minimum length to limit charge injection. At slow_cold the NMOS is off at
+* VB and the PMOS has about 7.6 kOhm, a time constant near 33 ns on 4.5 pF (Design
+* notes, "Refresh switch far weaker than sized at slow_cold").
 xm12 fg REF VB VSS sg13_lv_nmos w=4u l=0.13u ng=2
 xm13 fg REFB VB VDD sg13_lv_pmos w=16u l=0.13u ng=4
 

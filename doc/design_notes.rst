@@ -196,6 +196,20 @@ VB disturbed by the refresh
    law. The stand-in now has 10 pF. The V-to-I converter's VB now has about 59 pF
    behind about 6 kOhm (V-to-I converter, "VB moved by the gain stage's arming").
 
+Refresh switch far weaker than sized at slow_cold
+   The refresh switch was sized for a time constant under 2 ns on the gate's 4.5 pF
+   at slow_cold, but at VB's 0.577 V there, with 1.08 V of gate drive, its NMOS has
+   194 kOhm and its PMOS 7.6 kOhm, so the pair has 7.4 kOhm and a time constant of
+   about 33 ns (operating point of the two devices alone at 5 mV across them,
+   slow_cold; 0.78 kOhm at typical and 0.30 kOhm at fast_hot). The refresh is
+   closed for about 8.5 ns, so the gate keeps about 0.7 of its error from one period
+   to the next, and a disturbance of the gate takes some ten periods to die out
+   (whole-circuit runs of 0.8 us from .ic lines, slow_cold, codes 0 and 127). The
+   oscillator still settles to one period, but its state carries over. Tying the
+   PMOS's well to VB instead of VDD takes away its body effect and brings the pair
+   to 1.8 kOhm (same operating point); that needs a well of its own under the
+   switch in the drawn comparator, and is not done yet.
+
 Comparator slower than planned
    The comparator takes 1.8 to 2.6 ns from the crossing to TRIP, against about
    1.25 ns planned for the whole delay. The first-stage output must climb from the
@@ -585,6 +599,24 @@ Frequency depended on the length of the run
    five periods after the first, whatever the run's length. The same error had
    made the fgleak bench's 10 nA shift read 0.24% at fast_hot, and with the fixed
    window it reads 0.035%, a tenth of the 100 nA shift as it should.
+
+Starts off the running state with the larger reservoir
+   With the 80 pF reservoir and the precharge capacitors, code 127 at slow_cold
+   drifted from 47.7 to 49.8 ns over ten periods from its .ic start, and the step
+   bench's numerical error read 0.0078% (coderange, slow_cold). Three things were
+   off (1.5 us runs from the .ic lines at all three corners). VREF's running level
+   came from a period law of typical, so it started 13 mV low at slow_cold; VB,
+   taken from the converter's operating point at that level, started 7 mV low and
+   settles over some 15 periods. The precharge capacitors started up to 30 mV from
+   their levels. And half A's gate started 5 to 8 mV above where a real refresh
+   leaves it, the same at every corner, which the weak refresh at slow_cold
+   (Floating-gate comparator and drivers, "Refresh switch far weaker than sized at
+   slow_cold") carries over ten periods. The start now takes each corner's charge
+   and period law for VREF's sag, a steady-state law for the precharge levels, and
+   half A's gate at the measured offset below the charge equation. Code 127 at
+   slow_cold then stays within 0.45% of its settled period from the first period
+   and code 0 within 0.05%, and typical and fast_hot within 0.2% (0.3 to 0.8 us runs
+   from the .ic lines).
 
 Measures that feed later measures
    A .meas result cannot be used inside a later ``.meas par()``, and a ``find

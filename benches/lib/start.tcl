@@ -37,14 +37,19 @@ proc start::tag {vdd temp} {
 # starts at codes 0 and 127, with the 25.8 um timing capacitor
 # charge: what the threshold and trim drivers draw from VREF in a period at code 0,
 # which grows as 325 + code; slope and ends: the period law T = slope * (ends - code);
-# precharge_tau: the recharge time constant of the threshold's precharge capacitor.
+# precharge_tau and share: the recharge time constant of the threshold's precharge
+# capacitor and the part of its level that a share leaves; gate_0 and gate_127: how
+# far below the charge equation's level half A's gate runs at codes 0 and 127.
 # They only place the .ic start near the state that the circuit settles to (VB's
 # 59 pF takes about 15 periods), and the benches measure what the circuit does.
 namespace eval start {
     variable levels {
-        typical   {charge 1.611e-12 slope 0.1747e-9 ends 358.2 precharge_tau 61e-9}
-        slow_cold {charge 1.753e-12 slope 0.2160e-9 ends 353.4 precharge_tau 68e-9}
-        fast_hot  {charge 1.478e-12 slope 0.1389e-9 ends 368.5 precharge_tau 46e-9}
+        typical   {charge 1.611e-12 slope 0.1747e-9 ends 358.2 precharge_tau 61e-9 share 0.821
+                   gate_0 8.4e-3 gate_127 5.1e-3}
+        slow_cold {charge 1.753e-12 slope 0.2160e-9 ends 353.4 precharge_tau 68e-9 share 0.808
+                   gate_0 8.3e-3 gate_127 4.8e-3}
+        fast_hot  {charge 1.478e-12 slope 0.1389e-9 ends 368.5 precharge_tau 46e-9 share 0.818
+                   gate_0 7.6e-3 gate_127 4.9e-3}
     }
 }
 
@@ -73,12 +78,12 @@ proc start::running_vref {code} {
 }
 
 # Levels of the two precharge capacitors when half A is released
-# A share leaves k = 0.815 of the capacitor's level (its ratio to TH's load), and the
+# A share leaves k of the capacitor's level (its ratio to TH's load), and the
 # capacitor then recharges towards VREF with precharge_tau. In the steady state the
 # gap to VREF just after a share is X = VREF (1 - k) / (1 - k E), with E the decay
 # over a period. Half B has just shared, and half A shared half a period ago.
 proc start::precharge_levels {vref code} {
-    set k 0.815
+    set k [running share]
     set tau [running precharge_tau]
     set period [period $code]
     set gap [expr {$vref * (1.0 - $k) / (1.0 - $k * exp(-$period / $tau))}]
@@ -130,13 +135,14 @@ proc start::bias_deck {vdd temp level} {
 # How far the gate runs below the charge equation's level after a real refresh
 # In 0.5 to 1.5 us runs from .ic starts at codes 0 and 127 at all three corners, half
 # A's gate 3 ns after its release settled 7.6 to 8.6 mV below its first value at code
-# 0 and 4.8 to 5.3 mV below it at code 127, the same at each corner within 1 mV,
-# while half B, whose refresh ran within the run, started within 1 mV of its own.
+# 0 and 4.8 to 5.3 mV below it at code 127, while half B, whose refresh ran within
+# the run, started within 1 mV of its own.
 # At slow_cold the refresh switch's PMOS, the only half of it that conducts there,
 # has about 7.4 kOhm, so the gate keeps about 0.7 of its error from one period
 # to the next and a start off this level drifts over ten periods.
 proc start::gate_offset {code} {
-    return [expr {1e-3 * (8.3 - 3.3 * $code / 127.0)}]
+    set low [running gate_0]
+    return [expr {$low + ([running gate_127] - $low) * $code / 127.0}]
 }
 
 # Write the .ic lines for half A just released with the given code
