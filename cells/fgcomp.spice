@@ -39,10 +39,12 @@ xm11 TRIP stage VDD VDD sg13_lv_pmos w=2u l=0.13u
 * Refresh switch
 * A transmission gate, because VB leaves the NMOS little gate drive at 1.08 V
 * Kept at minimum length to limit charge injection. At slow_cold the NMOS is off at
-* VB and the PMOS has about 7.6 kOhm, a time constant near 33 ns on 4.5 pF (Design
-* notes, "Refresh switch far weaker than sized at slow_cold").
+* VB, so the PMOS carries the refresh: its well sits at VB, in a well of its own, since
+* with the well at VDD its body effect left it 7.6 kOhm, a time constant near 33 ns on
+* 4.5 pF against 1.8 kOhm at VB (Design notes, "Refresh switch far weaker than sized at
+* slow_cold").
 xm12 fg REF VB VSS sg13_lv_nmos w=4u l=0.13u ng=2
-xm13 fg REFB VB VDD sg13_lv_pmos w=16u l=0.13u ng=4
+xm13 fg REFB VB VB sg13_lv_pmos w=16u l=0.13u ng=4
 
 * Capacitor array
 * Top plates go on FG so that the bottom-plate parasitics load the driven nodes.

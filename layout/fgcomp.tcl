@@ -323,7 +323,7 @@ proc stub {kind x y net} {
 
 # MOS rows
 lassign [place_row [row_items $nmos_row] n] nmos_end nmos_bottom nmos_top
-lassign [place_row [row_items [lrange $pmos_row 0 end-1]] p] -> pmos_bottom pmos_top
+lassign [place_row [row_items [lrange $pmos_row 0 end-1]] p] row_end pmos_bottom pmos_top
 
 # Align the PMOS switch with the row end, so both halves of the refresh switch sit at fg
 set switch [lindex [row_items [lrange $pmos_row end end]] 0]
@@ -350,11 +350,19 @@ rect psc [expr {$pair_tie_x + 0.2}] [expr {$ptap_y + 0.22}] [expr {$tie_x2 - 0.1
 # Rail over both substrate ties
 rect metal1 $tie_x1 [expr {$ptap_y + 0.12}] $tie_x2 [expr {$ptap_y + 0.48}]
 
-# NWell tie over the PMOS row
+# NWell ties over the PMOS row: VDD's over the row up to the switch, and VB's over the
+# switch alone, whose well sits at VB so that its PMOS has no body effect at 1.08 V
 set ntap_y [expr {$pmos_top + 0.8}]
-rect nsd $tie_x1 $ntap_y $tie_x2 [expr {$ntap_y + 1.0}]
-rect nsc [expr {$tie_x1 + 0.1}] [expr {$ntap_y + 0.42}] [expr {$tie_x2 - 0.1}] [expr {$ntap_y + 0.58}]
-rect metal1 $tie_x1 [expr {$ntap_y + 0.32}] $tie_x2 [expr {$ntap_y + 0.68}]
+set well_x2 [expr {$row_end - 0.5}]
+set switch_well_x1 [expr {$switch_x - 0.5}]
+proc ntap {x1 x2} {
+    global ntap_y
+    rect nsd $x1 $ntap_y $x2 [expr {$ntap_y + 1.0}]
+    rect nsc [expr {$x1 + 0.1}] [expr {$ntap_y + 0.42}] [expr {$x2 - 0.1}] [expr {$ntap_y + 0.58}]
+    rect metal1 $x1 [expr {$ntap_y + 0.32}] $x2 [expr {$ntap_y + 0.68}]
+}
+ntap $tie_x1 $well_x2
+ntap $switch_well_x1 $tie_x2
 
 # Supply columns straight to the rails on Metal1
 # A via stack on every source column sat 0.37 um from each drain stack and gave
@@ -367,7 +375,8 @@ foreach column $rail_columns {
         rect metal1 [expr {$cx - 0.08}] $y [expr {$cx + 0.08}] [expr {$ntap_y + 0.5}]
     }
 }
-rect nwell [expr {$tie_x1 - 0.5}] [expr {$pmos_bottom - 0.6}] [expr {$tie_x2 + 0.5}] [expr {$ntap_y + 1.5}]
+rect nwell [expr {$tie_x1 - 0.5}] [expr {$pmos_bottom - 0.6}] [expr {$well_x2 + 0.5}] [expr {$ntap_y + 1.5}]
+rect nwell [expr {$switch_well_x1 - 0.5}] [expr {$pmos_bottom - 0.6}] [expr {$tie_x2 + 0.5}] [expr {$ntap_y + 1.5}]
 
 # Tie the wells to the rails at the left end
 set tie_stub_x [expr {$left_x + 0.6}]
@@ -375,6 +384,10 @@ rect metal1 [expr {$tie_stub_x - 0.15}] [expr {$ptap_y + 0.12}] [expr {$tie_stub
 stub n $tie_stub_x [expr {$ptap_y + 0.3}] VSS
 rect metal1 [expr {$tie_stub_x - 0.15}] [expr {$ntap_y + 0.2}] [expr {$tie_stub_x + 0.15}] [expr {$ntap_y + 0.68}]
 stub p $tie_stub_x [expr {$ntap_y + 0.5}] VDD
+
+# Tie the switch's well to VB at its right end, clear of the switch's gate stub
+set switch_tie_x [expr {$tie_x2 - 0.3}]
+stub p $switch_tie_x [expr {$ntap_y + 0.5}] VB
 
 # Array placement: the middle fg bar lines up with the fg track
 set fg_y [dict get $track_y fg]
