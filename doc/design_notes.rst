@@ -207,8 +207,12 @@ Refresh switch far weaker than sized at slow_cold
    (whole-circuit runs of 0.8 us from .ic lines, slow_cold, codes 0 and 127). The
    oscillator still settles to one period, but its state carries over. Tying the
    PMOS's well to VB instead of VDD takes away its body effect and brings the pair
-   to 1.8 kOhm (same operating point); that needs a well of its own under the
-   switch in the drawn comparator, and is not done yet.
+   to 1.81 kOhm (same operating point, 7.36 kOhm with the well at VDD). Fix: the
+   PMOS now has a well of its own at VB, drawn beside the row's VDD well with its
+   own tie (Magic and KLayout DRC clean but for MIM.e, LVS matched, layout build
+   of the comparator). With it the step's numerical error at slow_cold fell from
+   0.00695% to 0.00427% against 0.005% (coderange, signoff sim, slow_cold, the
+   schematic, start levels unchanged).
 
 Comparator slower than planned
    The comparator takes 1.8 to 2.6 ns from the crossing to TRIP, against about
@@ -609,8 +613,8 @@ Starts off the running state with the larger reservoir
    taken from the converter's operating point at that level, started 7 mV low and
    settles over some 15 periods. The precharge capacitors started up to 30 mV from
    their levels. And half A's gate started 5 to 8 mV above where a real refresh
-   leaves it, the same at every corner, which the weak refresh at slow_cold
-   (Floating-gate comparator and drivers, "Refresh switch far weaker than sized at
+   leaves it, the same at every corner, which the weak refresh at slow_cold, with
+   its PMOS well then at VDD (Floating-gate comparator and drivers, "Refresh switch far weaker than sized at
    slow_cold") carries over ten periods. The start now takes each corner's charge
    and period law for VREF's sag, a steady-state law for the precharge levels, and
    half A's gate at the measured offset below the charge equation. Code 127 at

@@ -137,9 +137,10 @@ proc start::bias_deck {vdd temp level} {
 # A's gate 3 ns after its release settled 7.6 to 8.6 mV below its first value at code
 # 0 and 4.8 to 5.3 mV below it at code 127, while half B, whose refresh ran within
 # the run, started within 1 mV of its own.
-# At slow_cold the refresh switch's PMOS, the only half of it that conducts there,
-# has about 7.4 kOhm, so the gate keeps about 0.7 of its error from one period
-# to the next and a start off this level drifts over ten periods.
+# These offsets were read with the refresh switch's PMOS well at VDD, when at
+# slow_cold it had about 7.4 kOhm and a start off this level drifted over ten
+# periods; with its well at VB it has about 1.8 kOhm and the gate keeps about a
+# third of its error from one period to the next.
 proc start::gate_offset {code} {
     set low [running gate_0]
     return [expr {$low + ([running gate_127] - $low) * $code / 127.0}]
