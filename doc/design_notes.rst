@@ -196,6 +196,24 @@ VB disturbed by the refresh
    law. The stand-in now has 10 pF. The V-to-I converter's VB now has about 59 pF
    behind about 6 kOhm (V-to-I converter, "VB moved by the gain stage's arming").
 
+Refresh switch far weaker than sized at slow_cold
+   The refresh switch was sized for a time constant under 2 ns on the gate's 4.5 pF
+   at slow_cold, but at VB's 0.577 V there, with 1.08 V of gate drive, its NMOS has
+   194 kOhm and its PMOS 7.6 kOhm, so the pair has 7.4 kOhm and a time constant of
+   about 33 ns (operating point of the two devices alone at 5 mV across them,
+   slow_cold; 0.78 kOhm at typical and 0.30 kOhm at fast_hot). The refresh is
+   closed for about 8.5 ns, so the gate keeps about 0.7 of its error from one period
+   to the next, and a disturbance of the gate takes some ten periods to die out
+   (whole-circuit runs of 0.8 us from .ic lines, slow_cold, codes 0 and 127). The
+   oscillator still settles to one period, but its state carries over. Tying the
+   PMOS's well to VB instead of VDD takes away its body effect and brings the pair
+   to 1.81 kOhm (same operating point, 7.36 kOhm with the well at VDD). Fix: the
+   PMOS now has a well of its own at VB, drawn beside the row's VDD well with its
+   own tie (Magic and KLayout DRC clean but for MIM.e, LVS matched, layout build
+   of the comparator). With it the step's numerical error at slow_cold fell from
+   0.00695% to 0.00427% against 0.005% (coderange, signoff sim, slow_cold, the
+   schematic, start levels unchanged).
+
 Comparator slower than planned
    The comparator takes 1.8 to 2.6 ns from the crossing to TRIP, against about
    1.25 ns planned for the whole delay. The first-stage output must climb from the
@@ -346,6 +364,44 @@ Reservoir sampled at the toggle, not kept
    FG sat on VB, moved VB by 93 mV instead. The circuit went back to one reservoir on
    VREF. A sample for the rail apart from the threshold's, and a TH share that ends
    at a fixed point of the ramp's discharge, are the next things to try.
+
+Threshold charge metered from a precharge capacitor
+   The reservoir is charged through the outside 1 kOhm by a nearly steady current
+   and drawn in steps, so between steps VREF climbs at the mean drive current over
+   the reservoir, about 1.7 mV/ns with 20 pF. A sample read a time t after a step
+   moves by that slope times any change of t, whatever the step. The threshold's
+   return at the toggle is the largest step (about 0.8 pC), and it is read at the
+   refresh opening, which moved from 9.08 to 9.63 ns over supply and from 9.47 to
+   9.11 ns from -40 to 125 C, so the opening error moved by 0.18 to 0.55 mV at code 73
+   while the error at the crossing moved by 0.18 mV or less (scratch runs of the trim
+   deck at five points, typical). Quadrupling the reservoir to 80 pF, alone, brought
+   vref_drift to 0.27 to 0.36 mV (trim bench, typical, 2 samples), as the slope
+   falls only with the capacitance.
+
+   Each trimdrv now meters most of the threshold's charge from a 10 pF precharge
+   capacitor, which is recharged from VREF through about 5.5 kOhm (rppd) over the
+   whole period, so VREF sees a near steady current for it. At the toggle TH shares
+   with the precharge capacitor for about 1.5 ns, set by an NBIAS unit discharging
+   25 fF, and only then is connected to VREF for the top-up, so the step drawn from
+   the reservoir falls to about a quarter. TH still follows VREF until the refresh
+   opens, so the threshold law and t_d are as before. The refresh
+   now closes only once the top-up has started. When it closed at the toggle, the
+   top-up's step kicked the held gate and the refresh had not settled it by the
+   opening, which moved the frequency at code 73 by 4% between 1.08 and 1.2 V
+   (same runs). The threshold's pass is two 32 um devices in series, the
+   first turned off by s1b at the opening as before, the second held off by the
+   delayed signal until the share is over. The reservoir is 80 pF.
+
+   vref_drift is now 0.110 to 0.116 mV and vb_drift 0.045 to 0.062 mV (trim bench,
+   typical, 2 samples), with the trimmed error at 1.02%. N - 127 is 232.1 and the
+   largest step 0.424% (coderange, typical), and the driver margin is 2.31 ns at
+   typical and 1.80 ns at slow_cold (drvsettle). The frequency at a given code fell
+   about 2.7% (19.57 against 20.11 MHz at code 73, 1.2 V and 27 C, scratch runs,
+   typical), because the trims are no longer read near the top of a large VREF
+   recovery. Code 64 runs at 19.20 MHz (osc, typical), the trim chose codes 80 and
+   85 against 70 to 78 before, and 20 MHz falls at code 79.4 on the fitted law
+   (coderange, typical), outside code_20mhz_typical. The timing capacitor must bring
+   it back to code 73.
 
 Comparator
 ----------
@@ -547,6 +603,24 @@ Frequency depended on the length of the run
    five periods after the first, whatever the run's length. The same error had
    made the fgleak bench's 10 nA shift read 0.24% at fast_hot, and with the fixed
    window it reads 0.035%, a tenth of the 100 nA shift as it should.
+
+Starts off the running state with the larger reservoir
+   With the 80 pF reservoir and the precharge capacitors, code 127 at slow_cold
+   drifted from 47.7 to 49.8 ns over ten periods from its .ic start, and the step
+   bench's numerical error read 0.0078% (coderange, slow_cold). Three things were
+   off (1.5 us runs from the .ic lines at all three corners). VREF's running level
+   came from a period law of typical, so it started 13 mV low at slow_cold; VB,
+   taken from the converter's operating point at that level, started 7 mV low and
+   settles over some 15 periods. The precharge capacitors started up to 30 mV from
+   their levels. And half A's gate started 5 to 8 mV above where a real refresh
+   leaves it, the same at every corner, which the weak refresh at slow_cold, with
+   its PMOS well then at VDD (Floating-gate comparator and drivers, "Refresh switch far weaker than sized at
+   slow_cold") carries over ten periods. The start now takes each corner's charge
+   and period law for VREF's sag, a steady-state law for the precharge levels, and
+   half A's gate at the measured offset below the charge equation. Code 127 at
+   slow_cold then stays within 0.45% of its settled period from the first period
+   and code 0 within 0.05%, and typical and fast_hot within 0.2% (0.3 to 0.8 us runs
+   from the .ic lines).
 
 Measures that feed later measures
    A .meas result cannot be used inside a later ``.meas par()``, and a ``find
