@@ -81,6 +81,7 @@ foreach block $blocks {
         close $handle
         set env(SIGNOFF_HEADER) $header
         array unset start::bias_cache
+        set start::guess {}
         set value [start::frequency ${block}_$seed 1.2 27 $code]
         puts [format "mismatch_blocks: %s sample %d: %.6f MHz" $block $seed [expr {$value * 1e-6}]]
         lappend values $value

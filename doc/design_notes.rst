@@ -622,6 +622,30 @@ Starts off the running state with the larger reservoir
    and code 0 within 0.05%, and typical and fast_hot within 0.2% (0.3 to 0.8 us runs
    from the .ic lines).
 
+No operating point at -40 C in the trim grid
+   The CI run of the tree with the refresh switch's well at VB gave no value for
+   trimmed_frequency and the three drift rows, because six of the 88 trim decks at
+   -40 C (typical sample 5 at 1.2 V and code 76, and slow_cold samples 2, 5, 6, 7
+   and 9 at codes 121 to 125) found no operating point: dynamic gmin, true gmin,
+   source stepping and the transient operating point all failed, and every node
+   read NaN. Run again alone, the six decks failed the same way, and stepping
+   their temperature from -40 to -39.88 C in 60 runs gave 18 failures scattered
+   with no order, while the operating points that were found agreed within 10 mV.
+   The solution is smooth and the path to it is not. The failing runs warn of
+   voltages beyond the rppd model's vmax on the converter's resistors, and ngspice
+   names a singular matrix at the node between two rppd sections of R in series
+   (xr.bar and the inner node of xr.xbar2): Newton's first steps from all nodes at
+   zero put large voltages across those sections, their conductance collapses and
+   the node between them is left with none. A stronger pivot ratio, more gmin or
+   source steps, a smaller gmin factor, node damping, and an rshunt of 1e10 to
+   1e15 Ohm each cured some of the 18 runs and not others, and a .nodeset of the
+   converter's nodes alone cured none (17 of the 60 still failed). A .nodeset of
+   every node at the same sample's operating point at 27 C cured all 18. Every
+   whole-circuit deck now starts its operating point from the operating point of
+   the same circuit at 1.2 V, 27 C and code 64, read once a bench run
+   (start::guess); the .nodeset steers only the first iterations, and the .ic
+   lines still set the start.
+
 Measures that feed later measures
    A .meas result cannot be used inside a later ``.meas par()``, and a ``find
    par(...)`` line made the transient operating point fail through the B sources

@@ -28,9 +28,10 @@ figure is on the pending list), or *not yet built*.
        slow_cold and fast_hot
      - coderange bench at every corner, printing the 20 MHz code; trim bench printing
        each sample's code
-     - run; on the revised circuit 20 MHz falls at code 74.5 at typical, 120.2 at
-       slow_cold and 9.6 at fast_hot on the fitted law (coderange, `signoff sim` at each
-       corner), and the trim chose codes 71 to 78 in eight typical samples
+     - run; 20 MHz falls at code 71.9 at typical, 122.1 at slow_cold and 8.3 at
+       fast_hot on the fitted law (coderange, CI run of the tree with the refresh switch's well at VB), and the trim chose codes 69
+       to 77 at typical, 118 to 126 at slow_cold and 3 to 11 at fast_hot in the 24 of
+       30 samples that ran there
    * - 2
      - C_U of 4 um2 with C_R of 1 pF puts the code-0 threshold at 0.82 V, which drives
        the mirror into triode at slow_cold for codes below 77.
@@ -87,8 +88,10 @@ figure is on the pending list), or *not yet built*.
      - blocks trim_step
      - N - 127 = 212 and DNL under 0.06 LSB from code 112 up (common-centroid array)
      - coderange at every corner, on the schematic and again on the extracted fgcomp
-     - run on the schematic, largest step 0.42 to 0.45% at the three corners; the
-       extracted comparator is signed off alone but not yet run in the whole circuit
+     - run on the schematic, largest step 0.40 to 0.44% at the three corners and 0.45
+       to 0.47% in 10 mismatch samples of one half (coderange and fgstep, CI run of the tree with the refresh switch's well at VB);
+       the extracted comparator is signed off alone, and in the whole circuit its
+       wiring makes the largest step 0.543% (pending)
    * - 9
      - The CI time left out the fault reruns and the model bench, and cycle counting on
        transistors needs about 140 us a run.
@@ -96,7 +99,7 @@ figure is on the pending list), or *not yet built*.
      - period by interpolated crossings over five periods from .ic starts; cycle counting
        on the model
      - one trim run timed with signoff sim; the whole sign-off timed in CI
-     - run; the last CI run took 46 minutes on 8 cores and 352 core-minutes, against
+     - run; the CI run of the tree with the refresh switch's well at VB took 81 minutes on 8 cores and 588 core-minutes, against
        the 30 minute aim (pending)
    * - 10
      - The NMOS pass devices to VREF have about 0.1 V of overdrive at slow_cold.
@@ -120,7 +123,9 @@ figure is on the pending list), or *not yet built*.
      - the refresh opens only after the ramp has settled within 0.05 mV of its held level
      - timing bench printing the ramp at the refresh opening less the ramp at release,
        codes 0 and 127, at every corner
-     - pending; the refresh opens 7.7 to 11.9 ns after the toggle, but the held ramp creeps 0.25 to 0.56 mV against 0.05 mV (timing bench)
+     - pending; the held ramp moves 0.12 to 0.48 mV between the refresh opening and
+       the release against 0.05 mV (timing, CI run of the tree with the refresh switch's well at VB), while the held-ramp bench
+       reads -0.01 to +0.03 mV at typical ahead of the sequence
    * - 13
      - A follower that settles the drivers' VREF within 0.2 mV after each step needs
        0.2 mA or more, and a starved copy drifts about 1% with temperature.
@@ -129,7 +134,10 @@ figure is on the pending list), or *not yet built*.
        0.2 mV or less and VB 0.1 mV or less over supply and temperature, at the refresh
        opening and at the crossing
      - trim bench printing both drifts over its grid of supply and temperature
-     - pending; VREF drifts 1.06 to 1.44 mV and VB 0.52 to 0.65 mV at typical (trim bench, eight samples), and no redesign of the references has been tried yet
+     - pending; with the threshold's charge metered from a precharge capacitor and an
+       80 pF reservoir, VREF drifts 0.084 to 0.122 mV at typical and fast_hot but 0.24
+       to 0.33 mV at slow_cold, and VB 0.014 to 0.057 mV at all three corners (trim
+       bench, the 24 of 30 samples that ran in the CI run of the tree with the refresh switch's well at VB); two attempts on record
    * - 14
      - With t_d of 1.3 ns and C_TH of 325 units, N - 127 is 210.6 at slow_cold, and with
        0.06 LSB of DNL the step into 127 is 0.503%. A step taken from two frequencies
@@ -139,7 +147,10 @@ figure is on the pending list), or *not yet built*.
        numerical error
      - coderange bench at every corner printing N - 127 from the fitted law and the
        numerical error of the top step
-     - run; C_TH of 329 units gives N - 127 of 230 at typical, 217 at slow_cold and 241 at fast_hot, the largest step is 0.45% or less, and the top step's numerical error is 0.0034% or less (coderange, `signoff sim` at each corner); t_d is 2.57 ns at typical, above 2.0 ns (pending)
+     - run; C_TH of 329 units gives N - 127 of 231 at typical, 227 at slow_cold and
+       241 at fast_hot, the largest step is 0.44% or less, and the top step's
+       numerical error is 0.0043% or less (coderange, CI run of the tree with the refresh switch's well at VB); t_d is 2.42 ns at
+       typical, above 2.0 ns (pending)
    * - 15
      - The CI budget overruns on the plan's own figures, about 38 minutes on 8 cores and
        150 on 2, past the 120 minute stop.
@@ -147,7 +158,9 @@ figure is on the pending list), or *not yet built*.
      - 20 s for a 360 ns transient, .ic lines on every slow node, about 170 core-minutes
      - .ci/run printing its wall time and CPU minutes; timing bench printing the time of
        one 360 ns transient
-     - pending; the shared trim rail cut the deck from 520 to 324 MOS, but a 360 ns run takes 33 to 62 s (timing bench), and the last CI run took 46 minutes and 352 core-minutes
+     - pending; the shared trim rail cut the deck from 520 to 324 MOS, but a 360 ns
+       run takes about 43 s (timing bench, typical), and the CI run of the tree with the refresh switch's well at VB took 81
+       minutes and 588 core-minutes, most of it in the trim bench
    * - 16
      - An auto-zeroed refresh taken from the first stage's output gives a loop gain of
        about +19 (positive feedback), and taken from the gain stage about 35 degrees of
@@ -170,4 +183,8 @@ figure is on the pending list), or *not yet built*.
      - the option is dropped, and the dominant mismatch term is cut by device area
      - trim bench with 10 samples printing the chosen codes; an own run with mismatch in
        one block at a time
-     - pending; the input pair is 32 um2 a side, and the run that draws mismatch in one block at a time (make mismatch-blocks) is written but not run yet
+     - pending; the input pair is 32 um2 a side; with mismatch drawn in one block at a
+       time (make mismatch-blocks, 10 samples a block at typical, code 64) the spread
+       before trim is 0.66% from fgcomp and 0.39% from vtoi once its OTA pair grew,
+       and the comparator's trip shift over temperature reaches 120 ps in 10
+       mismatch samples (fgtrip, pending)

@@ -51,4 +51,46 @@ test gate-offset-falls-with-code {the gate offset is largest at code 0} -body {
     list [expr {[start::gate_offset 0] > [start::gate_offset 127]}] [expr {[start::gate_offset 127] > 0}]
 } -result {1 1}
 
+test guess-reads-first-point {the first guess takes node voltages of the first point only} -body {
+    start::read_raw_point [file join $here cases guess_point.raw]
+} -result {v(clk) 6.274796354741100e-09 v(xdut.xbias.pg) 5.221079000000000e-01}
+
+test guess-nodeset-lines {the guess is written as .nodeset lines, eight nodes to a line} -body {
+    set point {}
+    for {set index 0} {$index < 10} {incr index} {
+        dict set point v(n$index) [expr {$index * 0.1}]
+    }
+    set lines [start::nodeset_lines $point]
+    list [llength $lines] [string range [lindex $lines 0] 0 21] [lindex $lines 1]
+} -result {2 {.nodeset v(n0)=0 v(n1)} {+ v(n8)=0.8 v(n9)=0.9}}
+
+test guess-not-raw {a file that is not an ASCII raw file fails} -setup {
+    set path [file join [tcltest::temporaryDirectory] notraw.raw]
+    set handle [open $path w]
+    puts $handle "Error: no simulations run"
+    close $handle
+} -body {
+    start::read_raw_point $path
+} -cleanup {
+    file delete $path
+} -returnCodes error -match glob -result {start: * is not an ASCII raw file}
+
+test guess-short-raw {a raw file whose first point is cut short fails} -setup {
+    set path [file join [tcltest::temporaryDirectory] short.raw]
+    set handle [open [file join $here cases guess_point.raw] r]
+    set lines [lrange [split [read $handle] \n] 0 15]
+    close $handle
+    set handle [open $path w]
+    puts $handle [join $lines \n]
+    close $handle
+} -body {
+    start::read_raw_point $path
+} -cleanup {
+    file delete $path
+} -returnCodes error -match glob -result {start: * has no value of variable 3 in its first point}
+
+test guess-missing-raw {a missing raw file fails} -body {
+    start::read_raw_point [file join $here cases no_such.raw]
+} -returnCodes error -match glob -result {couldn't open *}
+
 cleanupTests

@@ -16,6 +16,9 @@ namespace eval start {
     # operating point even with the stricter pivot ratio. A bench may loosen the
     # tolerance as well.
     variable options {{.option method=trap}}
+
+    # Node voltages of the first-guess operating point, read once a bench run
+    variable guess {}
 }
 
 # Read the coupling capacitances of fgcomp's floating gate from the netlist
@@ -212,7 +215,7 @@ proc start::deck {name vdd temp code vectors extra {stop_ns {}}} {
     }
     set vb [bias $vdd $temp $code]
     set lines [list [decks::preamble "Andolin from .ic lines" $vdd $temp] \
-        [decks::stimulus $code] {*}[initial_conditions $vdd $code $vb] {*}$extra \
+        [decks::stimulus $code] {*}[initial_conditions $vdd $code $vb] {*}[guess] {*}$extra \
         ".control" "save [join $vectors]" "tran 0.2n ${stop_ns}n 0 ${max_step_ns}n"]
     set index 0
     foreach vector $vectors {
@@ -221,6 +224,87 @@ proc start::deck {name vdd temp code vectors extra {stop_ns {}}} {
     }
     lappend lines ".endc"
     return [join $lines \n]
+}
+
+# Start every whole-circuit deck's operating point from a first guess
+# At -40 C, gmin stepping from all nodes at zero failed in 6 of the 88 trim decks
+# there (CI run), and in 18 of 60 runs of those six decks stepped from -40 to
+# -39.88 C, while the operating points that were found lay within 10 mV of one
+# another. Newton's first
+# steps put large voltages across the rppd sections, whose conductance then
+# collapses, so the node between two sections in series is left with none and the
+# matrix is singular ("check nodes xr.bar and xr.xbar2"), from which every stepping
+# method fails. The guess is the operating point of the same circuit at 1.2 V, 27 C
+# and code 64 in the bench's own corner and samples, as .nodeset lines, which steer
+# only the first iterations, so the point found is still the deck's own. With such a
+# guess all 18 failing runs found their operating point; a guess on the converter's
+# nodes alone left 17 of the 60 without one.
+proc start::guess {} {
+    variable guess
+    variable options
+    if {$guess ne ""} {
+        return $guess
+    }
+    set name guess_1p2v_27c_code64
+    set vb [bias 1.2 27 64]
+    set lines [list [decks::preamble "Andolin operating point for the first guess" 1.2 27] \
+        [decks::stimulus 64] {*}[initial_conditions 1.2 64 $vb] {*}$options \
+        ".control" "tran 0.01n 0.01n" "set filetype=ascii" "write $name.raw all" ".endc"]
+    decks::run $name [join $lines \n]
+    set guess [nodeset_lines [read_raw_point [file join [decks::environment SIGNOFF_DIR] $name.raw]]]
+    return $guess
+}
+
+# Read the first point of an ASCII raw file as a dict of node voltages
+# Device-internal nodes (with a #) and branch currents are left out.
+proc start::read_raw_point {path} {
+    set handle [open $path r]
+    set lines [split [read $handle] \n]
+    close $handle
+    set count [lsearch -glob $lines "No. Variables:*"]
+    set start [lsearch -exact $lines "Variables:"]
+    set values [lsearch -exact $lines "Values:"]
+    if {$count < 0 || $start < 0 || $values < 0} {
+        error "start: $path is not an ASCII raw file"
+    }
+    set total [lindex [lindex $lines $count] end]
+    if {![string is integer -strict $total] || $total < 2} {
+        error "start: $path gives no count of variables"
+    }
+    set point {}
+    for {set index 0} {$index < $total} {incr index} {
+        lassign [lindex $lines [expr {$start + 1 + $index}]] number name type
+        set line [lindex $lines [expr {$values + 1 + $index}]]
+        set value [lindex $line end]
+        if {$number != $index || ![string is double -strict $value]} {
+            error "start: $path has no value of variable $index in its first point"
+        }
+        if {$type eq "voltage" && [string first # $name] < 0} {
+            dict set point $name $value
+        }
+    }
+    if {[dict size $point] == 0} {
+        error "start: $path holds no node voltage"
+    }
+    return $point
+}
+
+# Write node voltages as .nodeset lines, eight to a line
+proc start::nodeset_lines {point} {
+    set lines {}
+    set line ".nodeset"
+    set count 0
+    dict for {node value} $point {
+        if {$count == 8} {
+            lappend lines $line
+            set line "+"
+            set count 0
+        }
+        append line [format " %s=%.6g" $node $value]
+        incr count
+    }
+    lappend lines $line
+    return $lines
 }
 
 # Read the saved vectors of a run

@@ -61,40 +61,49 @@ and the top cell `andolin`.
 
 | Row | Limit | typical | slow_cold | fast_hot | State |
 |---|---|---|---|---|---|
-| oscillation_typical, frequency at code 64 | 18 to 22 MHz | 19.58 MHz | | | met |
+| oscillation_typical, frequency at code 64 | 18 to 22 MHz | 19.65 MHz | | | met |
 | oscillation, output swing | at least 90% | 106% | 109% | 104% | met |
-| startup, first full-swing edge after EN | at most 1.5 us | 0.46 us | 0.59 us | 0.37 us | met |
-| supply_current | at most 700 uA | 424 uA | | | met |
-| vtoi_stability, phase margin | at least 45 deg | 70.3 deg | 72.2 deg | 68.5 deg | met |
-| vtoi_startup, settling to 1% | at most 1.5 us | 0.14 us | 0.19 us | 0.11 us | met |
-| duty_cycle, 10 samples | 47 to 53% | 48.98 to 51.09% | 48.97 to 51.05% | 48.95 to 51.09% | met on the schematic; the row asks for the extracted comparator |
-| code_range_low, lowest frequency | at most 20 MHz | 15.98 MHz | 13.13 MHz | 19.56 MHz | met |
-| code_range_high, highest frequency | at least 20 MHz | 24.71 MHz | 20.75 MHz | 29.71 MHz | met |
-| trim_step, largest step | at most 0.5% | 0.42% | 0.46% | 0.40% | met |
-| code of 20 MHz on the fitted law | 73 within 3, 4 from either end | 71.8 | 118.5 | 7.7 | met |
-| N - 127 on the fitted law | at least 214 | 232 | 218 | 244 | met |
-| trimmed_frequency, 10 samples | at most 2% | 0.99 to 1.74% | 1.65 to 2.98% | 0.79 to 1.41% | pending (slow_cold) |
-| period_jitter, estimate | at most 25 ps | 80.8 ps | 87.1 ps | 67.2 ps | pending |
-| crossing-to-release delay t_d | at most 2.0 ns | 2.57 ns | | | pending |
-| preparation margin at code 127 | at least 3 ns | 6.8 ns | 6.4 ns | 8.2 ns | met |
-| ramp settling at the refresh opening | at most 0.05 mV | 0.29 mV | 0.46 mV | 0.25 mV | pending |
-| t_d drift after the temperature line, 10 samples | at most 75 ps | 172 to 199 ps | 128 to 170 ps | 164 to 184 ps | pending |
-| VREF drift at the drivers, 10 samples | at most 0.2 mV | 1.11 to 1.47 mV | 1.14 to 1.81 mV | 1.10 to 1.45 mV | pending |
-| VB drift at the crossing, 10 samples | at most 0.1 mV | 0.52 to 0.66 mV | 0.69 to 0.83 mV | 0.29 to 0.43 mV | pending |
+| startup, first full-swing edge after EN | at most 1.5 us | 0.49 us | 0.64 us | 0.40 us | met |
+| supply_current | at most 700 uA | 436 uA | | | met |
+| vtoi_stability, phase margin | at least 45 deg | 57.4 deg | 59.6 deg | 55.6 deg | met |
+| vtoi_startup, settling to 1% | at most 1.5 us | 0.22 us | 0.33 us | 0.25 us | met |
+| duty_cycle, 10 samples | 47 to 53% | 49.36 to 50.57% | 49.30 to 50.54% | 49.24 to 50.59% | met on the schematic; the row asks for the extracted comparator |
+| code_range_low, lowest frequency | at most 20 MHz | 15.98 MHz | 13.09 MHz | 19.54 MHz | met |
+| code_range_high, highest frequency | at least 20 MHz | 24.76 MHz | 20.42 MHz | 29.81 MHz | met |
+| trim_step, largest step | at most 0.5% | 0.43% | 0.44% | 0.40% | met |
+| largest step, 10 mismatch samples of one half | at most 0.5% | 0.45 to 0.47% | | | met |
+| code of 20 MHz on the fitted law | 73 within 3, 4 from either end | 71.9 | 122.1 | 8.3 | met |
+| N - 127 on the fitted law | at least 214 | 231 | 227 | 241 | met |
+| numerical error of the top step | at most 0.005% | 0.0018% | 0.0043% | 0.0021% | met |
+| trimmed_frequency, 10 samples | at most 2% | 0.44 to 0.92% (9) | 0.33 to 0.81% (5) | 0.55 to 0.84% | met in the samples that ran; the row asks for extracted transistors |
+| period_jitter, estimate | at most 25 ps | 47.5 ps | 51.1 ps | 46.7 ps | pending |
+| crossing-to-release delay t_d | at most 2.0 ns | 2.42 ns | | | pending |
+| preparation margin at code 127 | at least 3 ns | 7.3 ns | 7.7 ns | 5.5 ns | met |
+| ramp settling at the refresh opening | at most 0.05 mV | 0.44 mV | 0.12 mV | 0.48 mV | pending |
+| t_d drift after the temperature line, 10 samples | at most 75 ps | 157 to 187 ps (9) | 107 to 139 ps (5) | 152 to 174 ps | pending |
+| VREF drift at the drivers, 10 samples | at most 0.2 mV | 0.097 to 0.122 mV (9) | 0.24 to 0.33 mV (5) | 0.084 to 0.098 mV | pending (slow_cold) |
+| VB drift at the crossing, 10 samples | at most 0.1 mV | 0.014 to 0.057 mV (9) | 0.016 to 0.055 mV (5) | 0.019 to 0.057 mV | met in the samples that ran |
 | comparator trip shift over supply and temperature | at most 50 ps | 19.2 ps | 17.8 ps | 20.7 ps | met |
-| comparator noise at FG, estimate | at most 0.065 mV | | 0.206 mV | | pending |
-| fgleak, shift at the refresh switch's own leakage | at most 0.15% | | 0.0001% | 0.017% | met |
-| fgleak, 5 fC at each refresh opening | at most 0.15% | | 0.65% | 0.82% | pending |
-| driver settling margin | at least 0 ns | 1.48 ns | -11.75 ns | 1.78 ns | pending (slow_cold) |
+| the same, 10 mismatch samples | at most 50 ps | 17 to 120 ps | | | pending |
+| comparator noise at FG, estimate | at most 0.065 mV | | 0.161 mV | | pending |
+| fgleak, shift at the refresh switch's own leakage | at most 0.15% | | 0.0001% | 0.0023% | met |
+| fgleak, 5 fC at each refresh opening | at most 0.15% | | 0.69% | 0.83% | pending |
+| driver settling margin | at least 0 ns | 2.31 ns | 1.80 ns | 2.44 ns | met |
 | resistor residual after the best line | at most 0.45% | 0.26% | 0.27% | 0.25% | met |
 | fgcomp alone, extracted: trip shift | at most 50 ps | 19.2 ps | 17.8 ps | 20.7 ps | met, SIGNOFF PASS |
 
-Every figure in this table comes from one run of `.ci/run` on a clean clone of the tree
-that added the revised sequence, the resized comparator and the drawn comparator. The
-whole-circuit rows come from the schematic. The comparator is drawn and signed off alone
-on its extracted netlist (the last row), but the whole-circuit runs keep its schematic
-until the wiring on RAMP is reduced (Design notes, "Extracted RAMP far heavier than its
-estimate"). The jitter and noise figures are estimates from .noise, not transient noise
+Every figure in this table comes from one run of `.ci/run` on a clean clone of the
+tree that gave the refresh switch's PMOS a well of its own at VB (81 minutes and 588
+core-minutes on 8 cores). That run ended SIGNOFF FAIL only because 6 of the 30 trim
+samples found no operating point at -40 C (Design notes, "No operating point at -40 C
+in the trim grid"); the rows that the trim bench feeds give the samples that ran, with
+their number in brackets where it is under 10. The cure, a first guess for every
+whole-circuit operating point, came after that run. The whole-circuit rows come from
+the schematic. The comparator is drawn and signed off alone on its extracted netlist
+(the last row), but the whole-circuit runs keep its schematic, since its drawn wiring
+still makes the largest step 0.543% and its delay 2.69 ns (Design notes, "Extracted
+RAMP far heavier than its estimate" and "Comparator twice as slow when extracted").
+The jitter and noise figures are estimates from .noise, not transient noise
 simulations.
 
 The rows not met, and every part not built yet, are listed in `signoff/pending`, which CI
