@@ -647,7 +647,7 @@ No operating point at -40 C in the trim grid
    lines still set the start. The trim bench at slow_cold with 7 samples then ran
    every deck, samples 2, 5, 6 and 7 among them, and the three samples that had run
    before gave their trimmed error within 0.002 points and their drifts within
-   0.05 ps and 0.0003 mV of the CI run (`signoff sim` of trim at slow_cold).
+   0.4 ps and 0.0003 mV of the CI run (`signoff sim` of trim at slow_cold).
 
 Measures that feed later measures
    A .meas result cannot be used inside a later ``.meas par()``, and a ``find
