@@ -52,7 +52,7 @@ test gate-offset-falls-with-code {the gate offset is largest at code 0} -body {
 } -result {1 1}
 
 test guess-reads-first-point {the first guess takes node voltages of the first point only} -body {
-    start::read_raw_point [file join $here cases guess_point.raw]
+    start::read_raw_point [file join $here cases guess_point_raw.txt]
 } -result {v(clk) 6.274796354741100e-09 v(xdut.xbias.pg) 5.221079000000000e-01}
 
 test guess-nodeset-lines {the guess is written as .nodeset lines, eight nodes to a line} -body {
@@ -77,7 +77,7 @@ test guess-not-raw {a file that is not an ASCII raw file fails} -setup {
 
 test guess-short-raw {a raw file whose first point is cut short fails} -setup {
     set path [file join [tcltest::temporaryDirectory] short.raw]
-    set handle [open [file join $here cases guess_point.raw] r]
+    set handle [open [file join $here cases guess_point_raw.txt] r]
     set lines [lrange [split [read $handle] \n] 0 15]
     close $handle
     set handle [open $path w]
