@@ -649,6 +649,12 @@ No operating point at -40 C in the trim grid
    before gave their trimmed error within 0.002 points and their drifts within
    0.4 ps and 0.0003 mV of the CI run (`signoff sim` of trim at slow_cold).
 
+Test case left out of the commit
+   The first guess's reader was first tested on a hand-written raw file in
+   tests/cases, which passed in the working tree and failed in the clean clone of
+   CI, because the project ignores every .raw file so that no waveform is
+   committed. The case is now a .txt file with the same text.
+
 Measures that feed later measures
    A .meas result cannot be used inside a later ``.meas par()``, and a ``find
    par(...)`` line made the transient operating point fail through the B sources
