@@ -30,8 +30,8 @@ figure is on the pending list), or *not yet built*.
        each sample's code
      - run; 20 MHz falls at code 71.9 at typical, 122.1 at slow_cold and 8.3 at
        fast_hot on the fitted law (coderange, CI run of the tree with the refresh switch's well at VB), and the trim chose codes 69
-       to 77 at typical, 118 to 126 at slow_cold and 3 to 11 at fast_hot in the 24 of
-       30 samples that ran there
+       to 77 at typical, 118 to 126 at slow_cold and 3 to 11 at fast_hot (trim bench,
+       30 samples, CI run of the tree with the first guess for every operating point)
    * - 2
      - C_U of 4 um2 with C_R of 1 pF puts the code-0 threshold at 0.82 V, which drives
        the mirror into triode at slow_cold for codes below 77.
@@ -99,7 +99,7 @@ figure is on the pending list), or *not yet built*.
      - period by interpolated crossings over five periods from .ic starts; cycle counting
        on the model
      - one trim run timed with signoff sim; the whole sign-off timed in CI
-     - run; the CI run of the tree with the refresh switch's well at VB took 81 minutes on 8 cores and 588 core-minutes, against
+     - run; the last CI run took 73 minutes on 8 cores and 546 core-minutes, against
        the 30 minute aim (pending)
    * - 10
      - The NMOS pass devices to VREF have about 0.1 V of overdrive at slow_cold.
@@ -135,9 +135,10 @@ figure is on the pending list), or *not yet built*.
        opening and at the crossing
      - trim bench printing both drifts over its grid of supply and temperature
      - pending; with the threshold's charge metered from a precharge capacitor and an
-       80 pF reservoir, VREF drifts 0.084 to 0.122 mV at typical and fast_hot but 0.24
-       to 0.33 mV at slow_cold, and VB 0.014 to 0.057 mV at all three corners (trim
-       bench, the 24 of 30 samples that ran in the CI run of the tree with the refresh switch's well at VB); two attempts on record
+       80 pF reservoir, VREF drifts 0.084 to 0.122 mV at typical and fast_hot but 0.23
+       to 0.33 mV at slow_cold, and VB 0.014 to 0.063 mV at all three corners, within
+       its 0.1 mV (trim bench, 30 samples, CI run of the tree with the first guess for
+       every operating point); two attempts on record
    * - 14
      - With t_d of 1.3 ns and C_TH of 325 units, N - 127 is 210.6 at slow_cold, and with
        0.06 LSB of DNL the step into 127 is 0.503%. A step taken from two frequencies
@@ -159,8 +160,8 @@ figure is on the pending list), or *not yet built*.
      - .ci/run printing its wall time and CPU minutes; timing bench printing the time of
        one 360 ns transient
      - pending; the shared trim rail cut the deck from 520 to 324 MOS, but a 360 ns
-       run takes about 43 s (timing bench, typical), and the CI run of the tree with the refresh switch's well at VB took 81
-       minutes and 588 core-minutes, most of it in the trim bench
+       run takes about 43 s (timing bench, typical), and the last CI run took 73
+       minutes and 546 core-minutes on 8 cores, most of it in the trim bench
    * - 16
      - An auto-zeroed refresh taken from the first stage's output gives a loop gain of
        about +19 (positive feedback), and taken from the gain stage about 35 degrees of
