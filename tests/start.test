@@ -93,4 +93,18 @@ test guess-missing-raw {a missing raw file fails} -body {
     start::read_raw_point [file join $here cases no_such.raw]
 } -returnCodes error -match glob -result {couldn't open *}
 
+test guess-nan-raw {a raw file whose first point holds NaN fails} -setup {
+    set path [file join [tcltest::temporaryDirectory] nan.raw]
+    set handle [open [file join $here cases guess_point_raw.txt] r]
+    set text [string map {5.221079000000000e-01 nan} [read $handle]]
+    close $handle
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+} -body {
+    start::read_raw_point $path
+} -cleanup {
+    file delete $path
+} -returnCodes error -match glob -result {start: * gives variable 2 the value nan, which is no guess}
+
 cleanupTests

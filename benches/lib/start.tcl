@@ -230,10 +230,9 @@ proc start::deck {name vdd temp code vectors extra {stop_ns {}}} {
 # At -40 C, gmin stepping from all nodes at zero failed in 6 of the 88 trim decks
 # there (CI run), and in 18 of 60 runs of those six decks stepped from -40 to
 # -39.88 C, while the operating points that were found lay within 10 mV of one
-# another. Newton's first
-# steps put large voltages across the rppd sections, whose conductance then
-# collapses, so the node between two sections in series is left with none and the
-# matrix is singular ("check nodes xr.bar and xr.xbar2"), from which every stepping
+# another. Newton's first steps put large voltages across the rppd sections, whose
+# conductance then collapses, so the node between two sections in series is left
+# with none and the matrix is singular ("check nodes xr.bar and xr.xbar2"), from which every stepping
 # method fails. The guess is the operating point of the same circuit at 1.2 V, 27 C
 # and code 64 in the bench's own corner and samples, as .nodeset lines, which steer
 # only the first iterations, so the point found is still the deck's own. With such a
@@ -278,6 +277,9 @@ proc start::read_raw_point {path} {
         set value [lindex $line end]
         if {$number != $index || ![string is double -strict $value]} {
             error "start: $path has no value of variable $index in its first point"
+        }
+        if {$value != $value || abs($value) > 1e3} {
+            error "start: $path gives variable $index the value $value, which is no guess"
         }
         if {$type eq "voltage" && [string first # $name] < 0} {
             dict set point $name $value
