@@ -101,7 +101,8 @@ trim samples found no operating point at -40 C (Design notes, "No operating poin
 The whole-circuit rows come from
 the schematic. The comparator is drawn and signed off alone on its extracted netlist
 (the last row), but the whole-circuit runs keep its schematic, since its drawn wiring
-still makes the largest step 0.543% and its delay 2.69 ns (Design notes, "Extracted
+still makes the largest step 0.543% and its delay 2.69 ns (`signoff sim` of coderange
+and fgdelay at typical on the extracted comparator; Design notes, "Extracted
 RAMP far heavier than its estimate" and "Comparator twice as slow when extracted").
 The jitter and noise figures are estimates from .noise, not transient noise
 simulations.
