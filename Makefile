@@ -9,7 +9,10 @@ all: check
 
 # Run the oscillator at typical and print its frequency
 sim:
+	@echo "sim: whole oscillator at typical, code 64, 1.4 us from EN on one core"
+	@echo "sim: ngspice logs to build/signoff/andolin.sim.osc/spec/osc/typical/run.log"
 	signoff sim signoff/andolin.toml osc --corner typical
+	@echo "sim: done"
 
 # Run the script tests
 test:

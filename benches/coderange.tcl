@@ -7,6 +7,11 @@ foreach library {measure decks start} {
     source [file join $root benches lib $library.tcl]
 }
 
+# Run at the tolerance whose step error the top step's rerun at a tenth of it shows
+set reltol 1e-4
+lappend start::options ".option reltol=$reltol"
+set tight [expr {$reltol / 10.0}]
+
 set vdd [decks::environment SIGNOFF_VDD]
 set temp [decks::environment SIGNOFF_TEMP]
 
@@ -60,9 +65,9 @@ set ends [expr {-$intercept / $slope}]
 set code_20mhz [expr {(50e-9 - $intercept) / $slope}]
 
 # Rerun the top step at a tenth of the tolerance for its numerical error
-puts "coderange: codes 126 and 127 at reltol=1e-5"
+puts "coderange: codes 126 and 127 at reltol=$tight"
 set tight [start::frequencies tight $vdd $temp [dict create 126 [dict get $guesses 126] 127 $fast] \
-    [list ".option reltol=1e-5"] 2]
+    [list ".option reltol=$tight"] 2]
 set step_tight [expr {100.0 * ([dict get $tight 127] / [dict get $tight 126] - 1.0)}]
 set step_top [expr {100.0 * ($frequency(127) / $frequency(126) - 1.0)}]
 

@@ -25,8 +25,9 @@ xmtrn trim trimin 0 0 sg13_lv_nmos w=0.5u l=0.13u
 xmtrp trim trimin vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * Driver under test with a comparator as its load
+xbuf vdd 0 trim trim trim trim trim trim trim ntrim0 ntrim1 ntrim2 ntrim3 ntrim4 ntrim5 ntrim6 trimbuf
 xdrv vdd 0 vref nbias ph run trim trim trim trim trim trim trim
-+ ref refb th t0 t1 t2 t3 t4 t5 t6 dis arm prep trimdrv
++ ntrim0 ntrim1 ntrim2 ntrim3 ntrim4 ntrim5 ntrim6 ref refb th t0 t1 t2 t3 t4 t5 t6 dis arm trimdrv
 xcomp vdd 0 ramp th t0 t1 t2 t3 t4 t5 t6 vb nbias ref refb arm trip fgcomp
 
 * Ramp held at zero, with the gates of a two-device discharge switch on DIS

@@ -31,8 +31,10 @@ xmlown trimlow lowin 0 0 sg13_lv_nmos w=0.5u l=0.13u
 xmlowp trimlow lowin vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * Half under test
+xbuf vdd 0 trimlow trimlow trimlow trimlow trimlow trimlow trimtop
++ ntrim0 ntrim1 ntrim2 ntrim3 ntrim4 ntrim5 ntrim6 trimbuf
 xdrv vdd 0 vref nbias ph run trimlow trimlow trimlow trimlow trimlow trimlow trimtop
-+ ref refb th t0 t1 t2 t3 t4 t5 t6 dis arm prep trimdrv
++ ntrim0 ntrim1 ntrim2 ntrim3 ntrim4 ntrim5 ntrim6 ref refb th t0 t1 t2 t3 t4 t5 t6 dis arm trimdrv
 xcomp vdd 0 ramp th t0 t1 t2 t3 t4 t5 t6 vb nbias ref refb arm trip fgcomp
 
 * Ramp stand-in: 40 uA into 1.1 pF, held at zero by a bench switch while DIS is high

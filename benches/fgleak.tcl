@@ -7,6 +7,10 @@ foreach library {measure decks start} {
     source [file join $root benches lib $library.tcl]
 }
 
+# Measure five periods after the first, since the leakage shifts are a few
+# hundredths of a percent
+set start::periods 5
+
 set vdd [decks::environment SIGNOFF_VDD]
 set temp [decks::environment SIGNOFF_TEMP]
 set code 64

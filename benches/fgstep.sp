@@ -43,8 +43,9 @@ vtrim5 trim5 0 pwl(0 0 104.5n 0 104.6n {vdd} 312.5n {vdd} 312.6n 0 416.5n 0
 vtrim6 trim6 0 pwl(0 0 312.5n 0 312.6n {vdd})
 
 * Half under test
+xbuf vdd 0 trim0 trim1 trim2 trim3 trim4 trim5 trim6 ntrim0 ntrim1 ntrim2 ntrim3 ntrim4 ntrim5 ntrim6 trimbuf
 xdrv vdd 0 vref nbias ph run trim0 trim1 trim2 trim3 trim4 trim5 trim6
-+ ref refb th t0 t1 t2 t3 t4 t5 t6 dis arm prep trimdrv
++ ntrim0 ntrim1 ntrim2 ntrim3 ntrim4 ntrim5 ntrim6 ref refb th t0 t1 t2 t3 t4 t5 t6 dis arm trimdrv
 xcomp vdd 0 ramp th t0 t1 t2 t3 t4 t5 t6 vb nbias ref refb arm trip fgcomp
 
 * Ramp stand-in: 40 uA into 1.06 pF, held at zero by a bench switch while DIS is high

@@ -7,7 +7,7 @@ foreach library {measure decks start} {
     source [file join $root benches lib $library.tcl]
 }
 
-set cells {vtoi ramp fgcomp latch trimdrv}
+set cells {vtoi ramp fgcomp latch trimdrv trimbuf}
 set samples [expr {[llength $argv] > 0 ? [lindex $argv 0] : 10}]
 set blocks [expr {[llength $argv] > 1 ? [lrange $argv 1 end] : $cells}]
 foreach block $blocks {

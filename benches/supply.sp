@@ -15,6 +15,10 @@ XCODE trim0 trim1 trim2 trim3 trim4 trim5 trim6 vdd 0 codebus
 XDUT vddm 0 vref en trim0 trim1 trim2 trim3 trim4 trim5 trim6 clk andolin
 CLOAD clk 0 50f
 
+* Loosen the tolerance to reltol=1e-3, whose error against a run at 1e-4 is far
+* inside every row of the bench
+.option reltol=1e-3
+
 * Cap the step below the comparator's 0.2 ns output edge, which ngspice
 * cannot step across at 1.32 V and 125 C
 .control

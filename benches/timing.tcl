@@ -29,6 +29,17 @@ proc largest {values} {
 # Code 64 first, alone, so its wall time stands for one transient
 set middle [waves 64]
 set seconds [dict get $middle seconds]
+
+# Count the transient's effort: Newton iterations, time points and MOS devices
+set folder [decks::environment SIGNOFF_DIR]
+set handle [open [file join $folder timing_code64.log] r]
+set effort [decks::effort [read $handle]]
+close $handle
+set handle [open [file join $folder timing_code64.sp] r]
+set deck [read $handle]
+close $handle
+set devices [decks::mos_count [list [decks::environment SIGNOFF_NETLIST] \
+    [file join $root cells andolin.spice] [file join $root benches fixture.spice]] $deck]
 set result [toggles::measure $middle $vdd]
 puts "timing: [llength [dict get $result delays]] toggles at code 64"
 set delay [toggles::mean [dict get $result delays]]
@@ -60,3 +71,7 @@ puts [format "vref_open_error_mv = %.4f" [expr {$vref_open * 1e3}]]
 puts [format "vref_cross_error_mv = %.4f" [expr {$vref_cross * 1e3}]]
 puts [format "vb_error_mv = %.4f" [expr {$vb_error * 1e3}]]
 puts [format "sim_seconds = %.2f" $seconds]
+puts [format "sim_iterations = %d" [dict get $effort iterations]]
+puts [format "sim_timepoints = %d" [dict get $effort points]]
+puts [format "sim_mos = %d" $devices]
+puts [format "sim_mos_iterations_m = %.3f" [expr {$devices * [dict get $effort iterations] * 1e-6}]]

@@ -8,12 +8,21 @@ foreach library {measure decks start toggles} {
     source [file join $root benches lib $library.tcl]
 }
 
+# Loosen the tolerance to reltol=1e-3, with gear integration
+# The trim point is run again at reltol=1e-4 in the first sample of each corner,
+# and the trimmed error's bar of 2% allows 0.1% of numerical error. Trapezoidal
+# integration at reltol=1e-3 reads the period about 0.4% long, and gear within
+# 0.03% of both at reltol=1e-4.
+lappend start::options ".option method=gear reltol=1e-3"
+
 # Target of the one-point trim at 1.2 V and 27 C
 # The trim aims above 20 MHz by the centring offset of the typical curve over
 # supply and temperature, so that its highest and lowest points split evenly about
-# 20 MHz. The offset is the mean of -(high + low) / 2 about the trim point, 0.17 to
-# 0.46% in eight typical mismatch samples of a `signoff sim` run of this bench.
-set centring_pct 0.36
+# 20 MHz. The offset is -(high + low) / 2 about the trim point in the typical
+# corner's nominal run, which prints it as centring_pct: 0.4173% in
+# `signoff sim signoff/andolin.toml trim --corner typical --samples 0` on the
+# tree with the shared trim code complements.
+set centring_pct 0.42
 set target [expr {20e6 * (1.0 + $centring_pct / 100.0)}]
 
 # Run one code once, saving the sequence and both references beside the clock
@@ -77,12 +86,23 @@ foreach {figure names} {vref_drift_mv {vref_open vref_cross} vb_drift_mv {vb}} {
 }
 lassign [measure::worst $errors 0.0] worst
 
+# Centre of the trimmed curve about the trim point, for the production trim's target
+set trimmed [frequency 1.2 27 $code]
+set offsets {}
+foreach vdd {1.08 1.2 1.32} {
+    foreach temp {-40 27 125} {
+        lappend offsets [expr {100.0 * ([frequency $vdd $temp $code] / $trimmed - 1.0)}]
+    }
+}
+set centring [expr {-([tcl::mathfunc::max {*}$offsets] + [tcl::mathfunc::min {*}$offsets]) / 2.0}]
+puts [format "centring_pct = %.4f" $centring]
+
 # Rerun the trim point at a tenth of the tolerance for the numerical error
 # Only the first sample of a corner does this, since the error does not depend on
 # the mismatch draw.
 if {![regexp {_sample_(\d+)$} [decks::environment SIGNOFF_DIR] -> sample] || $sample == 1} {
-    puts "trim: code $code at 1.2 V and 27 C at reltol=1e-5"
-    set tight [start::frequency tight 1.2 27 $code [list ".option reltol=1e-5"]]
+    puts "trim: code $code at 1.2 V and 27 C at reltol=1e-4"
+    set tight [start::frequency tight 1.2 27 $code [list ".option reltol=1e-4"]]
     puts [format "numerical_error_pct = %.5f" [expr {100.0 * abs([frequency 1.2 27 $code] / $tight - 1.0)}]]
 }
 puts [format "freq_error_pct = %.4f" [expr {abs($worst)}]]

@@ -8,16 +8,23 @@ XBIAS VDD VSS VREF EN RAMPA RAMPB VB NBIAS READY vtoi
 XRAMPA VDD VSS RAMPA DISA ramp
 XCOMPA VDD VSS RAMPA THA TA0 TA1 TA2 TA3 TA4 TA5 TA6 VB NBIAS REFA REFBA ARMA TRIPA fgcomp
 XDRVA VDD VSS VREF NBIAS PHA RUN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6
-+ REFA REFBA THA TA0 TA1 TA2 TA3 TA4 TA5 TA6 DISA ARMA PREPA trimdrv
++ NTRIM0 NTRIM1 NTRIM2 NTRIM3 NTRIM4 NTRIM5 NTRIM6
++ REFA REFBA THA TA0 TA1 TA2 TA3 TA4 TA5 TA6 DISA ARMA trimdrv
 
 * half B
 XRAMPB VDD VSS RAMPB DISB ramp
 XCOMPB VDD VSS RAMPB THB TB0 TB1 TB2 TB3 TB4 TB5 TB6 VB NBIAS REFB REFBB ARMB TRIPB fgcomp
 XDRVB VDD VSS VREF NBIAS PHB RUN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6
-+ REFB REFBB THB TB0 TB1 TB2 TB3 TB4 TB5 TB6 DISB ARMB PREPB trimdrv
++ NTRIM0 NTRIM1 NTRIM2 NTRIM3 NTRIM4 NTRIM5 NTRIM6
++ REFB REFBB THB TB0 TB1 TB2 TB3 TB4 TB5 TB6 DISB ARMB trimdrv
+
+* trim code complements, shared by both halves
+XTRIM VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6
++ NTRIM0 NTRIM1 NTRIM2 NTRIM3 NTRIM4 NTRIM5 NTRIM6 trimbuf
 
 * phase latch and clock buffer
-XLATCH VDD VSS EN READY TRIPA TRIPB PREPA PREPB PHA PHB CLK RUN latch
+* Each half's ARM also tells the latch that the half is prepared.
+XLATCH VDD VSS EN READY TRIPA TRIPB ARMA ARMB PHA PHB CLK RUN latch
 
 * wire loads between the blocks, estimated
 * VREF and the bias lines run across the macro, about 300 um each

@@ -14,21 +14,18 @@ XRN3 RUN run_n VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 * flag both halves prepared
 * Set once both PREP flags are high and cleared only while RUN is low. The
 * phases are gated by the flag rather than by the PREP flags themselves, because
-* the idle half drops its PREP at every toggle.
-XFSP1 fset_n PREPA VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XFSP2 fset_n PREPB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XFSP3 fset_n RUN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XFSN1 fset_n PREPA fset_x VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XFSN2 fset_x PREPB fset_y VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XFSN3 fset_y RUN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XFQP1 flag fset_n VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XFQP2 flag flag_n VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XFQN1 flag fset_n flag_x VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XFQN2 flag_x flag_n VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XFRP1 flag_n flag VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XFRP2 flag_n RUN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XFRN1 flag_n flag flag_y VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XFRN2 flag_y RUN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+* the idle half drops its PREP at every toggle. One complex gate holds the flag
+* through its own output: flag_n = !(RUN & (flag | PREPA & PREPB)).
+XFNR flag_n RUN flag_x VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XFNF flag_x flag VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XFNA flag_x PREPA flag_y VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XFNB flag_y PREPB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XFPR flag_n RUN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XFPF flag_n flag flag_z VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XFPA flag_z PREPA VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XFPB flag_z PREPB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XFIP flag flag_n VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XFIN flag flag_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * gate each trip with its own phase and the other half's PREP
 * An A trip sets half B and a B trip sets half A, and only once the half that
@@ -59,7 +56,7 @@ XQAP3 qa RUN VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1
 XQAN1 qa seta_n qa_x VSS sg13_lv_nmos w=2.25u l=0.13u ng=1
 XQAN2 qa_x qb qa_y VSS sg13_lv_nmos w=2.25u l=0.13u ng=1
 XQAN3 qa_y RUN VSS VSS sg13_lv_nmos w=2.25u l=0.13u ng=1
-* twice the minimum for the phase and clock gates on each output
+* twice the minimum for the phase gate on each output
 XQBP1 qb setb_n VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1
 XQBP2 qb qa VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1
 XQBN1 qb setb_n qb_x VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
@@ -81,28 +78,14 @@ XPBN2 phb_x flag VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
 XPBP3 PHB phb_n VDD VDD sg13_lv_pmos w=3u l=0.13u ng=2
 XPBN3 PHB phb_n VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
 
-* merge both latch sides into clk_n
-* A buffer on qb alone would be one NAND transition late on B trips, since
-* qb only falls after qa has risen. Two equal inverters, fed from qb and from
-* a copy of qa, share clk_n and fight until both have switched. clk_n then
-* follows the second latch transition on either trip, and the skew left is
-* the one inverter of the qa copy.
-* minimum size, the fight lasts about 200 ps per edge
-XCZP qa_n qa VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XCZN qa_n qa VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XCXP clk_n qb VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XCXN clk_n qb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XCYP clk_n qa_n VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XCYN clk_n qa_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-
-* buffer the clock
-* taper of about 3 into 50 fF
-XB1P clk_1 clk_n VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
-XB1N clk_1 clk_n VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XB2P clk_2 clk_1 VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2
-XB2N clk_2 clk_1 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1
-XB3P CLK clk_2 VDD VDD sg13_lv_pmos w=16u l=0.13u ng=4
-XB3N CLK clk_2 VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2
+* buffer the clock from PHB
+* CLK follows half B's phase, so it rises on an A trip and falls on a B trip. The
+* rise is one gate earlier after its trip than the fall, about 40 ps of a 50 ns
+* period. Taper of about 8 into 50 fF.
+XB1P clk_n PHB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XB1N clk_n PHB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XB2P CLK clk_n VDD VDD sg13_lv_pmos w=16u l=0.13u ng=4
+XB2N CLK clk_n VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2
 * estimated wire load of CLK
 XCW CLK VSS cparasitic c=20f
 

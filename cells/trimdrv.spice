@@ -1,6 +1,6 @@
 * Phase sequencer, threshold and trim drivers
 .subckt trimdrv VDD VSS VREF NBIAS PH RUN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6
-+ REF REFB TH T0 T1 T2 T3 T4 T5 T6 DIS ARM PREP
++ NTRIM0 NTRIM1 NTRIM2 NTRIM3 NTRIM4 NTRIM5 NTRIM6 REF REFB TH T0 T1 T2 T3 T4 T5 T6 DIS ARM
 
 * Logic gates use minimum length and 0.5 to 2 um widths unless noted.
 
@@ -95,61 +95,40 @@ xmthv th_s topup VREF VSS sg13_lv_nmos w=32u l=0.13u ng=8
 * Pulldown sized for 2 pF in well under 1 ns
 xmthd TH s2 VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2
 
-* Raise the trim rail after the threshold has started down
+* Raise the trim rail after the threshold has started down, and arm the comparator
+* The same node arms the gain stage and flags the half as prepared to the latch.
+* It falls with pr, so the gain stage is off before TH and the trims move back,
+* which the NMOS is widened for, since it also drives the rail pass's gate.
 xms3na s3b pr s3_s VSS sg13_lv_nmos w=1u l=0.13u
 xms3nb s3_s s2 VSS VSS sg13_lv_nmos w=1u l=0.13u
 xms3pa s3b pr VDD VDD sg13_lv_pmos w=1u l=0.13u
 xms3pb s3b s2 VDD VDD sg13_lv_pmos w=1u l=0.13u
-xms3n s3 s3b VSS VSS sg13_lv_nmos w=2u l=0.13u
-xms3p s3 s3b VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
+xms3n ARM s3b VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
+xms3p ARM s3b VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
 
 * Trim rail pass devices
 * The pass is wide so that T6 settles within 3 ns of ARM at slow_cold.
-xmrlu rail s3 VREF VSS sg13_lv_nmos w=64u l=0.13u ng=16
+xmrlu rail ARM VREF VSS sg13_lv_nmos w=64u l=0.13u ng=16
 xmrld rail s1b VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2
 
 * Tie each trim input to the rail or to VSS
 * Switch widths are 0.5 um per unit capacitor, so every bit settles with the
-* same time constant behind the shared rail.
-xmb0n trim0_n TRIM0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xmb0p trim0_n TRIM0 VDD VDD sg13_lv_pmos w=1u l=0.13u
+* same time constant behind the shared rail. The complements of the static code
+* come from trimbuf, shared by both halves.
 xmt0r T0 TRIM0 rail VSS sg13_lv_nmos w=0.5u l=0.13u
-xmt0g T0 trim0_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xmb1n trim1_n TRIM1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xmb1p trim1_n TRIM1 VDD VDD sg13_lv_pmos w=1u l=0.13u
+xmt0g T0 NTRIM0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xmt1r T1 TRIM1 rail VSS sg13_lv_nmos w=1u l=0.13u
-xmt1g T1 trim1_n VSS VSS sg13_lv_nmos w=1u l=0.13u
-xmb2n trim2_n TRIM2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xmb2p trim2_n TRIM2 VDD VDD sg13_lv_pmos w=1u l=0.13u
+xmt1g T1 NTRIM1 VSS VSS sg13_lv_nmos w=1u l=0.13u
 xmt2r T2 TRIM2 rail VSS sg13_lv_nmos w=2u l=0.13u
-xmt2g T2 trim2_n VSS VSS sg13_lv_nmos w=2u l=0.13u
-xmb3n trim3_n TRIM3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xmb3p trim3_n TRIM3 VDD VDD sg13_lv_pmos w=1u l=0.13u
+xmt2g T2 NTRIM2 VSS VSS sg13_lv_nmos w=2u l=0.13u
 xmt3r T3 TRIM3 rail VSS sg13_lv_nmos w=4u l=0.13u
-xmt3g T3 trim3_n VSS VSS sg13_lv_nmos w=4u l=0.13u
-xmb4n trim4_n TRIM4 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xmb4p trim4_n TRIM4 VDD VDD sg13_lv_pmos w=1u l=0.13u
+xmt3g T3 NTRIM3 VSS VSS sg13_lv_nmos w=4u l=0.13u
 xmt4r T4 TRIM4 rail VSS sg13_lv_nmos w=8u l=0.13u ng=2
-xmt4g T4 trim4_n VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2
-xmb5n trim5_n TRIM5 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xmb5p trim5_n TRIM5 VDD VDD sg13_lv_pmos w=1u l=0.13u
+xmt4g T4 NTRIM4 VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2
 xmt5r T5 TRIM5 rail VSS sg13_lv_nmos w=16u l=0.13u ng=4
-xmt5g T5 trim5_n VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4
-xmb6n trim6_n TRIM6 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xmb6p trim6_n TRIM6 VDD VDD sg13_lv_pmos w=1u l=0.13u
+xmt5g T5 NTRIM5 VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4
 xmt6r T6 TRIM6 rail VSS sg13_lv_nmos w=32u l=0.13u ng=8
-xmt6g T6 trim6_n VSS VSS sg13_lv_nmos w=32u l=0.13u ng=8
-
-* Arm the comparator and flag the half as prepared
-* Both fall with pr, so the gain stage is off before TH and the trims move back.
-xms4na s4b pr s4_s VSS sg13_lv_nmos w=1u l=0.13u
-xms4nb s4_s s3 VSS VSS sg13_lv_nmos w=1u l=0.13u
-xms4pa s4b pr VDD VDD sg13_lv_pmos w=1u l=0.13u
-xms4pb s4b s3 VDD VDD sg13_lv_pmos w=1u l=0.13u
-xmarmn ARM s4b VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xmarmp ARM s4b VDD VDD sg13_lv_pmos w=1u l=0.13u
-xmprepn PREP s4b VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xmprepp PREP s4b VDD VDD sg13_lv_pmos w=1u l=0.13u
+xmt6g T6 NTRIM6 VSS VSS sg13_lv_nmos w=32u l=0.13u ng=8
 
 * Estimated wire load of the rail
 xwrail rail VSS cparasitic c=20f

@@ -68,6 +68,65 @@ Whole-circuit runs too slow for CI
    against about 200, which is
    open.
 
+CI too long for a two-core machine
+   The last CI run took 546 core-minutes on 8 cores, and a machine may have two.
+   Measured on this tree before any change, one bench at a time at typical with its
+   CPU time from ``time`` (one sample where the bench has samples), the trim bench
+   took 19.3 core-minutes a sample, coderange 42.4 a corner, duty 1.0 a sample,
+   startup 6.1, osc 3.4, supply 3.3, headroom 3.2, fgleak 5.7, fgstep 6.5 for its
+   ten samples and timing 3.5, about 810 core-minutes over CI's corners and
+   samples on this machine, which runs the same deck about 1.5 times slower than
+   the one that gave 546. Three attempts followed.
+
+   First, the logic was cut to fewer devices doing the same job. The latch lost the
+   clock merge and its three-stage buffer (CLK is now a two-stage buffer of PHB)
+   and holds its flag in one complex gate, 66 to 54 MOS. Each trimdrv lost the
+   ARM and PREP inverters, since ARM is the rail's own enable and doubles as the
+   prepared flag, and the seven bit inverters now sit once in trimbuf for both
+   halves, 90 to 68 MOS a half. The testbench's code drivers went from two
+   inverters a bit to one. The timing bench's 360 ns deck at typical fell from 379
+   to 323 MOS, but its Newton iterations only from 21978 to 21661 and its time
+   points from 6583 to 6538, so MOS times iterations fell 16% (8.33 to 7.00
+   million). t_d stayed at 2.42 ns and the latch and driver rows held (timing,
+   latch, drvsettle, typical). The iterations sit in the edges of each toggle and
+   in the 0.1 ns steps between them, not in the number of gates.
+
+   Second, the step cap. At reltol=1e-3, 87% of the accepted points sit at the
+   0.1 ns cap, at about 2.7 iterations each. With the cap at 0.5, 1 or 2 ns the
+   same deck stopped with "timestep too small" at 86, 25 and 75 ns (trapezoidal)
+   and at 156 ns with gear at 0.5 ns, each time as half A's preparation chain (pr,
+   s1b, REF, s2) switched within one step. A stricter pivot ratio, more gmin or a
+   damped trapezoid let single runs through, but one with looser abstol and vntol
+   still stopped at 199 ns, and those that ran saved only 22% of the iterations,
+   because the steps into the edges then fail and are cut. The cap stays at 0.1 ns.
+
+   Third, tolerance, length and count. Trapezoidal integration at reltol=1e-3 reads
+   the period 0.38% long against reltol=1e-4 (49.75 against 49.56 ns, typical,
+   code 73), while gear at reltol=1e-3 reads 49.55 ns, within 0.03% of both
+   trapezoidal and gear runs at 1e-4 and 3e-4. The trim and duty benches now run
+   with gear at reltol=1e-3, and the trim bench's first sample of each corner
+   reruns its trim point at 1e-4, which gave 0.0009%, 0.047% and 0.035% of
+   numerical error at typical, slow_cold and fast_hot against the 0.1% that a
+   twentieth of the 2% row allows (trim, `signoff sim`, two samples a corner). The
+   note above claimed reltol=1e-3 for the trim bench, but the bench had run at the
+   sign-off's 1e-4 since the start levels were reworked. Each whole-circuit run now
+   measures three periods after the first, sized from the corner's period law, and
+   the production trim measures a neighbour of the predicted code only when the law
+   leaves the nearer code undecided. A trim transient of 260 ns takes 11597
+   iterations over 3814 time points with 323 MOS, against 21753 and 6704 with 379
+   MOS for the 390 ns transient before (code 32, typical), 2.2 times cheaper. The
+   from-EN decks (osc, startup, supply, headroom) run with gear at reltol=1e-3,
+   which moved the frequency at typical by 0.002%, the first edge by 0.07 ns and
+   the swing by 0.8 points against 1e-4. The coderange, timing, fgleak and jitter
+   benches stay at 1e-4, since the step's numerical error bar of 0.005% and the
+   ramp settling bar of 0.05 mV need it.
+
+   The grid's 1.2 V points at -40 and 125 C were to go once the frequency showed
+   monotone in supply at each temperature. At -40 C it was not in two of six
+   samples: 19.969, 19.970 and 19.962 MHz at 1.08, 1.2 and 1.32 V (typical sample
+   1), and 20.001, 20.009 and 20.007 MHz (slow_cold sample 1), so the grid keeps all
+   nine points.
+
 Timing capacitor for the extracted comparator
    With the comparator's extraction in the whole circuit a timing capacitor of
    19.35 um a side (0.56 pF against 1.06 pF) gives 19.58 MHz at code 64 (osc,
@@ -180,7 +239,10 @@ Phase latch
 Clock merge did not interpolate
    Two inverters sharing the clock node do not switch halfway between their inputs,
    so the node follows whichever input switches second. The skew left is one
-   inverter delay, 18 ps at typical, about 0.06% of duty cycle.
+   inverter delay, 18 ps at typical, about 0.06% of duty cycle. The merge was later
+   taken out for simulation cost, and CLK is a buffer of PHB, whose rise after an A
+   trip is one gate quicker than its fall after a B trip (0.36 against 0.44 ns,
+   latch bench at typical), about 0.15% of duty cycle.
 
 Floating-gate comparator and drivers
 ------------------------------------
@@ -209,7 +271,7 @@ Refresh switch far weaker than sized at slow_cold
    PMOS's well to VB instead of VDD takes away its body effect and brings the pair
    to 1.81 kOhm (same operating point, 7.36 kOhm with the well at VDD). Fix: the
    PMOS now has a well of its own at VB, drawn beside the row's VDD well with its
-   own tie (Magic and KLayout DRC clean but for MIM.e, LVS matched, layout build
+   own tie (Magic DRC clean but for the listed MIM.e, KLayout DRC clean, LVS matched, layout build
    of the comparator). With it the step's numerical error at slow_cold fell from
    0.00695% to 0.00427% against 0.005% (coderange, signoff sim, slow_cold, the
    schematic, start levels unchanged).
@@ -558,6 +620,21 @@ Comparator twice as slow when extracted
    supply and temperature stays at 19.2 ps (fgtrip, typical). Moving armed and sink
    down beside the NMOS row cut stage to 9.5 fF but gave 2.72 ns, so it was not
    kept. The row stays open.
+
+Magic flags MIM.e on every kit MIM unit
+   Magic's full rules report 3220 MIM.e errors ("MiM cap spacing to unrelated
+   metal6 < 0.6um") on fgcomp and nothing else, while the kit's KLayout deck, which
+   checks the same rule (TopMetal1 space to MIM, 0.6 um), passes the array. Drawn
+   alone from the kit's generator, one 2 x 2 um cap_cmim already gives 4 MIM.e
+   boxes, the 0.2 um band between the MIM edge and its own contact, and two units
+   2.2 um apart and unconnected give 8, four each, so the units do not interact.
+   Magic's default style drc(fast) reports nothing on the single unit, since MIM.e
+   exists only in the full style. The flagged metal is the unit's own, so the rule
+   is misread rather than broken. layout/drc.tcl counts MIM.e apart and fails on
+   any other Magic rule, tests/mim.test draws both cases from the generator and
+   fails if the counts change or another rule appears, and the pending list keeps
+   a 'tool:' row for it. The sign-off's own DRC of fgcomp runs the kit's KLayout
+   deck and passes.
 
 Testbenches
 -----------

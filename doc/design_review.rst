@@ -8,7 +8,8 @@ limit was eased. Findings 11 to 15 come from the review of the revision after th
 first cut, and findings 16 to 18 from the review of an auto-zeroed refresh, which
 was dropped. The last column gives the state of the test or run that covers each
 finding in this tree: *run* (it runs in ``make check``), *pending* (it runs and its
-figure is on the pending list), or *not yet built*.
+figure is on the pending list), or *not yet built*. Findings 19 to 23 come from the
+review of the revision after the drawn comparator.
 
 .. list-table::
    :header-rows: 1
@@ -189,3 +190,55 @@ figure is on the pending list), or *not yet built*.
        before trim is 0.66% from fgcomp and 0.39% from vtoi once its OTA pair grew,
        and the comparator's trip shift over temperature reaches 120 ps in 10
        mismatch samples (fgtrip, pending)
+   * - 19
+     - The noise law counted one input device. Both count, so the first stage's
+       variance is 2 kT gamma (1 + alpha) / (gm1 tau1), and with gm1 tau1 of 1e-12 S s
+       the comparator gives 0.092 mV at FG and about 31 ps of period jitter at
+       slow_cold, with fast_hot about 18% worse again.
+     - blocks period_jitter at slow_cold and fast_hot
+     - gm1 tau1 of about 2e-12 S s at slow_cold and 18% more at fast_hot
+     - comparator_noise row at every corner; jitter bench at every corner
+     - not yet built; the band-limited comparator is not drawn yet, and
+       comparator_noise stays at 0.161 mV at slow_cold (pending)
+   * - 20
+     - The supply lines add to 710 uA with the comparators at 400 uA, and a 2 mS pair
+       at the present gm/I needs about 210 uA a tail, about 720 uA in all.
+     - blocks supply_current
+     - gm from the inversion level, comparators at 390 uA together, vtoi 220 uA, logic
+       40 uA, VB replica scaled to the pair
+     - supply bench at typical
+     - not yet built; the present comparator keeps the supply at 436 uA (supply,
+       typical)
+   * - 21
+     - t_d of 2.0 ns at typical cannot hold with tau1 near 1 ns on top of 0.73 ns of
+       latch and discharge path and a second stage that needs a 30 mV swing: about
+       2.2 ns on the schematic, about 3 ns with finding 19's doubling in tau1.
+     - breaks crossing_to_release and the code-73 placement
+     - tau1 about 0.8 ns at typical within the 2.0 ns; the part that does not track
+       R * C cut to about 1.2 ns; tau1 from R's rppd and rhigh mix; C_TH lowered by
+       tau1 / a if N - 127 rises well above 214
+     - timing bench (crossing_to_release), trim bench (td_drift), coderange bench
+       (code_range_margin)
+     - not yet built; t_d is 2.42 ns at typical (pending)
+   * - 22
+     - Degenerating the ramp outputs to gm/I of 3 needs about 0.26 V across the source
+       resistor, which drops the mirror's compliance to about 0.52 V at 1.08 V and
+       slow_cold, under the 0.60 V ramp peak at code 0.
+     - breaks the headroom budget and the code-0 points at slow_cold
+     - today's degeneration kept; the ramp outputs take a filtered copy of the mirror
+       gate (6 pF or more), bypassed until READY
+     - ramp_noise row at every corner; headroom bench; vtoi_loop in both states of the
+       bypass
+     - not yet built; headroom runs at slow_cold
+   * - 23
+     - Fewer and shorter transients alone leave the trim bench near 230 core-minutes
+       and CI near 390, about 195 minutes on 2 cores.
+     - CI would not finish on a 2-core machine, so nothing lands
+     - the whole-circuit transient itself about twice as cheap through fewer devices and
+       edges in the logic; three to five periods from the periodic state; the ten
+       locked samples kept
+     - .ci/run printing each bench's core-minutes and the total; timing bench printing
+       the 360 ns run's Newton iterations, time points and MOS count
+     - pending; a trim transient is 2.2 times cheaper in MOS times Newton iterations
+       (3.75 against 8.24 million, code 32, typical), and the CI time stays on the
+       pending list (ci_time)

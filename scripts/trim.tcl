@@ -7,6 +7,12 @@ namespace eval trim {
 
     # Largest miss of the prediction, in codes, that is still walked code by code
     variable walk 2
+
+    # Distance from the target, in codes of the law, within which the predicted code
+    # is taken without measuring a neighbour
+    # Half a code less 0.1 for the array's nonlinearity, which the code range bench
+    # puts well under 0.1 of a step.
+    variable decided 0.4
 }
 
 # Measure one code through the caller's command, caching and checking the result
@@ -61,13 +67,15 @@ proc trim::search {measure target {cache_name {}}} {
 
 # Predict the code from the linear period law, then measure around the prediction
 # The period falls linearly with the code, so two anchor codes give the law. The
-# predicted code and the one above it are measured and the nearer kept. A target
-# outside that pair is walked towards code by code, and a miss of more than walk
-# codes falls back to the binary search.
+# code nearest the prediction is measured, and kept when the law puts the target
+# within decided codes of it. Otherwise the neighbours towards the target are
+# measured until two of them hold it and the nearer is kept, and a miss of more
+# than walk codes falls back to the binary search.
 proc trim::predict {measure target} {
     variable bits
     variable anchors
     variable walk
+    variable decided
     set cache [dict create]
     set top [expr {(1 << $bits) - 1}]
 
@@ -80,23 +88,35 @@ proc trim::predict {measure target} {
         error "trim: the period does not fall from code $first to code $second"
     }
     set exact [expr {$first + (1.0 / $target - $period_first) / $slope}]
-    set guess [expr {min(max(int(floor($exact)), 0), $top - 1)}]
+    set code [expr {min(max(int(round($exact)), 0), $top)}]
     puts [format "trim: law predicts code %.2f for %.6g Hz" $exact $target]
 
-    # Walk from the predicted pair until it holds the target
-    set low $guess
-    for {set steps 0} {$steps <= $walk} {incr steps} {
-        set below [measured $measure $low cache]
-        set above [measured $measure [expr {$low + 1}] cache]
-        if {$below > $target && $low > 0} {
-            incr low -1
-        } elseif {$above < $target && $low + 1 < $top} {
-            incr low
-        } else {
-            set code [expr {abs($above - $target) < abs($below - $target) ? $low + 1 : $low}]
+    # Keep the predicted code when the law decides it
+    set frequency [measured $measure $code cache]
+    set offset [expr {(1.0 / $target - 1.0 / $frequency) / $slope}]
+    if {abs($offset) <= $decided || ($offset < 0 && $code == 0) || ($offset > 0 && $code == $top)} {
+        puts [format "trim: code %d chosen for %.6g Hz, %.2f codes from the target" $code $target $offset]
+        return $code
+    }
+
+    # Walk towards the target until a code and its neighbour hold it
+    set direction [expr {$offset > 0 ? 1 : -1}]
+    for {set steps 1} {$steps <= $walk} {incr steps} {
+        set next [expr {$code + $direction}]
+        set beyond [measured $measure $next cache]
+        if {($beyond - $target) * ($frequency - $target) <= 0.0} {
+            if {abs($beyond - $target) < abs($frequency - $target)} {
+                set code $next
+            }
             puts "trim: code $code chosen for [format %.6g $target] Hz"
             return $code
         }
+        if {$next == 0 || $next == $top} {
+            puts "trim: code $next chosen for [format %.6g $target] Hz at the end of the range"
+            return $next
+        }
+        set code $next
+        set frequency $beyond
     }
     puts "trim: the prediction missed by more than $walk codes and fell back to the binary search"
     return [search $measure $target cache]

@@ -60,4 +60,41 @@ test bias-lines {the converter's bias deck lines hold its supply, reference and 
     list [llength $lines] [lindex $lines 0] [expr {[lsearch -glob $lines "XBIAS *vtoi"] >= 0}]
 } -result {6 {VDD vdd 0 {vdd}} 1}
 
+# A two-level netlist: an inverter of two MOS placed three times in a cell
+set counted [makeFile {* Counted cells
+.subckt inv A Y VDD VSS
+XP Y A VDD VDD sg13_lv_pmos w=2u
++ l=0.13u
+XN Y A VSS VSS sg13_lv_nmos w=1u l=0.13u
+.ends inv
+.subckt chain A Y VDD VSS
+* three stages and a load
+X1 A B VDD VSS inv
+X2 B C VDD VSS inv
+X3 C Y VDD VSS inv
+XC Y VSS cap_cmim w=2u l=2u
+XR A VSS rppd w=1u l=2u
+.ends chain
+} counted.spice]
+
+test mos-nested {devices are counted through every level} -body {
+    decks::mos_count [list $counted] "Top\nX1 a b vdd 0 chain\nX2 b c vdd 0 inv\nXM c a 0 0 sg13_lv_nmos w=1u l=0.13u"
+} -result 9
+
+test mos-passives {the kit's passives are no MOS} -body {
+    decks::mos_count [list $counted] "Top\nXC a 0 cap_cmim w=2u l=2u\nXW a 0 cparasitic c=1f"
+} -result 0
+
+test mos-undefined {a placed subcircuit that no netlist defines fails} -body {
+    decks::mos_count [list $counted] "Top\nX1 a b vdd 0 nosuchcell"
+} -returnCodes error -result {decks: subcircuit nosuchcell is placed but defined in no netlist}
+
+test effort-read {iterations and time points come from rusage} -body {
+    decks::effort "Transient iterations = 12833\nTransient timepoints = 4043\nAccepted timepoints = 3829\n"
+} -result {iterations 12833 points 4043 accepted 3829}
+
+test effort-missing {a log without rusage fails} -body {
+    decks::effort "No. of Data Rows : 1\n"
+} -returnCodes error -match glob -result {decks: no 'Transient iterations'*}
+
 cleanupTests

@@ -80,10 +80,40 @@ proc period_failing {bad code} {
     return [period_law $code]
 }
 
-test predict-known {the linear period law finds code 73 in four measurements} -body {
+test predict-known {the linear period law finds code 73 in three measurements} -body {
     set calls {}
     list [trim::predict {counted period_law} 20e6] [lsort -integer $calls]
+} -result {73 {32 73 96}} -match glob -output {*}
+
+# Code 73.45 is 0.45 codes from 73, more than the decided 0.4, so 74 is measured
+# too; 1 / 49.9325 ns = 20.027 MHz lies nearer 73 (20.000) than 74 (20.060)
+test predict-undecided-lower {a target 0.45 codes above 73 measures 74 and keeps 73} -body {
+    set calls {}
+    list [trim::predict {counted period_law} [expr {1.0 / (50e-9 - 0.15e-9 * 0.45)}]] [lsort -integer $calls]
 } -result {73 {32 73 74 96}} -match glob -output {*}
+
+# Code 73.55 rounds to 74, 0.45 codes away, so 73 is measured too and 74 kept
+test predict-undecided-upper {a target 0.55 codes above 73 measures 73 and keeps 74} -body {
+    set calls {}
+    list [trim::predict {counted period_law} [expr {1.0 / (50e-9 - 0.15e-9 * 0.55)}]] [lsort -integer $calls]
+} -result {74 {32 73 74 96}} -match glob -output {*}
+
+# A law whose step at the target is 1.4 times the anchors' mean: the prediction
+# for 20 MHz is 73 + 0.3 / 1.4 of a mean step off, so one neighbour decides it
+proc bent_law {code} {
+    set step [expr {$code < 73 ? 0.15e-9 : 0.21e-9}]
+    return [expr {1.0 / (50e-9 - $step * ($code - 73))}]
+}
+test predict-bent {a law bent at the target still gives the nearest code} -body {
+    set best 0
+    set target [expr {1.0 / (50e-9 - 0.21e-9 * 0.6)}]
+    foreach code {73 74} {
+        if {abs([bent_law $code] - $target) < abs([bent_law $best] - $target)} {
+            set best $code
+        }
+    }
+    expr {[trim::predict bent_law $target] == $best}
+} -result 1 -match glob -output {*}
 
 # Code 73.3 is 1 / 49.955 ns = 20.018 MHz, nearer 73 (20.000) than 74 (20.060)
 test predict-between-lower {a target three tenths above code 73 gives 73} -body {

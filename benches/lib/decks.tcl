@@ -124,3 +124,81 @@ proc decks::stimulus {code} {
         "XDUT vdd 0 vref en trim0 trim1 trim2 trim3 trim4 trim5 trim6 clk andolin" \
         "CLOAD clk 0 50f"] \n]
 }
+
+# Count the kit MOS devices that a deck places, through every level of subcircuit
+# files lists the netlists that define the subcircuits, and text is the deck's own
+# lines. Continuation lines are joined first, and a subcircuit that is placed but
+# defined nowhere fails, since its devices would go uncounted.
+proc decks::mos_count {files text} {
+    set bodies [dict create]
+    foreach path $files {
+        set handle [open $path r]
+        set lines [joined [read $handle]]
+        close $handle
+        set name ""
+        foreach line $lines {
+            set fields [regexp -all -inline {\S+} $line]
+            set first [string tolower [lindex $fields 0]]
+            if {$first eq ".subckt"} {
+                set name [string tolower [lindex $fields 1]]
+                dict set bodies $name {}
+            } elseif {$first eq ".ends"} {
+                set name ""
+            } elseif {$name ne ""} {
+                dict lappend bodies $name $line
+            }
+        }
+    }
+    return [count_lines $bodies [joined $text] {}]
+}
+
+# Join SPICE continuation lines and drop comments
+proc decks::joined {text} {
+    set lines {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} continue
+        if {[string index $line 0] eq "+" && [llength $lines] > 0} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    return $lines
+}
+
+proc decks::count_lines {bodies lines path} {
+    set count 0
+    foreach line $lines {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[string tolower [string index [lindex $fields 0] 0]] ne "x"} continue
+        set model ""
+        foreach field [lrange $fields 1 end] {
+            if {[string first = $field] >= 0} break
+            set model [string tolower $field]
+        }
+        if {$model in {sg13_lv_nmos sg13_lv_pmos sg13_hv_nmos sg13_hv_pmos}} {
+            incr count
+        } elseif {[dict exists $bodies $model]} {
+            if {$model in $path} {
+                error "decks: subcircuit $model places itself"
+            }
+            incr count [count_lines $bodies [dict get $bodies $model] [concat $path $model]]
+        } elseif {$model ni {cap_cmim cap_rfcmim rppd rhigh rsil cparasitic}} {
+            error "decks: subcircuit $model is placed but defined in no netlist"
+        }
+    }
+    return $count
+}
+
+# Read the Newton iterations and time points of a transient from rusage's report
+proc decks::effort {log} {
+    set result {}
+    foreach {key pattern} {iterations {Transient iterations} points {Transient timepoints} accepted {Accepted timepoints}} {
+        if {![regexp "(?n)^\\s*$pattern\\s*=\\s*(\\d+)\\s*$" $log -> value]} {
+            error "decks: no '$pattern' in the log, so the run's effort is unknown"
+        }
+        dict set result $key $value
+    }
+    return $result
+}

@@ -2,7 +2,12 @@
 
 namespace eval start {
     variable stop_ns 360
-    variable periods 5
+
+    # Periods measured after one settling period
+    # The .ic start holds every slow node near its running level, so three periods
+    # after the first hold the frequency within the numerical error that the trim
+    # and code range benches print.
+    variable periods 3
     variable couplings {}
 
     # Cap the time step below the comparator's output edge
@@ -197,13 +202,9 @@ proc start::initial_conditions {vdd code vb} {
 
 # Run the whole circuit from .ic lines, saving the named vectors each to its own file
 # extra holds more deck lines, such as test currents on the floating gates.
-proc start::run {name vdd temp code vectors {extra {}}} {
+proc start::run {name vdd temp code vectors {extra {}} {stop_ns {}}} {
     variable options
-    return [run_once $name $vdd $temp $code $vectors [concat $options $extra]]
-}
-
-proc start::run_once {name vdd temp code vectors extra} {
-    decks::run $name [deck $name $vdd $temp $code $vectors $extra]
+    decks::run $name [deck $name $vdd $temp $code $vectors [concat $options $extra] $stop_ns]
     return [waves $name $vectors]
 }
 
@@ -216,7 +217,7 @@ proc start::deck {name vdd temp code vectors extra {stop_ns {}}} {
     set vb [bias $vdd $temp $code]
     set lines [list [decks::preamble "Andolin from .ic lines" $vdd $temp] \
         [decks::stimulus $code] {*}[initial_conditions $vdd $code $vb] {*}[guess] {*}$extra \
-        ".control" "save [join $vectors]" "tran 0.2n ${stop_ns}n 0 ${max_step_ns}n"]
+        ".control" "save [join $vectors]" "tran 0.2n ${stop_ns}n 0 ${max_step_ns}n" "rusage all"]
     set index 0
     foreach vector $vectors {
         lappend lines "wrdata ${name}_$index.txt $vector"
@@ -320,8 +321,18 @@ proc start::waves {name vectors} {
     return $waves
 }
 
+# Length of a run that holds periods + 2 rising clock edges, in ns
+# CLK first rises half a period after the start, when half A trips, so the last
+# edge needed comes at periods + 1.5 periods. The corner's law gives the period at
+# its process, supply and temperature, and the margin of 0.4 periods and 10 ns
+# covers mismatch and the law's spread over supply and temperature.
+proc start::stop_for {code} {
+    variable periods
+    return [expr {int(ceil((($periods + 1.9) * [period $code] + 10e-9) * 1e8)) * 10}]
+}
+
 # Run until the clock shows periods + 2 rising edges and return the clock
-# A run too short for them is lengthened, and later runs keep the length.
+# A run too short for them is run again, lengthened from the periods it shows.
 proc start::clock_run {name vdd temp code {extra {}}} {
     return [lindex [clock_waves $name $vdd $temp $code $extra {v(clk)}] 0]
 }
@@ -329,18 +340,17 @@ proc start::clock_run {name vdd temp code {extra {}}} {
 # The same, saving more vectors after the clock and returning every wave
 proc start::clock_waves {name vdd temp code extra vectors} {
     variable periods
-    variable stop_ns
     if {[lindex $vectors 0] ne "v(clk)"} {
         error "start: the clock must be the first vector"
     }
-    set waves [run $name $vdd $temp $code $vectors $extra]
+    set waves [run $name $vdd $temp $code $vectors $extra [stop_for $code]]
     set edges [measure::crossings [lindex $waves 0] [expr {$vdd / 2.0}] rise]
     if {[llength $edges] < $periods + 2 && [llength $edges] >= 2} {
         set period [expr {([lindex $edges end] - [lindex $edges 0]) / ([llength $edges] - 1)}]
         set needed [expr {[lindex $edges 0] + ($periods + 1) * $period + 10e-9}]
         set stop_ns [expr {int(ceil($needed * 1e9 / 10.0) * 10)}]
         puts "start: $name too short for $periods periods, run again to $stop_ns ns"
-        set waves [run $name $vdd $temp $code $vectors $extra]
+        set waves [run $name $vdd $temp $code $vectors $extra $stop_ns]
         set edges [measure::crossings [lindex $waves 0] [expr {$vdd / 2.0}] rise]
     }
     if {[llength $edges] < $periods + 2} {
@@ -349,7 +359,7 @@ proc start::clock_waves {name vdd temp code extra vectors} {
     return $waves
 }
 
-# Frequency over five periods after the first
+# Frequency over the periods after the first
 proc start::frequency {name vdd temp code {extra {}}} {
     set wave [clock_run $name $vdd $temp $code $extra]
     return [window_frequency $wave $vdd]
@@ -362,7 +372,7 @@ proc start::window_frequency {wave vdd} {
         error "start: only [llength $edges] rising clock edges, [expr {$periods + 2}] needed"
     }
 
-    # Skip the first period and take the next five, so that the window is the same
+    # Skip the first period and take the next ones, so that the window is the same
     # in a run of any length
     set first [lindex $edges 1]
     set last [lindex $edges [expr {$periods + 1}]]
@@ -370,15 +380,15 @@ proc start::window_frequency {wave vdd} {
 }
 
 # Run several codes a few at a time, each as long as its guessed period needs
-# guesses holds code and period pairs. The first rising edge comes one period
-# after the start, so 7.1 periods hold the seven edges. A run that still ends
-# short is run again alone and lengthened.
+# guesses holds code and period pairs, and each run is sized as stop_for sizes
+# it from that period. A run that still ends short is run again alone and
+# lengthened.
 proc start::frequencies {prefix vdd temp guesses {extra {}} {parallel 4}} {
     variable periods
     variable options
     set pending {}
     dict for {code period} $guesses {
-        set stop [expr {int(ceil((($periods + 2.1) * $period + 20e-9) * 1e8)) * 10}]
+        set stop [expr {int(ceil((($periods + 1.9) * $period + 10e-9) * 1e8)) * 10}]
         lappend pending $code $stop
     }
     set results {}

@@ -6,7 +6,7 @@ namespace eval toggles {}
 proc toggles::vectors {} {
     set vectors {v(xdut.vb) v(vref) v(xdut.xbias.vrefin)}
     foreach side {a b} {
-        lappend vectors v(xdut.xcomp$side.fg) v(xdut.ramp$side) v(xdut.dis$side) v(xdut.prep$side) v(xdut.ref$side)
+        lappend vectors v(xdut.xcomp$side.fg) v(xdut.ramp$side) v(xdut.dis$side) v(xdut.arm$side) v(xdut.ref$side)
     }
     return $vectors
 }

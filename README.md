@@ -54,8 +54,10 @@ so VREF cancels and a higher code gives a higher frequency.
 | TRIM0..TRIM6 | input | trim code, static CMOS levels, 64 is mid-scale |
 | CLK | output | 20 MHz clock into 50 fF |
 
-The cells are in `cells/`, one block a file: `vtoi`, `ramp`, `fgcomp`, `latch`, `trimdrv`
-and the top cell `andolin`.
+The cells are in `cells/`, one block a file: `vtoi`, `ramp`, `fgcomp`, `latch`, `trimdrv`,
+`trimbuf` (the trim code's complements, shared by both halves) and the top cell `andolin`.
+Each half's ARM also tells the latch that the half is prepared, and CLK is a buffer of
+half B's phase.
 
 ## Results
 
@@ -121,7 +123,7 @@ that the project needs, and only a run whose last line is SIGNOFF PASS is signed
 |---|---|
 | `make sim` | runs the whole oscillator at typical, code 64, and prints its frequency |
 | `make check` | runs the script tests, draws and checks the comparator, then runs `signoff run` on every configuration in `signoff/` |
-| `make layout` | draws fgcomp in Magic (`layout/fgcomp.tcl`), runs Magic DRC, the kit's KLayout deck, the own checks of rules LU.b and wide-metal spacing (`layout/rules.tcl`) and netgen LVS, and extracts it with capacitance, all under `build/layout/` |
+| `make layout` | draws fgcomp in Magic (`layout/fgcomp.tcl`), runs Magic DRC, the kit's KLayout deck, the own checks of rules LU.b and wide-metal spacing (`layout/rules.tcl`) and netgen LVS, and extracts it with capacitance, all under `build/layout/`; Magic DRC must be clean but for MIM.e, which is listed below |
 | `make mismatch-blocks` | draws mismatch in one block at a time at typical and prints each block's frequency spread, outside CI |
 | `make crossings` | runs every block's own benches at four crossed corners (`benches/crossings.toml`), outside CI |
 | `make pending` | prints the open items |
@@ -137,11 +139,13 @@ most of it.
 | Script | Purpose |
 |---|---|
 | `scripts/fgic.tcl` | computes each floating gate's voltage, VFG = (sum of Ck*Vk + Q0)/CT, from a netlist's capacitances, and writes the .ic lines |
-| `scripts/trim.tcl` | the production trim search: two anchor codes give the linear period law, the predicted code and the one above it are measured and the nearer kept, and a binary search takes over when the prediction misses by more than two codes |
+| `scripts/trim.tcl` | the production trim search: two anchor codes give the linear period law, the code nearest the prediction is measured and kept when the law puts the target within 0.4 codes of it, otherwise its neighbour towards the target is measured and the nearer kept, and a binary search takes over when the prediction misses by more than two codes |
 | `benches/trim.tcl` | runs the trim on the transistors and the trimmed frequency over supply and temperature |
 | `benches/lib/jitter.tcl`, `benches/jitter.tcl` | the period jitter estimate from .noise, four terms |
 | `benches/timing.tcl` | the crossing-to-release delay, the preparation margin before the shortest half period, the ramp's settling at the refresh opening and the time of one 360 ns transient, from .ic starts |
 | `benches/lib/measure.tcl`, `benches/post.tcl` | period, duty cycle, start-up edge, code range and ramp droop from waveforms |
+| `layout/mim_pair.tcl` | draws one kit cap_cmim unit, or two 2.2 um apart, and counts Magic's full-rule DRC errors by rule (`tests/mim.test`) |
+| `.ci/cost.tcl` | adds up the core-minutes of each bench from the start and end of every simulation in a sign-off run's folders |
 
 The tests are in `tests/` (`tclsh tests/run.tcl`), with their inputs in `tests/cases/`.
 The design review's findings and their tests are in `doc/design_review.rst`, and the
