@@ -121,6 +121,13 @@ CI too long for a two-core machine
    benches stay at 1e-4, since the step's numerical error bar of 0.005% and the
    ramp settling bar of 0.05 mV need it.
 
+   Three periods after the first read 0.08 to 0.12% below the period that the same
+   run reaches after thirteen, and five periods 0.07 to 0.09% below (800 ns runs of
+   the trim decks at their trim codes, typical, slow_cold and fast_hot, gear at
+   reltol=1e-3), so the shorter window adds about 0.02% of bias. The slow part of
+   the settling is common to the trim point and to every point of the grid, so it
+   mostly cancels in the trimmed error.
+
    The grid's 1.2 V points at -40 and 125 C were to go once the frequency showed
    monotone in supply at each temperature. At -40 C it was not in two of six
    samples: 19.969, 19.970 and 19.962 MHz at 1.08, 1.2 and 1.32 V (typical sample
