@@ -40,21 +40,21 @@ foreach top $argv {
     if {![file isdirectory $spec]} {
         fail "$top holds no spec folder, so the run left no simulations to count"
     }
-    puts [format "%-16s %-14s %5s %6s %8s" config bench runs decks core-min]
+    puts [format "%-16s %-14s %5s %6s %8s" config bench runs logs core-min]
     foreach bench [lsort [glob -nocomplain -type d -directory $spec *]] {
         set seconds 0
-        set decks 0
+        set logs 0
         set runs [glob -nocomplain -type d -directory $bench *]
         foreach run $runs {
             lassign [run_seconds $run] run_seconds count
             incr seconds $run_seconds
-            incr decks $count
+            incr logs $count
         }
-        if {$decks == 0} {
+        if {$logs == 0} {
             fail "[file tail $bench] in $top has no simulation logs"
         }
         puts [format "%-16s %-14s %5d %6d %8.1f" [file tail $top] [file tail $bench] \
-            [llength $runs] $decks [expr {$seconds / 60.0}]]
+            [llength $runs] $logs [expr {$seconds / 60.0}]]
         incr total $seconds
     }
 }
