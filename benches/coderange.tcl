@@ -7,6 +7,13 @@ foreach library {measure decks start} {
     source [file join $root benches lib $library.tcl]
 }
 
+# Measure five periods after the first
+# The period still wanders by about 0.05% over the first few periods at slow_cold,
+# and the tolerance moves that wander, so three periods gave the top step 0.0076%
+# of numerical error at slow_cold against 0.005%, and five gave 0.0035% (code 126
+# and 127 decks of the CI run of the tree with the leaner logic, rerun to 350 ns).
+set start::periods 5
+
 # Run at the tolerance whose step error the top step's rerun at a tenth of it shows
 set reltol 1e-4
 lappend start::options ".option reltol=$reltol"
@@ -28,7 +35,7 @@ puts "coderange: codes 0 and 127"
 set frequency(0) [start::frequency code0 $vdd $temp 0]
 set frequency(127) [start::frequency code127 $vdd $temp 127]
 
-# Run the other codes four at a time, guessing each period from the linear law
+# Run the other codes one after another, guessing each period from the linear law
 set slow [expr {1.0 / $frequency(0)}]
 set fast [expr {1.0 / $frequency(127)}]
 set guesses {}
@@ -67,7 +74,7 @@ set code_20mhz [expr {(50e-9 - $intercept) / $slope}]
 # Rerun the top step at a tenth of the tolerance for its numerical error
 puts "coderange: codes 126 and 127 at reltol=$tight"
 set tight [start::frequencies tight $vdd $temp [dict create 126 [dict get $guesses 126] 127 $fast] \
-    [list ".option reltol=$tight"] 2]
+    [list ".option reltol=$tight"]]
 set step_tight [expr {100.0 * ([dict get $tight 127] / [dict get $tight 126] - 1.0)}]
 set step_top [expr {100.0 * ($frequency(127) / $frequency(126) - 1.0)}]
 

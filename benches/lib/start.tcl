@@ -379,11 +379,14 @@ proc start::window_frequency {wave vdd} {
     return [expr {$periods / ($last - $first)}]
 }
 
-# Run several codes a few at a time, each as long as its guessed period needs
+# Run several codes, each as long as its guessed period needs
 # guesses holds code and period pairs, and each run is sized as stop_for sizes
 # it from that period. A run that still ends short is run again alone and
-# lengthened.
-proc start::frequencies {prefix vdd temp guesses {extra {}} {parallel 4}} {
+# lengthened. The sign-off runs corners and samples side by side, so a bench runs
+# one simulation at a time unless parallel says otherwise: four at a time under
+# it put 10 to 12 processes on 8 cores, and the code-126 run at typical took 144 s
+# against 65 s for code 127 run alone, with the same Newton iterations.
+proc start::frequencies {prefix vdd temp guesses {extra {}} {parallel 1}} {
     variable periods
     variable options
     set pending {}
