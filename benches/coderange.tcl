@@ -11,7 +11,7 @@ foreach library {measure decks start} {
 # The period still wanders by about 0.05% over the first few periods at slow_cold,
 # and the tolerance moves that wander, so three periods gave the top step 0.0076%
 # of numerical error at slow_cold against 0.005%, and five gave 0.0035% (code 126
-# and 127 decks of the CI run of the tree with the leaner logic, rerun to 350 ns).
+# and 127 decks of the CI run of commit 62bbb55, rerun to 350 ns).
 set start::periods 5
 
 # Run at the tolerance whose step error the top step's rerun at a tenth of it shows

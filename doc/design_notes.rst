@@ -132,7 +132,23 @@ CI too long for a two-core machine
    monotone in supply at each temperature. At -40 C it was not in two of six
    samples: 19.969, 19.970 and 19.962 MHz at 1.08, 1.2 and 1.32 V (typical sample
    1), and 20.001, 20.009 and 20.007 MHz (slow_cold sample 1), so the grid keeps all
-   nine points.
+   nine points. The full-grid CI run of commit 62bbb55, 30 samples,
+   agrees: at -40 C the frequency peaks at 1.2 V in 8 of them (in typical sample 5,
+   20.010, 20.041 and 20.040 MHz), and at 27 C in 2.
+
+   That CI run took 74 minutes and 560 core-minutes on 8 cores and failed one row:
+   the top step's numerical error read 0.0076% at slow_cold against 0.005%, and
+   0.0045% at fast_hot, where five periods a run had given 0.0034% and 0.0016%. Its
+   periods still wander by about 0.05% over the first six after the .ic start at
+   slow_cold (49.163, 49.171, 49.177, 49.179, 49.175 and 49.170 ns at code 126), and
+   the tenth of the tolerance moves that wander. The code-126 and code-127 decks of
+   that run, rerun to 350 ns, give 0.0076% over three periods and 0.0035% over five,
+   so the coderange bench measures five periods again, while the trim and duty
+   benches, whose numerical errors sit far under their bars, keep three. The same run
+   showed the coderange bench running four simulations at once under the sign-off's
+   own workers, 10 to 12 processes on 8 cores: its code-126 run took 144 s against 65
+   s for code 127, run alone, with the same Newton iterations. Each bench now runs one
+   simulation at a time.
 
 Timing capacitor for the extracted comparator
    With the comparator's extraction in the whole circuit a timing capacitor of
@@ -533,6 +549,17 @@ Spread before trim set by two offsets
    spread fell to 0.39% (make mismatch-blocks, vtoi alone). The rest is the mirror
    and the resistors. The comparator's pair is bounded by the load it adds to FG
    and is not changed yet.
+
+Trim out of codes in one slow_cold sample
+   In the CI run of commit eba6aa6, slow_cold sample 9 trims to code
+   127, which gives 19.90 MHz at 1.2 V and 27 C against the 20.08 MHz target, and its
+   error over the grid is 1.33%: within the 2% row, over the 1% stretch row. The
+   nominal law puts 20 MHz at code 122.1 at slow_cold and at 8.2 at fast_hot, and the
+   ten slow_cold samples trimmed to codes 121 to 127, so the 4 codes kept from either
+   end are less than the 6 codes that the spread before trim takes at three sigma
+   (note above). The run before, whose samples were other circuits, read 0.80% at
+   worst there. Not fixed here: the range is set by C_TH and the code law, which the
+   comparator's redesign retunes, and the stretch row stays in signoff/pending.
 
 Crossed corners
    Every block bench ran at four crossed corners (``make crossings``): ss with wcs

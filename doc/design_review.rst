@@ -90,7 +90,8 @@ review of the revision after the drawn comparator.
      - N - 127 = 212 and DNL under 0.06 LSB from code 112 up (common-centroid array)
      - coderange at every corner, on the schematic and again on the extracted fgcomp
      - run on the schematic, largest step 0.40 to 0.44% at the three corners and 0.45
-       to 0.47% in 10 mismatch samples of one half (coderange and fgstep, CI run of the tree with the refresh switch's well at VB);
+       to 0.48% in 10 mismatch samples of one half (coderange and fgstep, CI run of commit
+       eba6aa6);
        the extracted comparator is signed off alone, and in the whole circuit its
        wiring makes the largest step 0.543% (pending)
    * - 9
@@ -100,8 +101,10 @@ review of the revision after the drawn comparator.
      - period by interpolated crossings over five periods from .ic starts; cycle counting
        on the model
      - one trim run timed with signoff sim; the whole sign-off timed in CI
-     - run; the last CI run took 73 minutes on 8 cores and 546 core-minutes, against
-       the 30 minute aim (pending)
+     - run; the period over three periods from .ic starts in the trim and duty
+       benches and five in coderange; the CI run of commit eba6aa6 took
+       76 minutes and 544 core-minutes on 8 cores, against the 30 minute aim
+       (pending, ci_time)
    * - 10
      - The NMOS pass devices to VREF have about 0.1 V of overdrive at slow_cold.
      - minor
@@ -160,9 +163,10 @@ review of the revision after the drawn comparator.
      - 20 s for a 360 ns transient, .ic lines on every slow node, about 170 core-minutes
      - .ci/run printing its wall time and CPU minutes; timing bench printing the time of
        one 360 ns transient
-     - pending; the shared trim rail cut the deck from 520 to 324 MOS, but a 360 ns
-       run takes about 43 s (timing bench, typical), and the last CI run took 73
-       minutes and 546 core-minutes on 8 cores, most of it in the trim bench
+     - pending; the shared trim rail and the leaner logic cut the deck from 520 to 323
+       MOS, but the 360 ns run takes 65.6 s alone (timing bench, typical) against
+       20 s, and the CI run of commit eba6aa6 took 76 minutes and
+       544 core-minutes on 8 cores, most of it in the trim bench (ci_time)
    * - 16
      - An auto-zeroed refresh taken from the first stage's output gives a loop gain of
        about +19 (positive feedback), and taken from the gain stage about 35 degrees of
@@ -240,5 +244,7 @@ review of the revision after the drawn comparator.
      - .ci/run printing each bench's core-minutes and the total; timing bench printing
        the 360 ns run's Newton iterations, time points and MOS count
      - pending; a trim transient is 2.2 times cheaper in MOS times Newton iterations
-       (3.75 against 8.24 million, code 32, typical), and the CI time stays on the
-       pending list (ci_time)
+       (3.75 against 8.24 million, code 32, typical) and a trim sample about 2.7 times
+       (40.0 million against about 107 million), but the CI run of commit eba6aa6
+       took 76 minutes and 544 core-minutes on 8 cores, 307 of
+       them in the trim bench, and the CI time stays on the pending list (ci_time)

@@ -64,42 +64,60 @@ half B's phase.
 | Row | Limit | typical | slow_cold | fast_hot | State |
 |---|---|---|---|---|---|
 | oscillation_typical, frequency at code 64 | 18 to 22 MHz | 19.65 MHz | | | met |
-| oscillation, output swing | at least 90% | 106% | 109% | 104% | met |
+| oscillation, output swing | at least 90% | 102.7% | 105.4% | 101.8% | met |
 | startup, first full-swing edge after EN | at most 1.5 us | 0.49 us | 0.64 us | 0.40 us | met |
-| supply_current | at most 700 uA | 436 uA | | | met |
+| supply_current | at most 700 uA | 434 uA | | | met |
 | vtoi_stability, phase margin | at least 45 deg | 57.4 deg | 59.6 deg | 55.6 deg | met |
 | vtoi_startup, settling to 1% | at most 1.5 us | 0.22 us | 0.33 us | 0.25 us | met |
-| duty_cycle, 10 samples | 47 to 53% | 49.36 to 50.57% | 49.30 to 50.54% | 49.24 to 50.59% | met on the schematic; the row asks for the extracted comparator |
+| duty_cycle, 10 samples | 47 to 53% | 49.66 to 50.85% | 49.72 to 50.82% | 49.57 to 50.95% | met on the schematic; the row asks for the extracted comparator |
 | code_range_low, lowest frequency | at most 20 MHz | 15.98 MHz | 13.09 MHz | 19.54 MHz | met |
-| code_range_high, highest frequency | at least 20 MHz | 24.76 MHz | 20.42 MHz | 29.81 MHz | met |
+| code_range_high, highest frequency | at least 20 MHz | 24.75 MHz | 20.42 MHz | 29.80 MHz | met |
 | trim_step, largest step | at most 0.5% | 0.43% | 0.44% | 0.40% | met |
-| largest step, 10 mismatch samples of one half | at most 0.5% | 0.45 to 0.47% | | | met |
-| code of 20 MHz on the fitted law | 73 within 3, 4 from either end | 71.9 | 122.1 | 8.3 | met |
-| N - 127 on the fitted law | at least 214 | 231 | 227 | 241 | met |
-| numerical error of the top step | at most 0.005% | 0.00001% | 0.0034% | 0.0016% | met |
-| trimmed_frequency, 10 samples | at most 2% | 0.44 to 0.92% | 0.33 to 0.80% | 0.55 to 0.84% | met on the schematic; the row asks for extracted transistors |
+| largest step, 10 mismatch samples of one half | at most 0.5% | 0.45 to 0.48% | | | met |
+| code of 20 MHz on the fitted law | 73 within 3, 4 from either end | 71.9 | 122.1 | 8.2 | met |
+| N - 127 on the fitted law | at least 214 | 231 | 227 | 242 | met |
+| numerical error of the top step | at most 0.005% | 0.0002% | 0.0035% | 0.0030% | met |
+| trimmed_frequency, 10 samples | at most 2% | 0.35 to 0.64% | 0.40 to 1.33% | 0.53 to 0.79% | met on the schematic; the row asks for extracted transistors; the 1% stretch row is missed in slow_cold sample 9, where the trim runs out of codes |
 | period_jitter, estimate | at most 25 ps | 47.5 ps | 51.1 ps | 46.7 ps | pending |
 | crossing-to-release delay t_d | at most 2.0 ns | 2.42 ns | | | pending |
-| preparation margin at code 127 | at least 3 ns | 7.3 ns | 7.7 ns | 5.5 ns | met |
-| ramp settling at the refresh opening | at most 0.05 mV | 0.44 mV | 0.13 mV | 0.48 mV | pending |
-| t_d drift after the temperature line, 10 samples | at most 75 ps | 157 to 187 ps | 107 to 144 ps | 152 to 174 ps | pending |
-| VREF drift at the drivers, 10 samples | at most 0.2 mV | 0.097 to 0.122 mV | 0.23 to 0.33 mV | 0.084 to 0.098 mV | pending (slow_cold) |
-| VB drift at the crossing, 10 samples | at most 0.1 mV | 0.014 to 0.057 mV | 0.016 to 0.063 mV | 0.019 to 0.057 mV | met |
+| preparation margin at code 127 | at least 3 ns | 7.5 ns | 8.0 ns | 5.6 ns | met |
+| ramp settling at the refresh opening | at most 0.05 mV | 0.45 mV | 0.14 mV | 0.48 mV | pending |
+| t_d drift after the temperature line, 10 samples | at most 75 ps | 158 to 179 ps | 112 to 134 ps | 165 to 187 ps | pending |
+| VREF drift at the drivers, 10 samples | at most 0.2 mV | 0.081 to 0.097 mV | 0.18 to 0.27 mV | 0.091 to 0.103 mV | pending (slow_cold) |
+| VB drift at the crossing, 10 samples | at most 0.1 mV | 0.010 to 0.055 mV | 0.024 to 0.069 mV | 0.018 to 0.054 mV | met |
 | comparator trip shift over supply and temperature | at most 50 ps | 19.2 ps | 17.8 ps | 20.7 ps | met |
 | the same, 10 mismatch samples | at most 50 ps | 17 to 120 ps | | | pending |
 | comparator noise at FG, estimate | at most 0.065 mV | | 0.161 mV | | pending |
 | fgleak, shift at the refresh switch's own leakage | at most 0.15% | | 0.0001% | 0.0023% | met |
 | fgleak, 5 fC at each refresh opening | at most 0.15% | | 0.69% | 0.83% | pending |
-| driver settling margin | at least 0 ns | 2.31 ns | 1.80 ns | 2.44 ns | met |
+| driver settling margin | at least 0 ns | 2.20 ns | 1.62 ns | 2.37 ns | met |
+| latch_states, wrong phase states in the latch bench | none | 0 | 0 | 0 | met |
 | resistor residual after the best line | at most 0.45% | 0.26% | 0.27% | 0.25% | met |
 | fgcomp alone, extracted: trip shift | at most 50 ps | 19.2 ps | 17.8 ps | 20.7 ps | met, SIGNOFF PASS |
 
-Every figure in this table comes from one run of `.ci/run` on a clean clone of the
-tree that added a first guess for every whole-circuit operating point (73 minutes and
-546 core-minutes on 8 cores, SIGNOFF OPEN). The run before it, on the tree without
-the guess, gave the same figures within 0.01 points where it gave any, but 6 of its 30
-trim samples found no operating point at -40 C (Design notes, "No operating point at
--40 C in the trim grid").
+Every figure in this table comes from one run of `.ci/run` on a clean clone of commit
+eba6aa6, the tree with the leaner logic and the cheaper whole-circuit transient (76 minutes and
+544 core-minutes on 8 cores, SIGNOFF OPEN). The trim, duty and fgstep figures differ from
+the last CI run before it also because their mismatch samples are other
+circuits: the seeds are the same, but the latch and the drivers now have fewer devices,
+so the devices after them in the netlist take other draws. The figures that the change
+moved are these, before (that last CI run, of the tree that added a first guess for
+every whole-circuit operating point: 73 minutes and 546 core-minutes on another 8-core
+machine) and after:
+
+| Figure | Before | After | Why it moved |
+|---|---|---|---|
+| output swing, typical, slow_cold, fast_hot | 106, 109, 104% | 102.7, 105.4, 101.8% | CLK is now a two-stage buffer of PHB, and the from-EN decks run with gear at reltol=1e-3 (0.8 points of the change at typical) |
+| preparation margin at code 127 | 7.3, 7.7, 5.5 ns | 7.5, 8.0, 5.6 ns | ARM is now the prepared flag, with no inverters after it |
+| driver settling margin | 2.31, 1.80, 2.44 ns | 2.20, 1.62, 2.37 ns | ARM, now also the prepared flag to the latch, drives the rail pass directly and carries more load |
+| t_d at code 64, typical | 2.4185 ns | 2.4167 ns | the redrawn latch; t_d was not to grow |
+| trimmed frequency error, 10 samples | 0.44-0.92, 0.33-0.80, 0.55-0.84% | 0.35-0.64, 0.40-1.33, 0.53-0.79% | other mismatch samples; in slow_cold sample 9 the 20.08 MHz target lies above code 127 (19.90 MHz), so the trim stops at the end of the range |
+| duty cycle, 10 samples | 49.36-50.57, 49.30-50.54, 49.24-50.59% | 49.66-50.85, 49.72-50.82, 49.57-50.95% | other mismatch samples, and CLK taken from one half's phase |
+| VREF drift, 10 samples | 0.097-0.122, 0.23-0.33, 0.084-0.098 mV | 0.081-0.097, 0.18-0.27, 0.091-0.103 mV | other mismatch samples |
+| t_d drift, 10 samples | 157-187, 107-144, 152-174 ps | 158-179, 112-134, 165-187 ps | other mismatch samples |
+| numerical error of the top step | 0.00001, 0.0034, 0.0016% | 0.0002, 0.0035, 0.0030% | five periods a run as before, from .ic starts of the leaner circuit |
+
+The other figures agree with the run before within their numerical error.
 The whole-circuit rows come from
 the schematic. The comparator is drawn and signed off alone on its extracted netlist
 (the last row), but the whole-circuit runs keep its schematic, since its drawn wiring
@@ -112,6 +130,49 @@ simulations.
 The rows not met, and every part not built yet, are listed in `signoff/pending`, which CI
 prints.
 
+## Where the time goes
+
+`.ci/run` prints each bench's core-minutes (`.ci/cost.tcl`, from each simulation's
+start and end), its wall time and its total CPU time. Before any change, on commit
+1ffe9ea, each bench was timed alone at typical with `time` on this machine; the after
+column is the CI run named under Results, where eight simulations run at once and each
+runs slower than alone: the timing deck's 360 ns run took 86.7 s in that CI run and
+65.6 s alone (`signoff sim` of timing at typical), 1.3 times.
+
+| Bench | Runs in CI | Before, alone | After, in CI | What changed |
+|---|---|---|---|---|
+| trim | 30 samples | 19.3 a sample, about 580 | 306.6 | gear at reltol=1e-3; three periods, runs of 260 ns against 390; a neighbour only where the law leaves the code undecided; the leaner logic |
+| coderange | 3 corners | 42.4 a corner, about 127 | 116.3 | the leaner logic; one run at a time, five periods as before |
+| duty | 30 samples | 1.0 a sample, about 31 | 32.2 | gear at reltol=1e-3, three periods |
+| startup | 3 corners | 6.1 a corner, about 18 | 16.1 | gear at reltol=1e-3 |
+| osc | 3 corners | 3.4 a corner, about 10 | 10.8 | gear at reltol=1e-3 |
+| supply | typical | 3.3 | 3.7 | gear at reltol=1e-3 |
+| headroom | slow_cold | 3.2 | 2.9 | gear at reltol=1e-3 |
+| fgleak | 2 corners | 5.7 a corner, about 11 | 16.1 | the leaner logic |
+| timing | 3 corners | 3.5 a corner, about 10 | 11.9 | the leaner logic |
+| fgstep | 10 samples | 6.5 | 8.8 | the leaner drivers |
+| jitter | 3 corners | 1.4 a corner, about 4 | 4.4 | the leaner logic |
+| the rest: fgtrip, fgcomp_delay, latch, drvsettle, vtoi_loop, vtoi_start, rampleak, resistor, and fgcomp's own two | | a few | 10.9 | |
+| all simulations | | about 810 | 541 | |
+| CPU time of the whole CI run | | | 544 | |
+
+Since seconds vary from machine to machine and with the load, the cost is judged by
+count: devices times Newton iterations, from ngspice's `rusage`.
+
+| Transient | MOS | Newton iterations | Time points | MOS x iterations | Seconds on this machine |
+|---|---|---|---|---|---|
+| timing deck, 360 ns at typical, commit 1ffe9ea | 379 | 21978 | 6583 | 8.33 million | 70.9 alone |
+| the same deck now | 323 | 21661 | 6538 | 7.00 million | 65.6 alone, 86.7 in CI |
+| trim run at code 32, typical: 390 ns, trapezoidal at reltol=1e-4, commit 1ffe9ea | 379 | 21753 | 6704 | 8.24 million | |
+| the same trim run now: 260 ns, gear at reltol=1e-3 | 323 | 11597 | 3814 | 3.75 million | |
+| a trim sample now, typical sample 2, 11 transients | 323 | 123985 | | 40.0 million | 589 in CI |
+
+A trim sample on commit 1ffe9ea ran about 13 transients like the one above, about 107
+million MOS times iterations. The plan's aim of 20 s for the timing deck on one core is not
+met, and neither is the aim of about 100 core-minutes and 15 minutes for CI: both stay in
+`signoff/pending` (ci_time), with the three attempts in the design notes ("CI too long
+for a two-core machine").
+
 ## Using it
 
 You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45, Tcl 8.6 with tcltest, GNU make,
@@ -121,7 +182,7 @@ that the project needs, and only a run whose last line is SIGNOFF PASS is signed
 
 | Command | What it does |
 |---|---|
-| `make sim` | runs the whole oscillator at typical, code 64, and prints its frequency |
+| `make sim` | runs the whole oscillator at typical, code 64, for 1.4 us from EN on one core, says what it runs and where its log is, and prints the frequency and swing; it takes 2 minutes 19 s (139 s of CPU) on this machine |
 | `make check` | runs the script tests, draws and checks the comparator, then runs `signoff run` on every configuration in `signoff/` |
 | `make layout` | draws fgcomp in Magic (`layout/fgcomp.tcl`), runs Magic DRC, the kit's KLayout deck, the own checks of rules LU.b and wide-metal spacing (`layout/rules.tcl`) and netgen LVS, and extracts it with capacitance, all under `build/layout/`; Magic DRC must be clean but for MIM.e, which is listed below |
 | `make mismatch-blocks` | draws mismatch in one block at a time at typical and prints each block's frequency spread, outside CI |
@@ -129,10 +190,8 @@ that the project needs, and only a run whose last line is SIGNOFF PASS is signed
 | `make pending` | prints the open items |
 
 `.ci/run` installs the system packages that the tests use and then runs `make check`.
-It prints its wall time and the CPU time of every process that it ran. The last run took
-2734 s (46 minutes) on 8 cores and 352 core-minutes, against an aim of 30 minutes and
-about 200 core-minutes. The trim bench, with 30 runs of about 12 transients each, takes
-most of it.
+It prints the open items, each bench's core-minutes, its wall time and the CPU time of
+every process that it ran; the last run is the one named under Results.
 
 ## Scripts
 
