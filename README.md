@@ -94,6 +94,7 @@ half B's phase.
 | latch_states, wrong phase states in the latch bench | none | 0 | 0 | 0 | met |
 | resistor residual after the best line | at most 0.45% | 0.26% | 0.27% | 0.25% | met |
 | fgcomp alone, extracted: trip shift | at most 50 ps | 19.2 ps | 17.8 ps | 20.7 ps | met, SIGNOFF PASS |
+| fgcomp layout: the kit's KLayout DRC, netgen LVS, the own rule checks | clean | clean | | | met; Magic DRC is clean except for MIM.e, 3220 boxes, which Magic's full rules flag on every kit cap_cmim unit while the KLayout deck passes the same rule (signoff/pending, magic_mim_e) |
 
 Every figure in this table comes from one run of `.ci/run` on a clean clone of commit
 eba6aa6, the tree with the leaner logic and the cheaper whole-circuit transient (76 minutes and
@@ -184,7 +185,7 @@ that the project needs, and only a run whose last line is SIGNOFF PASS is signed
 |---|---|
 | `make sim` | runs the whole oscillator at typical, code 64, for 1.4 us from EN on one core, says what it runs and where its log is, and prints the frequency and swing; it takes 2 minutes 19 s (139 s of CPU) on this machine |
 | `make check` | runs the script tests, draws and checks the comparator, then runs `signoff run` on every configuration in `signoff/` |
-| `make layout` | draws fgcomp in Magic (`layout/fgcomp.tcl`), runs Magic DRC, the kit's KLayout deck, the own checks of rules LU.b and wide-metal spacing (`layout/rules.tcl`) and netgen LVS, and extracts it with capacitance, all under `build/layout/`; Magic DRC must be clean but for MIM.e, which is listed below |
+| `make layout` | draws fgcomp in Magic (`layout/fgcomp.tcl`), runs Magic DRC, the kit's KLayout deck, the own checks of rules LU.b and wide-metal spacing (`layout/rules.tcl`) and netgen LVS, and extracts it with capacitance, all under `build/layout/`; Magic DRC must be clean except for MIM.e, which Magic's full rules flag on every kit cap_cmim unit (`tests/mim.test` draws one unit and two, and `signoff/pending` lists it as magic_mim_e) |
 | `make mismatch-blocks` | draws mismatch in one block at a time at typical and prints each block's frequency spread, outside CI |
 | `make crossings` | runs every block's own benches at four crossed corners (`benches/crossings.toml`), outside CI |
 | `make pending` | prints the open items |
