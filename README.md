@@ -192,7 +192,9 @@ that the project needs, and only a run whose last line is SIGNOFF PASS is signed
 
 `.ci/run` installs the system packages that the tests use and then runs `make check`.
 It prints the open items, each bench's core-minutes, its wall time and the CPU time of
-every process that it ran; the last run is the one named under Results.
+every process that it ran. The run named under Results is that of commit eba6aa6; the
+last run, on commit 9b940f9, which changed only the documents and the wording of
+`signoff/pending`, gave the same figures in 78 minutes (4675 s) and 553 core-minutes.
 
 ## Scripts
 
