@@ -110,8 +110,8 @@ machine) and after:
 |---|---|---|---|
 | output swing, typical, slow_cold, fast_hot | 106, 109, 104% | 102.7, 105.4, 101.8% | CLK is now a two-stage buffer of PHB, and the from-EN decks run with gear at reltol=1e-3 (0.8 points of the change at typical) |
 | preparation margin at code 127 | 7.3, 7.7, 5.5 ns | 7.5, 8.0, 5.6 ns | ARM is now the prepared flag, with no inverters after it |
-| driver settling margin | 2.31, 1.80, 2.44 ns | 2.20, 1.62, 2.37 ns | ARM, now also the prepared flag to the latch, drives the rail pass directly and carries more load |
-| t_d at code 64, typical | 2.4185 ns | 2.4167 ns | the redrawn latch; t_d was not to grow |
+| driver settling margin | 2.31, 1.80, 2.44 ns | 2.20, 1.62, 2.37 ns | the redrawn driver, whose ARM now also drives the latch; not analysed further |
+| t_d at code 64, typical | 2.42 ns (2.4185 ns in `signoff sim` of timing at typical on commit 1ffe9ea) | 2.4167 ns | the redrawn latch; t_d was not to grow |
 | trimmed frequency error, 10 samples | 0.44-0.92, 0.33-0.80, 0.55-0.84% | 0.35-0.64, 0.40-1.33, 0.53-0.79% | other mismatch samples; in slow_cold sample 9 the 20.08 MHz target lies above code 127 (19.90 MHz), so the trim stops at the end of the range |
 | duty cycle, 10 samples | 49.36-50.57, 49.30-50.54, 49.24-50.59% | 49.66-50.85, 49.72-50.82, 49.57-50.95% | other mismatch samples, and CLK taken from one half's phase |
 | VREF drift, 10 samples | 0.097-0.122, 0.23-0.33, 0.084-0.098 mV | 0.081-0.097, 0.18-0.27, 0.091-0.103 mV | other mismatch samples |
