@@ -23,12 +23,17 @@ set vdd [decks::environment SIGNOFF_VDD]
 set temp [decks::environment SIGNOFF_TEMP]
 
 # Codes of the steps that matter
-# The code law makes the steps largest at the top of the range, and the array's
-# nonlinearity shows at the carries into bits 3 to 6.
-set steps {7 8 15 16 31 32 63 64}
-for {set code 111} {$code <= 127} {incr code} {
-    lappend steps $code
-}
+# A step either adds bit 0 or carries into one of bits 1 to 6, and the array's
+# error in that step is the same wherever in the range it falls, since the gate's
+# charge is linear in the trim inputs. The code law T = a * (N - code) makes the
+# step grow with the code, so the largest step of each kind is its highest one:
+# 126 to 127 for bit 0 and the carries 125 to 126, 123 to 124, 119 to 120,
+# 111 to 112, 95 to 96 and 63 to 64. In the CI run of commit eba6aa6, which ran
+# every code from 111 to 127, the largest step fell on 119 to 120 at typical and
+# fast_hot and on 123 to 124 at slow_cold, and the steps between carries of one
+# kind grew with the code within 0.01%, the scatter that each code's own .ic start
+# leaves.
+set steps {63 64 95 96 111 112 119 120 123 124 125 126}
 
 # Take both ends alone, lengthening the runs where the corner is slow
 puts "coderange: codes 0 and 127"
@@ -36,6 +41,10 @@ set frequency(0) [start::frequency code0 $vdd $temp 0]
 set frequency(127) [start::frequency code127 $vdd $temp 127]
 
 # Run the other codes one after another, guessing each period from the linear law
+# The law through the two ends put each period within 0.13% of the measured one
+# (codes 64, 111 and 126 at typical in the CI run of commit eba6aa6), so each run
+# is sized with a margin of 1% instead of the corner law's.
+set margin 0.01
 set slow [expr {1.0 / $frequency(0)}]
 set fast [expr {1.0 / $frequency(127)}]
 set guesses {}
@@ -45,7 +54,7 @@ foreach code $steps {
     }
 }
 puts "coderange: [dict size $guesses] more codes"
-dict for {code value} [start::frequencies code $vdd $temp $guesses] {
+dict for {code value} [start::frequencies code $vdd $temp $guesses {} 1 $margin] {
     set frequency($code) $value
 }
 
@@ -74,7 +83,7 @@ set code_20mhz [expr {(50e-9 - $intercept) / $slope}]
 # Rerun the top step at a tenth of the tolerance for its numerical error
 puts "coderange: codes 126 and 127 at reltol=$tight"
 set tight [start::frequencies tight $vdd $temp [dict create 126 [dict get $guesses 126] 127 $fast] \
-    [list ".option reltol=$tight"]]
+    [list ".option reltol=$tight"] 1 $margin]
 set step_tight [expr {100.0 * ([dict get $tight 127] / [dict get $tight 126] - 1.0)}]
 set step_top [expr {100.0 * ($frequency(127) / $frequency(126) - 1.0)}]
 

@@ -25,13 +25,51 @@ lappend start::options ".option method=gear reltol=1e-3"
 set centring_pct 0.42
 set target [expr {20e6 * (1.0 + $centring_pct / 100.0)}]
 
+# Periods measured at the trim point, by code, which size the later runs
+set trim_periods [dict create]
+
+# Size a run from the periods measured so far, or leave it to the corner's law
+# The corner's law holds no mismatch, so it sizes a run with 0.4 periods and 10 ns
+# to spare. Once the trim point has a measured code, the next code there is sized
+# from it through the law's ratio of the two periods, with 3% to spare, and from
+# the line through two measured codes with 2%. A point of the grid is sized from
+# the trimmed code's period at the trim point with 3% to spare, above the 2% by
+# which the trimmed_frequency row lets a point stray from 20 MHz. A run that still
+# ends short is run again, longer.
+proc sizing {vdd temp code} {
+    global trim_periods
+    set known [dict keys $trim_periods]
+    if {$vdd != 1.2 || $temp != 27} {
+        if {[dict exists $trim_periods $code]} {
+            return [list [dict get $trim_periods $code] 0.03]
+        }
+        return {}
+    }
+    if {[llength $known] >= 2} {
+        lassign $known first second
+        set period_first [dict get $trim_periods $first]
+        set period_second [dict get $trim_periods $second]
+        set period [expr {$period_first + ($period_second - $period_first) * ($code - $first) / double($second - $first)}]
+        return [list $period 0.02]
+    }
+    if {[llength $known] == 1} {
+        set first [lindex $known 0]
+        set period [expr {[dict get $trim_periods $first] * [start::period $code] / [start::period $first]}]
+        return [list $period 0.03]
+    }
+    return {}
+}
+
 # Run one code once, saving the sequence and both references beside the clock
 proc waves {vdd temp code} {
-    global wave_cache
+    global wave_cache trim_periods
     set key "$vdd $temp $code"
     if {![info exists wave_cache($key)]} {
         set wave_cache($key) [start::clock_waves "osc_[start::tag $vdd $temp]_code$code" $vdd $temp $code {} \
-            [list v(clk) {*}[toggles::vectors]]]
+            [list v(clk) {*}[toggles::vectors]] [sizing $vdd $temp $code]]
+        if {$vdd == 1.2 && $temp == 27} {
+            dict set trim_periods $code [expr {1.0 / [start::window_frequency [lindex $wave_cache($key) 0] $vdd]}]
+        }
     }
     return $wave_cache($key)
 }

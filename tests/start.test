@@ -107,4 +107,20 @@ test guess-nan-raw {a raw file whose first point holds NaN fails} -setup {
     file delete $path
 } -returnCodes error -match glob -result {start: * gives variable 2 the value nan, which is no guess}
 
+test stop-sized-known {three periods of 50 ns with 3% to spare end at 4.5 * 51.5 + 2 = 233.75, so 234 ns} -body {
+    start::stop_sized 50e-9 0.03
+} -result 234
+
+test stop-sized-no-margin {with no margin the run ends 2 ns after the last edge needed} -body {
+    start::stop_sized 40e-9 0.0
+} -result 182
+
+test stop-sized-garbled {a period that is not a number fails} -body {
+    start::stop_sized 5x0e-9 0.03
+} -returnCodes error -result {start: no run length from period '5x0e-9' and margin '0.03'}
+
+test stop-sized-negative-margin {a negative margin fails} -body {
+    start::stop_sized 50e-9 -0.01
+} -returnCodes error -result {start: no run length from period '50e-9' and margin '-0.01'}
+
 cleanupTests

@@ -331,6 +331,17 @@ proc start::stop_for {code} {
     return [expr {int(ceil((($periods + 1.9) * [period $code] + 10e-9) * 1e8)) * 10}]
 }
 
+# Length of a run whose period is already known from a measurement, in ns
+# The last edge needed comes at periods + 1.5 periods, so margin, a share of the
+# period, covers only the error of that knowledge, and 2 ns the edge itself.
+proc start::stop_sized {period margin} {
+    variable periods
+    if {![string is double -strict $period] || $period <= 0.0 || ![string is double -strict $margin] || $margin < 0.0} {
+        error "start: no run length from period '$period' and margin '$margin'"
+    }
+    return [expr {int(ceil((($periods + 1.5) * $period * (1.0 + $margin) + 2e-9) * 1e9))}]
+}
+
 # Run until the clock shows periods + 2 rising edges and return the clock
 # A run too short for them is run again, lengthened from the periods it shows.
 proc start::clock_run {name vdd temp code {extra {}}} {
@@ -338,12 +349,19 @@ proc start::clock_run {name vdd temp code {extra {}}} {
 }
 
 # The same, saving more vectors after the clock and returning every wave
-proc start::clock_waves {name vdd temp code extra vectors} {
+# sizing, a period and its margin, sizes the run from a period already measured
+# instead of from the corner's law.
+proc start::clock_waves {name vdd temp code extra vectors {sizing {}}} {
     variable periods
     if {[lindex $vectors 0] ne "v(clk)"} {
         error "start: the clock must be the first vector"
     }
-    set waves [run $name $vdd $temp $code $vectors $extra [stop_for $code]]
+    if {$sizing eq ""} {
+        set stop [stop_for $code]
+    } else {
+        set stop [stop_sized {*}$sizing]
+    }
+    set waves [run $name $vdd $temp $code $vectors $extra $stop]
     set edges [measure::crossings [lindex $waves 0] [expr {$vdd / 2.0}] rise]
     if {[llength $edges] < $periods + 2 && [llength $edges] >= 2} {
         set period [expr {([lindex $edges end] - [lindex $edges 0]) / ([llength $edges] - 1)}]
@@ -381,17 +399,22 @@ proc start::window_frequency {wave vdd} {
 
 # Run several codes, each as long as its guessed period needs
 # guesses holds code and period pairs, and each run is sized as stop_for sizes
-# it from that period. A run that still ends short is run again alone and
-# lengthened. The sign-off runs corners and samples side by side, so a bench runs
+# it from that period, or with margin, when given, as stop_sized does for a
+# period taken from measured codes. A run that still ends short is run again
+# alone and lengthened. The sign-off runs corners and samples side by side, so a bench runs
 # one simulation at a time unless parallel says otherwise: four at a time under
 # it put 10 to 12 processes on 8 cores, and the code-126 run at typical took 144 s
 # against 65 s for code 127 run alone, with the same Newton iterations.
-proc start::frequencies {prefix vdd temp guesses {extra {}} {parallel 1}} {
+proc start::frequencies {prefix vdd temp guesses {extra {}} {parallel 1} {margin {}}} {
     variable periods
     variable options
     set pending {}
     dict for {code period} $guesses {
-        set stop [expr {int(ceil((($periods + 1.9) * $period + 10e-9) * 1e8)) * 10}]
+        if {$margin eq ""} {
+            set stop [expr {int(ceil((($periods + 1.9) * $period + 10e-9) * 1e8)) * 10}]
+        } else {
+            set stop [stop_sized $period $margin]
+        }
         lappend pending $code $stop
     }
     set results {}
