@@ -150,6 +150,84 @@ CI too long for a two-core machine
    s for code 127, run alone, with the same Newton iterations. Each bench now runs one
    simulation at a time.
 
+   A fourth attempt cut the count of transients and their length, and measured why
+   the transient itself stays dear. The code range had run every code from 111 to
+   127 and the carries into bits 3 to 6 at the bottom, 28 transients a corner. A step
+   either adds bit 0 or carries into one of bits 1 to 6, its error from the array is
+   the same wherever it falls since the gate's charge is linear in the trim inputs,
+   and the law makes the step grow with the code, so the largest step of each kind is
+   its highest: the bench now runs codes 0, 63, 64, 95, 96, 111, 112, 119, 120 and 123
+   to 127, 16 transients a corner with the two reruns. At slow_cold it gave the same
+   steps as the CI run of commit eba6aa6 to the last digit, the largest 0.44139% into
+   code 124, with N - 127 at 227.00 against 226.83 from the larger set (coderange,
+   `signoff sim`, slow_cold, 17.7 minutes beside one other simulation, against 38 to
+   43 minutes a corner in the CI run of commit 9b940f9).
+   Each run after the first of a trim sample, and each coderange code after the two
+   ends, is now sized from the periods already measured (2% or 3% to spare, 1% in the
+   code range) rather than from the corner's law with 0.4 periods and 10 ns: typical
+   sample 2 of the trim bench took 111517 Newton iterations against 123985, 10% fewer,
+   with the same trimmed code and frequencies (trim, `signoff sim`, typical, two
+   samples). t_d, VREF and VB are means over the toggles of a run, so the shorter runs
+   move td_drift from 171.4 and 169.3 to 170.4 and 166.3 ps and vb_drift from 0.0104
+   and 0.0257 to 0.0107 and 0.0273 mV in those two samples.
+
+   What else was tried and not kept, each on the timing deck of code 64 at typical run
+   for 260 ns with gear at reltol=1e-3 unless named:
+
+   - A step cap of 0.2 ns saves 7% of the iterations and 30% of the points and moves
+     the frequency by 0.0005%, but at ff, 1.32 V and 125 C, code 127, gear stops with
+     "timestep too small ... trouble with node vref" at 27.87 ns, as at 0.1 ns it does
+     not. There half A's timer node crosses its NAND's threshold at about 80 mV/ns, so
+     pr, s1b, s1_s, s2_s and s3_s are all part-way through their swing at once, in the
+     loop from s1b through REFB and s2 back to s1b. itl4=30 gave the same failure at
+     the same point with the same count of iterations, and itl4=2 or 30 left the
+     typical deck unchanged to the iteration, so either no time point reaches the limit
+     or this ngspice does not take itl4 from .option, which was not settled. The cause
+     is the one that the kit notes give for the first cut's code range: the sixteen
+     reservoir units on VREF tie it to about 3 mOhm of their series resistance, which
+     the pass devices switch hard. As a diagnostic only, 10 Ohm between VREF and the
+     reservoir, or ideal capacitors in place of the units, let the same deck run
+     through at 0.2 ns, but with 15389 and 15243 iterations against 15278 at the 0.1 ns
+     cap, so the larger cap saves nothing there, and the reservoir network stays as
+     the VREF drift row has it.
+   - reltol=2e-3 saves 21% of the iterations, but at the trim point (typical sample 2,
+     code 76) it reads the frequency 0.142% high against reltol=1e-4, over the 0.1%
+     that a twentieth of the trimmed_frequency row allows; at 1e-3 the same point reads
+     0.026% high. Gear at reltol=1e-3 in the code range gives the top step 0.0065% away
+     from gear at 1e-4 (codes 126 and 127, slow_cold), over the 0.005% bar, and gear
+     at 1e-4 takes 23% more iterations than trapezoidal at 1e-4, which stays.
+   - The same trim-point runs show that the figures of the drift rows carry more
+     numerical error than a twentieth of their rows: between reltol=1e-3 and 1e-4, t_d
+     moves by 17.5 ps (td_drift, 75 ps), VB's error by 30 uV (vb_drift, 0.1 mV) and
+     VREF's error at the refresh opening by 12 uV (vref_drift, 0.2 mV). Those rows
+     take differences between points of one grid run at one tolerance, so much of it
+     cancels, but the bench's rerun at a tenth of the tolerance checks the frequency
+     only. Not changed here.
+   - Newton takes three iterations a time point even where nothing switches (about 77
+     over the 25 points from 29 to 34 ns), against two for a ring of kit inverters.
+     The comparator alone, with its ramp input driven, takes three as well, and so do
+     its input pair and mirror with the gate driven by a source, which fall to 2.3 at
+     reltol=1e-2. The whole circuit takes two only at reltol=1e-1 with vntol=1e-3 and
+     abstol=1e-6, so the third iteration is the tolerance, not a device that forces
+     it; reltol=1e-2, vntol=1e-4 or abstol=1e-6 alone left it at three.
+   - Driving the code and EN through resistors from ideal sources instead of kit
+     inverters cut 18 MOS but only 0.8% of the iterations, and moved the frequency by
+     0.03%, since the switch gates kick the code pins each half period: the testbench
+     keeps the inverters, a logic driver's edges and impedance.
+   - Of the load time, the 1378 cap_cmim units of the two arrays (each a 55 mOhm
+     resistor and a capacitor) take about 40 us an iteration, 2 to 3%, against the PSP
+     evaluations of the 323 MOS, so merging them would save little.
+
+   So the transient stays where the circuit's edges put it: about 100 steps shorter
+   than the cap in every half period, at about five iterations each, and three
+   iterations at each capped point between them.
+
+   The CI run of commit 1289789, with the shorter code range and the sized runs, took
+   56 minutes (3373 s) and 418 core-minutes on 8 cores against 76 minutes and 544 for
+   commit eba6aa6: the trim bench 246 core-minutes against 307, coderange 68 against
+   116 (20 to 24 minutes a corner against 38 to 43), and the rest about as before. It
+   is still about four times the aim, and on two cores it would take about 3.5 hours.
+
 Timing capacitor for the extracted comparator
    With the comparator's extraction in the whole circuit a timing capacitor of
    19.35 um a side (0.56 pF against 1.06 pF) gives 19.58 MHz at code 64 (osc,

@@ -91,7 +91,9 @@ review of the revision after the drawn comparator.
      - coderange at every corner, on the schematic and again on the extracted fgcomp
      - run on the schematic, largest step 0.40 to 0.44% at the three corners and 0.45
        to 0.48% in 10 mismatch samples of one half (coderange and fgstep, CI run of commit
-       eba6aa6);
+       eba6aa6, which ran every step from 111 to 127); the coderange bench now runs the
+       highest step of each kind, bit 0 and the carries into bits 1 to 6, and gave the
+       same steps at slow_cold (Design notes, "CI too long for a two-core machine");
        the extracted comparator is signed off alone, and in the whole circuit its
        wiring makes the largest step 0.543% (pending)
    * - 9
@@ -102,8 +104,8 @@ review of the revision after the drawn comparator.
        on the model
      - one trim run timed with signoff sim; the whole sign-off timed in CI
      - run; the period over three periods from .ic starts in the trim and duty
-       benches and five in coderange; the CI run of commit eba6aa6 took
-       76 minutes and 544 core-minutes on 8 cores, against the 30 minute aim
+       benches and five in coderange; the CI run of commit 1289789 took
+       56 minutes and 418 core-minutes on 8 cores, against the 30 minute aim
        (pending, ci_time)
    * - 10
      - The NMOS pass devices to VREF have about 0.1 V of overdrive at slow_cold.
@@ -165,8 +167,8 @@ review of the revision after the drawn comparator.
        one 360 ns transient
      - pending; the shared trim rail and the leaner logic cut the deck from 520 to 323
        MOS, but the 360 ns run takes 65.6 s alone (timing bench, typical) against
-       20 s, and the CI run of commit eba6aa6 took 76 minutes and
-       544 core-minutes on 8 cores, most of it in the trim bench (ci_time)
+       20 s, and the CI run of commit 1289789 took 56 minutes and
+       418 core-minutes on 8 cores, most of it in the trim bench (ci_time)
    * - 16
      - An auto-zeroed refresh taken from the first stage's output gives a loop gain of
        about +19 (positive feedback), and taken from the gain stage about 35 degrees of
@@ -245,6 +247,7 @@ review of the revision after the drawn comparator.
        the 360 ns run's Newton iterations, time points and MOS count
      - pending; a trim transient is 2.2 times cheaper in MOS times Newton iterations
        (3.75 against 8.24 million, code 32, typical) and a trim sample about 2.7 times
-       (40.0 million against about 107 million), but the CI run of commit eba6aa6
-       took 76 minutes and 544 core-minutes on 8 cores, 307 of
-       them in the trim bench, and the CI time stays on the pending list (ci_time)
+       (40.0 million against about 107 million, then 36.0 million with its runs sized
+       from measured periods), but the CI run of commit 1289789 took 56 minutes and
+       418 core-minutes on 8 cores, 246 of them in the trim bench, and the CI time
+       stays on the pending list (ci_time) after four attempts

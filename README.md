@@ -74,17 +74,17 @@ half B's phase.
 | code_range_high, highest frequency | at least 20 MHz | 24.75 MHz | 20.42 MHz | 29.80 MHz | met |
 | trim_step, largest step | at most 0.5% | 0.43% | 0.44% | 0.40% | met |
 | largest step, 10 mismatch samples of one half | at most 0.5% | 0.45 to 0.48% | | | met |
-| code of 20 MHz on the fitted law | 73 within 3, 4 from either end | 71.9 | 122.1 | 8.2 | met |
-| N - 127 on the fitted law | at least 214 | 231 | 227 | 242 | met |
+| code of 20 MHz on the fitted law | 73 within 3, 4 from either end | 71.8 | 122.1 | 8.1 | met |
+| N - 127 on the fitted law | at least 214 | 231.4 | 227.0 | 242.0 | met |
 | numerical error of the top step | at most 0.005% | 0.0002% | 0.0035% | 0.0030% | met |
 | trimmed_frequency, 10 samples | at most 2% | 0.35 to 0.64% | 0.40 to 1.33% | 0.53 to 0.79% | met on the schematic; the row asks for extracted transistors; the 1% stretch row is missed in slow_cold sample 9, where the trim runs out of codes |
 | period_jitter, estimate | at most 25 ps | 47.5 ps | 51.1 ps | 46.7 ps | pending |
 | crossing-to-release delay t_d | at most 2.0 ns | 2.42 ns | | | pending |
 | preparation margin at code 127 | at least 3 ns | 7.5 ns | 8.0 ns | 5.6 ns | met |
 | ramp settling at the refresh opening | at most 0.05 mV | 0.45 mV | 0.14 mV | 0.48 mV | pending |
-| t_d drift after the temperature line, 10 samples | at most 75 ps | 158 to 179 ps | 112 to 134 ps | 165 to 187 ps | pending |
-| VREF drift at the drivers, 10 samples | at most 0.2 mV | 0.081 to 0.097 mV | 0.18 to 0.27 mV | 0.091 to 0.103 mV | pending (slow_cold) |
-| VB drift at the crossing, 10 samples | at most 0.1 mV | 0.010 to 0.055 mV | 0.024 to 0.069 mV | 0.018 to 0.054 mV | met |
+| t_d drift after the temperature line, 10 samples | at most 75 ps | 158 to 175 ps | 112 to 134 ps | 165 to 186 ps | pending |
+| VREF drift at the drivers, 10 samples | at most 0.2 mV | 0.083 to 0.100 mV | 0.18 to 0.27 mV | 0.094 to 0.105 mV | pending (slow_cold) |
+| VB drift at the crossing, 10 samples | at most 0.1 mV | 0.011 to 0.055 mV | 0.023 to 0.069 mV | 0.019 to 0.055 mV | met |
 | comparator trip shift over supply and temperature | at most 50 ps | 19.2 ps | 17.8 ps | 20.7 ps | met |
 | the same, 10 mismatch samples | at most 50 ps | 17 to 120 ps | | | pending |
 | comparator noise at FG, estimate | at most 0.065 mV | | 0.161 mV | | pending |
@@ -97,28 +97,22 @@ half B's phase.
 | fgcomp layout: the kit's KLayout DRC, netgen LVS, the own rule checks | clean | clean | | | met; Magic DRC is clean except for MIM.e, 3220 boxes, which Magic's full rules flag on every kit cap_cmim unit while the KLayout deck passes the same rule (signoff/pending, magic_mim_e) |
 
 Every figure in this table comes from one run of `.ci/run` on a clean clone of commit
-eba6aa6, the tree with the leaner logic and the cheaper whole-circuit transient (76 minutes and
-544 core-minutes on 8 cores, SIGNOFF OPEN). The trim, duty and fgstep figures differ from
-the last CI run before it also because their mismatch samples are other
-circuits: the seeds are the same, but the latch and the drivers now have fewer devices,
-so the devices after them in the netlist take other draws. The figures that the change
-moved are these, before (that last CI run, of the tree that added a first guess for
-every whole-circuit operating point: 73 minutes and 546 core-minutes on another 8-core
-machine) and after:
+1289789, the tree whose code range runs the highest step of each kind and whose runs are
+sized from the periods already measured (56 minutes and 418 core-minutes on 8 cores,
+SIGNOFF OPEN). The figures that the change moved are these, before (the CI run of
+commit eba6aa6, 76 minutes and 544 core-minutes) and after:
 
 | Figure | Before | After | Why it moved |
 |---|---|---|---|
-| output swing, typical, slow_cold, fast_hot | 106, 109, 104% | 102.7, 105.4, 101.8% | CLK is now a two-stage buffer of PHB, and the from-EN decks run with gear at reltol=1e-3 (0.8 points of the change at typical) |
-| preparation margin at code 127 | 7.3, 7.7, 5.5 ns | 7.5, 8.0, 5.6 ns | ARM is now the prepared flag, with no inverters after it |
-| driver settling margin | 2.31, 1.80, 2.44 ns | 2.20, 1.62, 2.37 ns | the redrawn driver, whose ARM now also drives the latch; not analysed further |
-| t_d at code 64, typical | 2.42 ns (2.4185 ns in `signoff sim` of timing at typical on commit 1ffe9ea) | 2.4167 ns | the redrawn latch; t_d was not to grow |
-| trimmed frequency error, 10 samples | 0.44-0.92, 0.33-0.80, 0.55-0.84% | 0.35-0.64, 0.40-1.33, 0.53-0.79% | other mismatch samples; in slow_cold sample 9 the 20.08 MHz target lies above code 127 (19.90 MHz), so the trim stops at the end of the range |
-| duty cycle, 10 samples | 49.36-50.57, 49.30-50.54, 49.24-50.59% | 49.66-50.85, 49.72-50.82, 49.57-50.95% | other mismatch samples, and CLK taken from one half's phase |
-| VREF drift, 10 samples | 0.097-0.122, 0.23-0.33, 0.084-0.098 mV | 0.081-0.097, 0.18-0.27, 0.091-0.103 mV | other mismatch samples |
-| t_d drift, 10 samples | 157-187, 107-144, 152-174 ps | 158-179, 112-134, 165-187 ps | other mismatch samples |
-| numerical error of the top step | 0.00001, 0.0034, 0.0016% | 0.0002, 0.0035, 0.0030% | five periods a run as before, from .ic starts of the leaner circuit |
+| code of 20 MHz on the fitted law | 71.87, 122.09, 8.23 | 71.82, 122.08, 8.08 | the law is fitted through 14 codes instead of 26 |
+| N - 127 on the fitted law | 231.18, 226.83, 241.72 | 231.38, 227.00, 242.03 | as for the code of 20 MHz |
+| t_d drift, 10 samples | 158-179, 112-134, 165-187 ps | 158-175, 112-134, 165-186 ps | t_d is a mean over the toggles of each run, and the runs are shorter |
+| VREF drift, 10 samples | 0.081-0.097, 0.18-0.27, 0.091-0.103 mV | 0.083-0.100, 0.18-0.27, 0.094-0.105 mV | as for t_d; 7 of the 10 slow_cold samples are over 0.2 mV against 8 |
+| VB drift, 10 samples | 0.010-0.055, 0.024-0.069, 0.018-0.054 mV | 0.011-0.055, 0.023-0.069, 0.019-0.055 mV | as for t_d |
 
-The other figures agree with the run before within their numerical error.
+The steps that both runs measure, the largest step, the trimmed frequency, the duty
+cycle and every other figure are the same as in that run to the last digit printed,
+since the same codes and windows are measured from the same .ic starts.
 The whole-circuit rows come from
 the schematic. The comparator is drawn and signed off alone on its extracted netlist
 (the last row), but the whole-circuit runs keep its schematic, since its drawn wiring
@@ -135,27 +129,33 @@ prints.
 
 `.ci/run` prints each bench's core-minutes (`.ci/cost.tcl`, from each simulation's
 start and end), its wall time and its total CPU time. Before any change, on commit
-1ffe9ea, each bench was timed alone at typical with `time` on this machine; the after
-column is the CI run named under Results, where eight simulations run at once and each
-runs slower than alone: the timing deck's 360 ns run took 86.7 s in that CI run and
-65.6 s alone (`signoff sim` of timing at typical), 1.3 times.
+1ffe9ea, each bench was timed alone at typical with `time` on this machine. The two
+later columns are CI runs on a clean clone, where eight simulations run at once and each
+runs slower than alone: the timing deck's 360 ns run took 86.7 s in the run of commit
+eba6aa6, 78.3 s in the run of commit 1289789 and 65.6 s alone (`signoff sim` of timing
+at typical). Benches that the last change left alone, such as osc and fgleak, also
+read 10 to 20% less in the later run, which is the spread of such runs on this machine.
 
-| Bench | Runs in CI | Before, alone | After, in CI | What changed |
-|---|---|---|---|---|
-| trim | 30 samples | 19.3 a sample, about 580 | 306.6 | gear at reltol=1e-3; three periods, runs of 260 ns against 390; a neighbour only where the law leaves the code undecided; the leaner logic |
-| coderange | 3 corners | 42.4 a corner, about 127 | 116.3 | the leaner logic; one run at a time, five periods as before |
-| duty | 30 samples | 1.0 a sample, about 31 | 32.2 | gear at reltol=1e-3, three periods |
-| startup | 3 corners | 6.1 a corner, about 18 | 16.1 | gear at reltol=1e-3 |
-| osc | 3 corners | 3.4 a corner, about 10 | 10.8 | gear at reltol=1e-3 |
-| supply | typical | 3.3 | 3.7 | gear at reltol=1e-3 |
-| headroom | slow_cold | 3.2 | 2.9 | gear at reltol=1e-3 |
-| fgleak | 2 corners | 5.7 a corner, about 11 | 16.1 | the leaner logic |
-| timing | 3 corners | 3.5 a corner, about 10 | 11.9 | the leaner logic |
-| fgstep | 10 samples | 6.5 | 8.8 | the leaner drivers |
-| jitter | 3 corners | 1.4 a corner, about 4 | 4.4 | the leaner logic |
-| the rest: fgtrip, fgcomp_delay, latch, drvsettle, vtoi_loop, vtoi_start, rampleak, resistor, and fgcomp's own two | | a few | 10.9 | |
-| all simulations | | about 810 | 541 | |
-| CPU time of the whole CI run | | | 544 | |
+| Bench | Runs in CI | Before, alone | CI, commit eba6aa6 | CI, commit 1289789 | What changed |
+|---|---|---|---|---|---|
+| trim | 30 samples | 19.3 a sample, about 580 | 306.6 | 246.1 | gear at reltol=1e-3; three periods, runs of 260 ns against 390; a neighbour only where the law leaves the code undecided; the leaner logic; then runs sized from the periods already measured |
+| coderange | 3 corners | 42.4 a corner, about 127 | 116.3 | 68.3 | the leaner logic; one run at a time; then 14 codes instead of 26, the highest step of each kind |
+| duty | 30 samples | 1.0 a sample, about 31 | 32.2 | 32.6 | gear at reltol=1e-3, three periods |
+| startup | 3 corners | 6.1 a corner, about 18 | 16.1 | 16.3 | gear at reltol=1e-3 |
+| osc | 3 corners | 3.4 a corner, about 10 | 10.8 | 9.6 | gear at reltol=1e-3 |
+| supply | typical | 3.3 | 3.7 | 2.5 | gear at reltol=1e-3 |
+| headroom | slow_cold | 3.2 | 2.9 | 2.0 | gear at reltol=1e-3 |
+| fgleak | 2 corners | 5.7 a corner, about 11 | 16.1 | 13.0 | the leaner logic |
+| timing | 3 corners | 3.5 a corner, about 10 | 11.9 | 10.4 | the leaner logic |
+| fgstep | 10 samples | 6.5 | 8.8 | 7.1 | the leaner drivers |
+| jitter | 3 corners | 1.4 a corner, about 4 | 4.4 | 5.2 | the leaner logic |
+| the rest: fgtrip, fgcomp_delay, latch, drvsettle, vtoi_loop, vtoi_start, rampleak, resistor, and fgcomp's own two | | a few | 10.9 | 8.8 | |
+| all simulations | | about 810 | 541 | 422 | |
+| CPU time of the whole CI run | | | 544 | 418 | |
+| wall time of the whole CI run | | | 76 minutes (4563 s) | 56 minutes (3373 s) | |
+
+During the run of commit 1289789, two helper tasks on the same machine ran Icarus,
+Yosys and ngspice jobs of a few seconds, one at a time, for part of the run.
 
 Since seconds vary from machine to machine and with the load, the cost is judged by
 count: devices times Newton iterations, from ngspice's `rusage`.
@@ -163,15 +163,16 @@ count: devices times Newton iterations, from ngspice's `rusage`.
 | Transient | MOS | Newton iterations | Time points | MOS x iterations | Seconds on this machine |
 |---|---|---|---|---|---|
 | timing deck, 360 ns at typical, commit 1ffe9ea | 379 | 21978 | 6583 | 8.33 million | 70.9 alone |
-| the same deck now | 323 | 21661 | 6538 | 7.00 million | 65.6 alone, 86.7 in CI |
+| the same deck now | 323 | 21661 | 6538 | 7.00 million | 65.6 alone, 78.3 in CI |
 | trim run at code 32, typical: 390 ns, trapezoidal at reltol=1e-4, commit 1ffe9ea | 379 | 21753 | 6704 | 8.24 million | |
-| the same trim run now: 260 ns, gear at reltol=1e-3 | 323 | 11597 | 3814 | 3.75 million | |
-| a trim sample now, typical sample 2, 11 transients | 323 | 123985 | | 40.0 million | 589 in CI |
+| the same trim run on commit eba6aa6: 260 ns, gear at reltol=1e-3 | 323 | 11597 | 3814 | 3.75 million | |
+| a trim sample, typical sample 2, 11 transients, commit eba6aa6 | 323 | 123985 | | 40.0 million | 589 in CI |
+| the same sample now, with its runs sized from measured periods | 323 | 111517 | | 36.0 million | 418 in CI |
 
 A trim sample on commit 1ffe9ea ran about 13 transients like the one above, about 107
 million MOS times iterations. The plan's aim of 20 s for the timing deck on one core is not
 met, and neither is the aim of about 100 core-minutes and 15 minutes for CI: both stay in
-`signoff/pending` (ci_time), with the three attempts in the design notes ("CI too long
+`signoff/pending` (ci_time), with the four attempts in the design notes ("CI too long
 for a two-core machine").
 
 ## Using it
@@ -192,9 +193,7 @@ that the project needs, and only a run whose last line is SIGNOFF PASS is signed
 
 `.ci/run` installs the system packages that the tests use and then runs `make check`.
 It prints the open items, each bench's core-minutes, its wall time and the CPU time of
-every process that it ran. The run named under Results is that of commit eba6aa6; the
-last run, on commit 9b940f9, which changed only the documents and the wording of
-`signoff/pending`, gave the same figures in 78 minutes (4675 s) and 553 core-minutes.
+every process that it ran. The run named under Results is that of commit 1289789.
 
 ## Scripts
 
