@@ -214,9 +214,10 @@ CI too long for a two-core machine
      inverters cut 18 MOS but only 0.8% of the iterations, and moved the frequency by
      0.03%, since the switch gates kick the code pins each half period: the testbench
      keeps the inverters, a logic driver's edges and impedance.
-   - Of the load time, the 1378 cap_cmim units of the two arrays (each a 55 mOhm
-     resistor and a capacitor) take about 40 us an iteration, 2 to 3%, against the PSP
-     evaluations of the 323 MOS, so merging them would save little.
+   - Of the load time, one array's 689 cap_cmim units (each a 55 mOhm resistor and a
+     capacitor) took about 40 us an iteration in a deck of that array with the refresh
+     switch alone, so the two arrays take about 80 us against the 2.3 ms that an
+     iteration of the timing deck loads, about 3%, and merging them would save little.
 
    So the transient stays where the circuit's edges put it: about 100 steps shorter
    than the cap in every half period, at about five iterations each, and three
