@@ -3,7 +3,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TCLSH ?= tclsh
 
-.PHONY: all sim test check signoff pending lock clean mismatch-blocks crossings layout
+.PHONY: all sim test check signoff pending lock clean mismatch-blocks crossings layout logic
 
 all: check
 
@@ -17,6 +17,13 @@ sim:
 # Run the script tests
 test:
 	$(TCLSH) tests/run.tcl
+
+# Run the trim search's bench, reset test, synthesis check and d_cosim coupling
+logic:
+	$(TCLSH) benches/trimsearch.tcl
+	$(TCLSH) benches/trimreset.tcl
+	$(TCLSH) benches/trimsynth.tcl
+	$(TCLSH) benches/trimcosim.tcl
 
 # Run the tests, draw and check the comparator, then the whole sign-off of every configuration
 check: test layout signoff
