@@ -3,7 +3,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TCLSH ?= tclsh
 
-.PHONY: all sim test check signoff pending lock clean mismatch-blocks crossings layout
+.PHONY: all sim test check signoff pending lock clean mismatch-blocks crossings layout model
 
 all: check
 
@@ -42,6 +42,10 @@ crossings:
 	    signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) -j 2 \
 	        --out build/crossings/$$bench || status=1; \
 	done; exit $$status
+
+# Compile the Verilog-A model and check it against its law, outside CI
+model:
+	$(TCLSH) benches/modelcheck.tcl
 
 # Print the open items
 pending:

@@ -174,9 +174,104 @@ met, and neither is the aim of about 100 core-minutes and 15 minutes for CI: bot
 `signoff/pending` (ci_time), with the three attempts in the design notes ("CI too long
 for a two-core machine").
 
+## Behavioural model
+
+`model/andolin.va` is a Verilog-A model of the macro for OpenVAF, with the macro's ports. It
+is in continuous phase form, in which an internal node integrates the frequency with `ddt`
+and CLK is a steep tanh of the cosine of that phase, scaled to VDD and driven through
+`r_out`. It
+uses no event operator, since OpenVAF compiles those and gets them wrong. The frequency
+follows the threshold law of the design,
+
+    T/2 = C_eff * VREF * (C_TH - code * C_U) / (C_R * I) + t_d,    I = VREF / R
+
+with R = r * (1 + tc1 * dT + tc2 * dT^2 + r_vdd * dV) and t_d a second-order polynomial in
+dV and dT, both taken from 1.2 V and 27 C. The trim code and EN are read with a smooth
+threshold at VDD/2, and EN low holds the phase.
+
+| Parameter | Meaning | Default |
+|---|---|---|
+| c_r, c_th, c_u | floating-gate coupling from the ramp, the threshold input and one trim unit | 1.47256 pF, 2.07928 pF, 6.32 fF |
+| c_eff | ramp capacitance, timing capacitor plus the array seen from RAMP | 2.042 pF |
+| r, tc1, tc2 | R at 27 C and its temperature coefficients | 9965.46 Ohm, -109.6 ppm/K, 0.576 ppm/K2 |
+| r_vdd | supply coefficient of VREF/I, per volt | 0 |
+| t_d | crossing-to-release delay at 1.2 V and 27 C | 2.4167 ns |
+| t_d_vdd, t_d_temp, t_d_vdd2, t_d_temp2, t_d_vdd_temp | terms of the t_d polynomial | 0, 2.6 ps/K, 0, 0, 0 |
+| logic_width | width of the smooth threshold on EN and TRIM | 20 mV |
+| sharpness | gain of the tanh that shapes CLK | 40 |
+| r_out | CLK output resistance | 1 kOhm |
+| phase_scale, hold_time | scale of the phase node and time constant of its hold leak | 1e-9, 1 s |
+
+The array defaults are the circuit's own 233, 329 and 1 units of the 2 x 2 um cap_cmim. R
+and its coefficients come from the resistor bench at typical, read at -40, 27 and 125 C.
+C_eff gives the period slope of 0.1747 ns a code that the typical .ic starts use, and t_d
+is the timing bench's figure at code 64, rising 2.6 ps/K (Design notes, "Temperature slope
+from the delay").
+
+The phase node's only DC path is the hold leak, so the operating point must be taken with
+EN low. Start every deck with EN low and raise it with an edge. CLK is low at phase zero,
+so the first rising edge comes a quarter period after EN rises. The model leaves out the
+converter's start-up and READY, jitter and duty-cycle error, and it takes a change of TRIM
+at once rather than at the next preparation of each half.
+
+### Fitting the parameters
+
+`scripts/modelfit.tcl` fits the parameters from block results and writes them as a
+`.model` card that a deck includes:
+
+    tclsh scripts/modelfit.tcl -results blocks.txt -netlist cells/fgcomp.spice -name andolin_typical -out typical.lib
+
+It reads C_R, C_TH and C_U from the comparator's floating gate through `scripts/fgic.tcl`,
+with C_U the total of the seven trim inputs over 127, and prints the worst bit weight
+against it. R is fitted to VREF/I and t_d to its polynomial by least squares, and each
+fit's worst residual is printed. The block results file holds one figure a line, with `#`
+comments:
+
+| Line | Contents |
+|---|---|
+| `vref VALUE` | VREF of the current runs, in V |
+| `c_eff VALUE` | ramp capacitance, in F |
+| `current VDD TEMP VALUE` | ramp current at that supply (V) and temperature (C), in A |
+| `t_d VDD TEMP VALUE` | crossing-to-release delay, in s |
+
+The current must be given at two supplies or more and t_d at three, each at three
+temperatures or more, and each point once. A missing figure, a value that is no number, a
+repeated point, a current that is not positive, or a grid too small for its law fails with
+the file and line. So does a netlist whose gate has no capacitor from RAMP, TH or one of
+T0 to T6.
+
+### Checking the model
+
+`make model` compiles the model and runs it in plain ngspice, with no kit models, against
+the law computed in Tcl from the same parameters. Give `benches/modelcheck.tcl` a card
+with `-parameters` to check a fitted set. It runs codes 0, 64 and 127 at 1.2 V and 27 C
+and code 64 at 1.08 V and 125 C and at 1.32 V and -40 C, each for 3 us, and measures 40
+periods by interpolated crossings. It also runs code 64 with the model's own defaults, a
+hold of EN from 1.0 to 1.5 us, and a sweep of all 128 codes. Every frequency must agree
+with the law within 0.01%, CLK must not toggle during the hold, and the first edge after
+it must come within 20 ps of the held phase. The check takes about 20 s on this machine.
+
+With the default parameters it gave these model figures at 1.2 V and 27 C:
+
+| Model figure | Value |
+|---|---|
+| worst error against the law, 3 us runs and hold | 0.00001% |
+| worst error against the law, 128-code sweep at a 200 ps step | 0.0013% |
+| first edge after the hold, from the held phase | 0.49 ps |
+| code 0 and code 127 | 16.0511 and 24.9268 MHz |
+| largest step | 0.4363% into code 127, against 0.4354% on the law |
+| nonlinearity of the period law | 0.0035 LSB integral, 0.0045 LSB differential |
+| N - 127 | 229.67 |
+| code of 20 MHz | 70.42 |
+
+These figures describe the model and its numerical floor, not the circuit. The model's
+agreement with the transistors (the specification's 1% row) needs the model bench, which
+fits each corner from block simulations in CI and is not built yet (`signoff/pending`,
+model_agreement).
+
 ## Using it
 
-You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45, Tcl 8.6 with tcltest, GNU make,
+You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45, OpenVAF, Tcl 8.6 with tcltest, GNU make,
 Magic, netgen, a Python with the klayout module in `$PYTHON_EXE`, and the sign-off command
 `signoff`. The project does not build `signoff`; it is a tool
 that the project needs, and only a run whose last line is SIGNOFF PASS is signed off.
@@ -188,6 +283,7 @@ that the project needs, and only a run whose last line is SIGNOFF PASS is signed
 | `make layout` | draws fgcomp in Magic (`layout/fgcomp.tcl`), runs Magic DRC, the kit's KLayout deck, the own checks of rules LU.b and wide-metal spacing (`layout/rules.tcl`) and netgen LVS, and extracts it with capacitance, all under `build/layout/`; Magic DRC must be clean except for MIM.e, which Magic's full rules flag on every kit cap_cmim unit (`tests/mim.test` draws one unit and two, and `signoff/pending` lists it as magic_mim_e) |
 | `make mismatch-blocks` | draws mismatch in one block at a time at typical and prints each block's frequency spread, outside CI |
 | `make crossings` | runs every block's own benches at four crossed corners (`benches/crossings.toml`), outside CI |
+| `make model` | compiles the Verilog-A model and checks it against its law in plain ngspice, outside CI (see Behavioural model) |
 | `make pending` | prints the open items |
 
 `.ci/run` installs the system packages that the tests use and then runs `make check`.
@@ -201,6 +297,8 @@ last run, on commit 9b940f9, which changed only the documents and the wording of
 | Script | Purpose |
 |---|---|
 | `scripts/fgic.tcl` | computes each floating gate's voltage, VFG = (sum of Ck*Vk + Q0)/CT, from a netlist's capacitances, and writes the .ic lines |
+| `scripts/modelfit.tcl` | fits the Verilog-A model's parameters from block results and the comparator's array, and writes them as a .model card |
+| `benches/modelcheck.tcl` | runs the compiled model against its law at five points, through a hold of EN and over all 128 codes, and prints the model's code-law figures |
 | `scripts/trim.tcl` | the production trim search: two anchor codes give the linear period law, the code nearest the prediction is measured and kept when the law puts the target within 0.4 codes of it, otherwise its neighbour towards the target is measured and the nearer kept, and a binary search takes over when the prediction misses by more than two codes |
 | `benches/trim.tcl` | runs the trim on the transistors and the trimmed frequency over supply and temperature |
 | `benches/lib/jitter.tcl`, `benches/jitter.tcl` | the period jitter estimate from .noise, four terms |
