@@ -88,5 +88,6 @@ xmlp tripb trip vdd vdd sg13_lv_pmos w=1u l=0.13u
 .meas tran step31_pct param='(ramp31_ns - ramp32_ns) / ramp32_ns * 100'
 .meas tran step63_pct param='(ramp63_ns - ramp64_ns) / ramp64_ns * 100'
 .meas tran step126_pct param='(ramp126_ns - ramp127_ns) / ramp127_ns * 100'
-.meas tran step_max_pct param='max(max(step31_pct, step63_pct), step126_pct)'
+* A step that reverses counts by its size
+.meas tran step_max_pct param='max(max(abs(step31_pct), abs(step63_pct)), abs(step126_pct))'
 .end
