@@ -18,12 +18,13 @@ sim:
 test:
 	$(TCLSH) tests/run.tcl
 
-# Run the trim search's bench, reset test, synthesis check and d_cosim coupling
+# Run the trim search around the clock model, its reset test, the synthesis check,
+# and the search in d_cosim around the Verilog-A model, which needs model/cards
 logic:
-	$(TCLSH) benches/trimsearch.tcl
+	$(TCLSH) benches/trimclock.tcl
 	$(TCLSH) benches/trimreset.tcl
 	$(TCLSH) benches/trimsynth.tcl
-	$(TCLSH) benches/trimcosim.tcl
+	$(TCLSH) benches/trimsearch.tcl
 
 # Run the tests, draw and check the comparator, then the whole sign-off of every configuration
 check: test layout signoff

@@ -55,48 +55,81 @@ test cells-empty {a report with no cell counts fails} -body {
     logic::cells "ERROR: Module trimsearch not found\n"
 } -returnCodes error -result {logic: no cell counts in the Yosys report}
 
-test parameter-known {a number is read from a .param line} -body {
-    logic::parameter ".param vdd=1.2\n.param law_step=0.177305e-9 law_n=355\n" law_n
-} -result 355
+test counts-known {20 MHz over 36 cycles of 1 us gives 720 counts} -body {
+    format %.6f [logic::counts 20e6 36 1e-6]
+} -result 720.000000
 
-test parameter-missing {a missing parameter fails} -body {
-    logic::parameter ".param vdd=1.2\n" law_n
-} -returnCodes error -result {logic: no parameter law_n in the deck}
+# Steps of 1%, 1.98% and 0.97% from 100, 101 and 103
+test step-smallest {the smallest step is taken, as a share of the lower code} -body {
+    format %.6f [logic::smallest_step {100.0 101.0 103.0 104.0}]
+} -result 0.009709
 
-test parameter-suffix {a value with a SPICE suffix fails} -body {
-    logic::parameter ".param tester=10n\n" tester
-} -returnCodes error -result {logic: parameter tester is no plain number: 10n}
+test step-flat {two codes of the same frequency fail} -body {
+    logic::smallest_step {100.0 101.0 101.0}
+} -returnCodes error -result {logic: two adjacent codes give the same frequency}
 
-# 50 ns at code 73 with N = 355 is 282 steps of 50 / 282 ns
-test law-centre {the law gives 20 MHz at code 73} -body {
-    format %.6f [expr {[logic::law [expr {50e-9 / 282}] 355 73] * 1e-6}]
-} -result 20.000000
+test step-short {one code has no step} -body {
+    logic::smallest_step {100.0}
+} -returnCodes error -result {logic: a step needs at least two codes}
 
-# Code 214 halves the 282 steps from code 73, so the frequency doubles
-test law-direction {a higher code gives a higher frequency, twice at half the steps} -body {
-    format %.6f [expr {[logic::law [expr {50e-9 / 282}] 355 214] * 1e-6}]
-} -result 40.000000
+# 2 / (0.0028 * 20) = 35.7 cycles, so 36, and 720 counts of 1/720 = 0.139%
+test window-known {a step of 0.28% at 20 MHz and 1 us takes 36 cycles} -body {
+    logic::window 0.0028 20e6 1e-6
+} -result 36
 
-test counts-known {20 MHz over 100 cycles of 10 ns gives 20 counts} -body {
-    format %.6f [logic::counts 20e6 100 10e-9]
-} -result 20.000000
+test window-exact {a window that comes out whole is not lengthened} -body {
+    logic::window 0.004 20e6 1e-6
+} -result 25
 
-# The count is 5640 / (355 - code), within 18.5 to 21.5 for 355 - code from
-# 262.3 to 304.9, so codes 51 to 92
-test reachable-known {20 counts within 1.5 reach codes 51 to 92} -body {
-    logic::reachable [expr {50e-9 / 282}] 355 100 10e-9 20 1.5
-} -result {51 92}
+test position-code {a whole position gives its code's frequency} -body {
+    logic::position_frequency {10.0 11.0 13.0} 1
+} -result 11.0
 
-# Codes 0 to 2 count 15.89 to 15.98, code 3 counts 16.02, so 14.5 within 1.5
-# reaches codes 0 to 2
-test reachable-end {a target near code 0 reaches only the lowest codes} -body {
-    logic::reachable [expr {50e-9 / 282}] 355 100 10e-9 14.5 1.5
-} -result {0 2}
+test position-midway {a half position gives the mean of two codes} -body {
+    logic::position_frequency {10.0 11.0 13.0} 1.5
+} -result 12.0
 
-# Code 127 counts 24.7, so 30 reaches no code
+test position-quarter {a position between a code and midway fails} -body {
+    logic::position_frequency {10.0 11.0 13.0} 0.25
+} -returnCodes error -result {logic: position 0.25 is neither on a code nor midway between two}
 
-test reachable-none {a target beyond the range fails} -body {
-    logic::reachable [expr {50e-9 / 282}] 355 100 10e-9 30 1.5
-} -returnCodes error -result {logic: no code reaches 30 counts within 1.5}
+test position-top {a half position above the top code fails} -body {
+    logic::position_frequency {10.0 11.0 13.0} 2.5
+} -returnCodes error -result {logic: position 2.5 lies outside codes 0 to 2}
+
+test position-below {a negative position fails} -body {
+    logic::position_frequency {10.0 11.0 13.0} -1
+} -returnCodes error -result {logic: position -1 lies outside codes 0 to 2}
+
+test nearest-inside {the nearest code is found} -body {
+    logic::nearest {10.0 11.0 13.0 16.0} 12.9
+} -result 2
+
+test nearest-tie {a tie keeps the lower code} -body {
+    logic::nearest {10.0 11.0 13.0 16.0} 12.0
+} -result 1
+
+test nearest-beyond {a frequency beyond the top takes the top code} -body {
+    logic::nearest {10.0 11.0 13.0 16.0} 40.0
+} -result 3
+
+# The bench reads its cards before it compiles or simulates anything
+test cards-missing {the d_cosim bench fails without the corners' model cards} -setup {
+    set folder [file join [tcltest::temporaryDirectory] trimsearch_cards]
+    file mkdir [file join $folder cards] [file join $folder run]
+    set saved [array get ::env SIGNOFF_DIR]
+    set ::env(SIGNOFF_DIR) [file join $folder run]
+    set handle [open [file join $folder cards typical.lib] w]
+    puts $handle [case_text model_card.lib]
+    close $handle
+} -body {
+    list [catch {exec [info nameofexecutable] [file join $::here .. benches trimsearch.tcl] \
+        -cards [file join $folder cards] 2>@1} message] \
+        [regexp {no model card \S+slow_cold.lib, \S+fast_hot.lib} $message]
+} -cleanup {
+    unset ::env(SIGNOFF_DIR)
+    array set ::env $saved
+    file delete -force $folder
+} -result {1 1}
 
 cleanupTests

@@ -114,42 +114,58 @@ proc logic::cells {report} {
     return [dict create cells $total flip_flops $flops latches $latches]
 }
 
-# Read a number from a .param line of a deck
-proc logic::parameter {deck name} {
-    foreach line [split $deck \n] {
-        if {[regexp -nocase "^\\.param\\s.*\\m${name}=(\\S+)" $line -> value]} {
-            if {![string is double -strict $value]} {
-                error "logic: parameter $name is no plain number: $value"
-            }
-            return $value
-        }
-    }
-    error "logic: no parameter $name in the deck"
-}
-
-# Frequency of a code on the period law T = step * (n - code)
-proc logic::law {step n code} {
-    return [expr {1.0 / ($step * ($n - $code))}]
-}
-
 # Count of CLK cycles that a frequency gives over a window of tester cycles
 proc logic::counts {frequency cycles period} {
     return [expr {$frequency * $cycles * $period}]
 }
 
-# Codes whose count on the law lies within spread counts of the target
-# A short window reads a count only to within one cycle, so a search there can end
-# anywhere in this range.
-proc logic::reachable {step n cycles period target spread} {
-    set codes {}
-    for {set code 0} {$code < 128} {incr code} {
-        set count [counts [law $step $n $code] $cycles $period]
-        if {abs($count - $target) <= $spread} {
-            lappend codes $code
+# Smallest step between adjacent codes, as a share of the lower code's frequency
+proc logic::smallest_step {frequencies} {
+    if {[llength $frequencies] < 2} {
+        error "logic: a step needs at least two codes"
+    }
+    set smallest ""
+    for {set code 1} {$code < [llength $frequencies]} {incr code} {
+        set low [lindex $frequencies [expr {$code - 1}]]
+        set step [expr {abs([lindex $frequencies $code] - $low) / $low}]
+        if {$smallest eq "" || $step < $smallest} {
+            set smallest $step
         }
     }
-    if {[llength $codes] == 0} {
-        error "logic: no code reaches $target counts within $spread"
+    if {$smallest <= 0.0} {
+        error "logic: two adjacent codes give the same frequency"
     }
-    return [list [lindex $codes 0] [lindex $codes end]]
+    return $smallest
+}
+
+# Tester cycles of a window in which one count is at most half the smallest step
+proc logic::window {step frequency period} {
+    return [expr {int(ceil(2.0 / ($step * $frequency * $period)))}]
+}
+
+# Frequency of a code, or midway between two adjacent codes for a half position
+proc logic::position_frequency {frequencies position} {
+    set low [expr {int(floor($position))}]
+    set share [expr {$position - $low}]
+    if {$low < 0 || $low >= [llength $frequencies] || ($share > 0.0 && $low + 1 >= [llength $frequencies])} {
+        error "logic: position $position lies outside codes 0 to [expr {[llength $frequencies] - 1}]"
+    }
+    if {$share == 0.0} {
+        return [lindex $frequencies $low]
+    }
+    if {$share != 0.5} {
+        error "logic: position $position is neither on a code nor midway between two"
+    }
+    return [expr {([lindex $frequencies $low] + [lindex $frequencies [expr {$low + 1}]]) / 2.0}]
+}
+
+# Code whose frequency lies nearest a frequency, the lower one on a tie
+proc logic::nearest {frequencies frequency} {
+    set best 0
+    for {set code 1} {$code < [llength $frequencies]} {incr code} {
+        if {abs([lindex $frequencies $code] - $frequency) < abs([lindex $frequencies $best] - $frequency)} {
+            set best $code
+        }
+    }
+    return $best
 }
