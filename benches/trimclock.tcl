@@ -13,11 +13,11 @@ set log [logic::simulate trimsearch_tb]
 set cases [logic::figure $log cases]
 set failures [logic::figure $log failures]
 if {$cases == 0} {
-    error "trimsearch: the testbench ran no cases"
+    error "trimclock: the testbench ran no cases"
 }
 foreach line [split $log \n] {
     if {[string match "trimsearch: miss*" $line]} {
-        puts "trimsearch: listed $line"
+        puts "trimclock: listed $line"
     }
 }
-puts "trimsearch: $failures of $cases cases end more than one code from the best"
+puts "trimclock: $failures of $cases cases end more than one code from the best"

@@ -37,16 +37,21 @@ namespace eval search {
     variable cards [file join $root model cards]
 }
 
+proc search::fail {message} {
+    puts stderr "trimsearch: $message"
+    exit 1
+}
+
 # Read the options
 foreach {key value} $argv {
     switch -- $key {
         -cards {set search::cards [file normalize $value]}
-        default {error "trimsearch: unknown option $key"}
+        default {search::fail "unknown option $key"}
     }
 }
 foreach tool {openvaf ngspice} {
     if {[auto_execok $tool] eq ""} {
-        error "trimsearch: $tool is not installed"
+        search::fail "$tool is not installed"
     }
 }
 set folder [logic::folder trimsearch]
@@ -65,13 +70,13 @@ foreach corner $search::corners {
     puts "trimsearch: $corner card $name from $path"
 }
 if {[llength $missing] > 0} {
-    error "trimsearch: no model card [join $missing {, }]"
+    search::fail "no model card [join $missing {, }]"
 }
 
 # Compile the model into the run folder
 puts "trimsearch: compiling model/andolin.va"
 if {[catch {exec openvaf [file join $root model andolin.va] -o [file join $folder andolin.osdi] 2>@1} message]} {
-    error "trimsearch: OpenVAF failed: $message"
+    search::fail "OpenVAF failed: $message"
 }
 
 # Deck of one search
@@ -149,7 +154,7 @@ foreach corner $search::corners {
     set centre [logic::nearest $frequencies 20e6]
     set shortest [expr {0.5 / [lindex $frequencies end]}]
     if {$shortest < 1.5 * $search::step} {
-        error "trimsearch: $corner: the half period of [format %.2f [expr {$shortest * 1e9}]] ns at code 127\
+        search::fail "$corner: the half period of [format %.2f [expr {$shortest * 1e9}]] ns at code 127\
             holds too few steps of [expr {$search::step * 1e9}] ns"
     }
     puts [format "trimsearch: %s: 20 MHz nearest code %d, smallest step %.3f%%, %.3f to %.3f MHz" \
@@ -190,7 +195,7 @@ foreach corner $search::corners {
         }
         set final [decks::value $log final_code]
         if {abs($final - round($final)) > 0.01} {
-            error "trimsearch: $name ended with trim between codes, at [format %.3f $final]"
+            search::fail "$name ended with trim between codes, at [format %.3f $final]"
         }
         set final [expr {int(round($final))}]
         if {$done eq ""} {

@@ -33,9 +33,12 @@ search therefore takes 7 to 9 windows of window + SETTLE + 1 tester cycles each,
 is asserted with the chosen code on trim.
 
 You set the target to the target frequency times window times the tester clock period,
-rounded. One count is a share of 1/target of the frequency, so a target of 1000 (a window
-of 50 us at 20 MHz) reads the frequency to 0.1%, under half of the smallest step (about
-0.28%, at code 0). WIDTH must hold the count at code 127.
+rounded. One count is a share of 1/target of the frequency, so the window must be long
+enough that one count is at most half of the smallest step of the code law (0.27 to 0.29%
+at code 0 on the cards of the run below). That takes a target of about 740 counts, a window of 37 us
+at 20 MHz. SETTLE must exceed the three tester cycles by which the synchronised count
+lags CLK, plus the time the oscillator takes to follow a new code. WIDTH must hold the
+count at code 127.
 
 ### Clock domains
 
@@ -51,20 +54,73 @@ must not be cut as a false path.
 
 | Command | What it does | Figures |
 |---|---|---|
-| `tclsh benches/trimsearch.tcl` | runs the testbench around the clock model, whose period is linear in the code, over six parameter sets and tester clocks from 1 to 80 MHz, with targets on a code, between two codes and beyond both ends | `failures`, the cases that end more than one code from the best; `cases`; `nearest_codes` |
+| `tclsh benches/trimsearch.tcl` | runs the search in Icarus through d_cosim in ngspice around the compiled Verilog-A model, with the model card of each corner, four targets a corner | `failures`, the cases that end more than one code from the best or never assert done; `cases`; `nearest_codes`; `time_points` |
 | `tclsh benches/trimreset.tcl` | asserts reset with every input unknown, with the tester clock stopped, in the middle of a search and after done, and counts every unknown output bit | `unknown_outputs`; `reset_value_errors`; `checks` |
+| `tclsh benches/trimclock.tcl` | runs the testbench around a clock model in SystemVerilog, whose period is linear in the code, over six parameter sets and tester clocks from 1 to 80 MHz, with targets on a code, between two codes and beyond both ends | `failures`; `cases`; `nearest_codes` |
 | `tclsh benches/trimsynth.tcl` | synthesises the search in Yosys (read_slang, synth, check) and fails on any latch | `cells`; `flip_flops`; `latches` |
-| `tclsh benches/trimcosim.tcl` | runs the compiled search in Icarus through d_cosim in ngspice, around a stand-in oscillator of behavioural sources, for 11 us | `done_us`; `final_code`; `clk_mhz`; `clk_error_pct` |
 
-`make logic` runs all four. Each works in `$SIGNOFF_DIR`, or in `build/logic/` when it is
-run alone, and exits non-zero when a compilation or simulation fails or a figure is
-missing. The benches need Icarus 13 or newer on PATH and refuse an older one.
+The sign-off runs the first two, as the benches trimsearch and trimreset, once each with no
+corner. `make logic` runs all four. Each works in `$SIGNOFF_DIR`, or in `build/logic/` when
+it is run alone, and exits non-zero when a compilation or simulation fails or a figure is
+missing. The benches need Icarus 13 or newer on PATH and refuse an older one. The clock
+model bench takes about 4 s, and it reaches the search's special paths (code 0, code 127,
+targets beyond both ends, a tester clock faster than CLK) that the d_cosim bench leaves out.
 
-The d_cosim run couples the logic to ngspice and nothing more. Its stand-in oscillator
-integrates the law's frequency into a phase, as the Verilog-A model will, and it stands
-in for that model. With a window of 1 us the target is only 20 counts, so the run checks
-that done is asserted, that the code lies among those within 1.5 counts of the target
-(codes 51 to 92) and that CLK at that code is the law's frequency, but not that the code
-is the best one. The input bridge has one threshold, because a level between two
-thresholds is unknown and Icarus takes both 0 to X and X to 1 as rising edges, so every
-CLK edge would count twice.
+### The bench around the model
+
+`benches/trimsearch.tcl` reads `model/cards/typical.lib`, `slow_cold.lib` and
+`fast_hot.lib`, or the same names in the folder that you give with `-cards DIR`, and fails
+when any of them is missing. It compiles `model/andolin.va` with
+OpenVAF, loads it with `pre_osdi`, and runs one ngspice transient for each case, with the
+search compiled for that case's target and window (`benches/logic/trimcosim.sv`). The model
+runs at 1.2 V and 27 C, the trim point, with the tester clock at 1 MHz and SETTLE at 4. EN
+rises after the operating point, reset is released at 2.5 us and start is taken at 4 us.
+
+At each corner the bench takes four targets: on the frequency of the code nearest 20 MHz,
+midway between that code and the next, on code 2 and midway between codes 125 and 126.
+The window of each case is sized from the card's smallest step as above, and the best code
+is the one whose frequency on the model's law, computed from the card, lies nearest the
+target in counts. The law agrees with the compiled model to 0.01% (`make model`), far
+inside a step, so no sweep of the model is run. A case fails when done is never asserted
+within nine windows or when the final code is more than one code from the best.
+
+The wrapper passes done to ngspice one tester cycle late, and each run stops at that edge,
+so trim has settled when the code is read and a search costs only the windows it takes.
+The time step is capped at 10 ns, since the count needs only a time point in every half
+period of CLK (16.8 ns at the fastest code). CLK carries no load, because a 20 fF load on
+the model's 1 kOhm output cuts the time step at every edge. Two trial decks at typical, run
+by hand on the same cards, showed both: the search for code 73 read the same seven counts
+with a cap of 0.3 ns, at 28 times the time points, and 100 us with the load took 9 times
+the time points of 100 us without it.
+
+Figures of `signoff sim signoff/andolin.toml trimsearch --corner typical`, run on an export
+of commit eb48688 with temporary model cards in `model/cards`. The cards hold the model's
+defaults with r and t_d moved so that 20 MHz falls near codes 73, 110 and 20 (r of 9965.46,
+10962.0 and 8769.6 Ohm, t_d of 2.642, 3.961 and 1.251 ns). They are not the fitted cards.
+
+| Corner | Target | Counts | Cycles | Final | Best |
+|---|---|---|---|---|---|
+| typical | on code 73 | 720 | 36 | 73 | 73 |
+| typical | between 73 and 74 | 721 | 36 | 73 | 73 |
+| typical | on code 2 | 721 | 45 | 2 | 2 |
+| typical | between 125 and 126 | 735 | 30 | 125 | 126 |
+| slow_cold | on code 110 | 740 | 37 | 110 | 110 |
+| slow_cold | between 110 and 111 | 741 | 37 | 110 | 110 |
+| slow_cold | on code 2 | 749 | 53 | 2 | 2 |
+| slow_cold | between 125 and 126 | 744 | 35 | 125 | 125 |
+| fast_hot | on code 20 | 700 | 35 | 20 | 20 |
+| fast_hot | between 20 and 21 | 701 | 35 | 20 | 20 |
+| fast_hot | on code 2 | 701 | 37 | 2 | 2 |
+| fast_hot | between 125 and 126 | 710 | 24 | 125 | 125 |
+
+That run gave failures = 0 and nearest_codes = 11 of 12 cases, in 12 transients of 28326
+to 49193 time points, 452976 in all, with 2256394 Newton iterations and 22 s of wall time
+on one core. The trimreset bench gave unknown_outputs = 0 and reset_value_errors = 0 over
+8 checks (`signoff sim signoff/andolin.toml trimreset --corner typical`, same commit).
+
+### Planted fault
+
+`tests/faults/trim_compare.patch` inverts the comparison of the count with the target, so a
+trial bit is kept when the count is at or above the target. On the same export and cards
+with the patch applied, the trimsearch bench gave failures = 12 of 12 cases, each search
+ending at code 0, 1 or 127, and the row trim_search_bench failed.
