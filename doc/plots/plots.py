@@ -77,7 +77,7 @@ if not os.path.exists(report_path):
 with open(report_path) as handle:
     report = json.load(handle)
 print(f"plots: {report['name']} run, verdict {report['verdict']}, labelled '{arguments.label}'")
-note = f"{arguments.label}, transistor schematic"
+note = f"{arguments.label}, transistor schematic, drawn by doc/plots/plots.py"
 
 # Plot the trimmed frequency over temperature at 1.2 V
 print("plots: trimmed frequency over temperature")
