@@ -28,7 +28,7 @@ export SETUP_SLACK_MARGIN = 0.1
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
-# Tracks on the cells' grid, with less routing capacity taken off
+# Tracks on the cells' grid, and 30% of each layer held back in global routing
 export MAKE_TRACKS = $(TRIMSEARCH_HOME)/flow/tracks.tcl
 export FASTROUTE_TCL = $(TRIMSEARCH_HOME)/flow/fastroute.tcl
 
