@@ -270,6 +270,79 @@ agreement with the transistors (the specification's 1% row) needs the model benc
 fits each corner from block simulations in CI and is not built yet (`signoff/pending`,
 model_agreement).
 
+## Trim search flow
+
+The trim search (`rtl/trimsearch.sv`) goes through the stock OpenROAD flow for ihp-sg13g2
+with the settings in `flow/config.mk` and the constraints in `flow/constraint.sdc`. You
+run it with
+
+    tclsh flow/run.tcl build/flow
+
+which needs `$FLOW_HOME`, empties the folder, and runs synthesis, floorplan, placement,
+clock tree, routing, finishing and the platform's KLayout DRC, printing each stage's wall
+time. The flow's LVS target fails as installed and is not run. Synthesis reads the
+SystemVerilog through read_slang. The flow repairs timing at the slow and fast corners
+together, with a hold margin of 0.1 ns, builds each clock tree in clusters of 8 sinks to
+keep within the Liberty fanout limit, routes on tracks of 0.48 by 0.42 um, and fills rows
+with plain fill cells and the metal layers with the platform's density fill.
+
+| Constraint | Value |
+|---|---|
+| clock (tester clock) | 9.5 ns, about 5% under the tester's 10 ns |
+| oscillator (CLK) | 32 ns, about 5% under the shortest period of 33.6 ns (code 127, fast_hot) |
+| clock uncertainty | 0.2 ns for setup, 0.05 ns for hold |
+| start, target, window | input delay 0.1 to 2.0 ns from the rising tester clock |
+| reset | input delay 0.1 to 2.0 ns from the falling tester clock |
+| trim, count, done | output delay 0 to 2.0 ns, 10 fF |
+| Gray bus into gray_meta | max-delay of 30 ns and min-delay of 0, clock latency ignored |
+| reset into reset_meta and counter_reset | max-delay of 30 ns and min-delay of 0, clock latency ignored |
+
+No path is declared false. The two clocks are unrelated, so both crossings are bounded by
+a max-delay under one CLK period, and a min-delay of 0 takes the place of a hold check.
+
+`tclsh benches/trimflow.tcl` runs the flow in its own folder under `$SIGNOFF_DIR` (or
+`build/logic/trimflow/` alone), then times `6_final.odb` with the flow's extracted
+`6_final.spef` in openroad, with one Liberty corner loaded at a time: slow (1.08 V,
+125 C) and then fast (1.32 V, -40 C). Each session reads the committed SDC with
+propagated clocks and a derate of 5% early and late on cells and nets. It fails on a
+loaded net without parasitics, on anything that check_setup reports, and when the 30 ns
+bound does not hold every bit of the Gray bus. The same extracted parasitics serve both
+corners, since the platform has one set of extraction rules.
+
+| Figure | Meaning |
+|---|---|
+| setup_slack_ns | worst setup or recovery slack of both corners |
+| hold_slack_ns | worst hold or removal slack of both corners |
+| route_violations | router_violations plus drc_markers |
+| router_violations | the detailed router's last count, which its report must list one by one |
+| drc_markers | markers of the KLayout DRC, density rules aside |
+| density_markers | markers of the global density and 800 um coverage rules |
+| cells | placed cells, fill aside |
+| flow_seconds | wall time of the flow |
+
+The density rules (Activ, Metal1 to Metal5 and TopMetal density) are counted apart,
+because they are judged at chip level after the chip's own fill, as in `signoff`'s own
+DRC of a block. The flow has no Activ fill, and after its metal fill the global density
+of Metal1 to Metal5 and the coverage of Metal1 to Metal3 are still flagged.
+
+`signoff sim signoff/andolin.toml trimflow --corner typical` on commit 82636c8 gave these
+figures. The flow took 319 s of wall time on two threads, 234 s of it in routing.
+
+| Figure | Slow | Fast | Judged |
+|---|---|---|---|
+| setup_slack_ns | 1.591 | 2.162 | 1.591 |
+| hold_slack_ns | 0.231 | 0.087 | 0.087 |
+| Gray bus slack against 30 ns | 29.424 | 29.767 | |
+
+| Figure | Value |
+|---|---|
+| route_violations | 0 |
+| router_violations | 0 |
+| drc_markers | 0 |
+| density_markers | 10 |
+| cells | 1683 |
+| flow_seconds | 319 |
+
 ## Using it
 
 You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45, OpenVAF, Tcl 8.6 with tcltest, GNU make,
