@@ -853,3 +853,13 @@ Measures that feed later measures
 Temperature in a .control loop
    ``option temp`` set before ``reset`` was ignored, because reset restores the
    deck's own ``.temp``. It is set after ``reset``.
+
+One-half step bench blind to a reversed step
+   The planted fault that leaves bit 6 with the 32 units of bit 5 made the step
+   into code 64 fall by 9.96%, yet the fgstep bench printed a largest step of
+   0.403%, because it took the largest of the signed steps. A step that reverses
+   is as large a change of frequency as one that rises. The bench now takes the
+   largest of their sizes, which leaves every figure of the unpatched circuit as
+   it was, since all its steps rise, and the fault then reads 9.96%
+   (``signoff sim`` of fgstep at typical with no mismatch, on a copy with the
+   fault's patch).
