@@ -22,13 +22,14 @@ module andolin(VDD, VSS, VREF, EN, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, TRIM5, TRI
     parameter real tc2 = 0.576e-6;
     parameter real r_vdd = 0.0;
 
-    // Crossing-to-release delay about 1.2 V and 27 C
+    // Crossing-to-release delay about 1.2 V and 27 C, and its rise with the code
     parameter real t_d = 2.4167e-9 from [0:inf);
     parameter real t_d_vdd = 0.0;
     parameter real t_d_temp = 2.6e-12;
     parameter real t_d_vdd2 = 0.0;
     parameter real t_d_temp2 = 0.0;
     parameter real t_d_vdd_temp = 0.0;
+    parameter real t_d_code = 0.0;
 
     // Pins
     parameter real logic_width = 20e-3 from (0:inf);
@@ -67,7 +68,7 @@ module andolin(VDD, VSS, VREF, EN, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, TRIM5, TRI
         resistance = r * (1.0 + tc1 * dtemp + tc2 * dtemp * dtemp + r_vdd * dvdd);
         current = reference / resistance;
         delay = t_d + t_d_vdd * dvdd + t_d_temp * dtemp + t_d_vdd2 * dvdd * dvdd
-            + t_d_temp2 * dtemp * dtemp + t_d_vdd_temp * dvdd * dtemp;
+            + t_d_temp2 * dtemp * dtemp + t_d_vdd_temp * dvdd * dtemp + t_d_code * code;
 
         // Half period of the threshold law
         half_period = c_eff * reference * (c_th - code * c_u) / (c_r * current) + delay;

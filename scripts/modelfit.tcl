@@ -7,7 +7,7 @@ namespace eval modelfit {
     # Parameters of model/andolin.va, in the order of its .model card
     variable names {
         c_r c_th c_u c_eff r tc1 tc2 r_vdd
-        t_d t_d_vdd t_d_temp t_d_vdd2 t_d_temp2 t_d_vdd_temp
+        t_d t_d_vdd t_d_temp t_d_vdd2 t_d_temp2 t_d_vdd_temp t_d_code
     }
 
     # Defaults of model/andolin.va
@@ -21,6 +21,7 @@ namespace eval modelfit {
         c_r 1.47256e-12 c_th 2.07928e-12 c_u 6.32e-15 c_eff 2.042e-12
         r 9965.46 tc1 -109.6e-6 tc2 0.576e-6 r_vdd 0.0
         t_d 2.4167e-9 t_d_vdd 0.0 t_d_temp 2.6e-12 t_d_vdd2 0.0 t_d_temp2 0.0 t_d_vdd_temp 0.0
+        t_d_code 0.0
     }
 
     # Expansion point of the supply and temperature terms, as in the model
@@ -30,6 +31,7 @@ namespace eval modelfit {
     # Scales that keep the least-squares columns near unity
     variable vdd_scale 0.1
     variable temp_scale 100.0
+    variable code_scale 100.0
 
     variable bits 7
 }
@@ -48,7 +50,7 @@ proc modelfit::frequency {parameters code vdd temp {vref 0.4}} {
     set resistance [expr {$r * (1.0 + $tc1 * $dtemp + $tc2 * $dtemp * $dtemp + $r_vdd * $dvdd)}]
     set current [expr {$reference / $resistance}]
     set delay [expr {$t_d + $t_d_vdd * $dvdd + $t_d_temp * $dtemp + $t_d_vdd2 * $dvdd * $dvdd
-        + $t_d_temp2 * $dtemp * $dtemp + $t_d_vdd_temp * $dvdd * $dtemp}]
+        + $t_d_temp2 * $dtemp * $dtemp + $t_d_vdd_temp * $dvdd * $dtemp + $t_d_code * $code}]
     set half [expr {$c_eff * $reference * ($c_th - $code * $c_u) / ($c_r * $current) + $delay}]
     return [expr {0.5 / $half}]
 }
@@ -62,8 +64,9 @@ proc modelfit::value {text where} {
 }
 
 # Read the block results
-# Each line is a name and its figures: vref VALUE, c_eff VALUE, and
-# current VDD TEMP VALUE or t_d VDD TEMP VALUE for each grid point.
+# Each line is a name and its figures: vref VALUE, c_eff VALUE, swing VALUE,
+# current VDD TEMP VALUE for each point of the current's grid and
+# t_d VDD TEMP CODE VALUE for each point of the delay's.
 proc modelfit::read_results {path} {
     if {![file exists $path]} {
         error "modelfit: no block results $path"
@@ -82,7 +85,7 @@ proc modelfit::read_results {path} {
         set name [lindex $fields 0]
         set where "[file tail $path] line $number"
         switch -- $name {
-            vref - c_eff {
+            vref - c_eff - swing {
                 if {[llength $fields] != 2} {
                     error "modelfit: $where: $name takes one value: $line"
                 }
@@ -95,30 +98,45 @@ proc modelfit::read_results {path} {
                 }
                 dict set results $name $value
             }
-            current - t_d {
+            current {
                 if {[llength $fields] != 4} {
-                    error "modelfit: $where: $name takes a supply, a temperature and a value: $line"
+                    error "modelfit: $where: current takes a supply, a temperature and a value: $line"
                 }
-                lassign [lmap field [lrange $fields 1 3] {value $field "$where, $name"}] vdd temp value
-                set point [format "%s %.6g %.6g" $name $vdd $temp]
+                lassign [lmap field [lrange $fields 1 3] {value $field "$where, current"}] vdd temp value
+                set point [format "current %.6g %.6g" $vdd $temp]
                 if {[dict exists $seen $point]} {
-                    error "modelfit: $where: $name at [format "%g V and %g C" $vdd $temp] is given twice"
+                    error "modelfit: $where: current at [format "%g V and %g C" $vdd $temp] is given twice"
                 }
                 dict set seen $point 1
-                if {$name eq "current" && $value <= 0} {
+                if {$value <= 0} {
                     error "modelfit: $where: the current must be positive: $line"
                 }
-                if {$name eq "t_d" && $value < 0} {
+                dict lappend results current [list $vdd $temp $value]
+            }
+            t_d {
+                if {[llength $fields] != 5} {
+                    error "modelfit: $where: t_d takes a supply, a temperature, a code and a value: $line"
+                }
+                lassign [lmap field [lrange $fields 1 4] {value $field "$where, t_d"}] vdd temp code value
+                if {$code != round($code) || $code < 0 || $code > 127} {
+                    error "modelfit: $where: t_d at code [lindex $fields 3], which is no trim code"
+                }
+                set point [format "t_d %.6g %.6g %d" $vdd $temp [expr {round($code)}]]
+                if {[dict exists $seen $point]} {
+                    error "modelfit: $where: t_d at [format "%g V, %g C and code %d" $vdd $temp [expr {round($code)}]] is given twice"
+                }
+                dict set seen $point 1
+                if {$value < 0} {
                     error "modelfit: $where: t_d must not be negative: $line"
                 }
-                dict lappend results $name [list $vdd $temp $value]
+                dict lappend results t_d [list $vdd $temp [expr {round($code)}] $value]
             }
             default {
                 error "modelfit: $where: unknown block result $name"
             }
         }
     }
-    foreach name {vref c_eff} {
+    foreach name {vref c_eff swing} {
         if {![dict exists $results $name]} {
             error "modelfit: [file tail $path] holds no $name"
         }
@@ -191,14 +209,25 @@ proc modelfit::least_squares {rows values what} {
     return $solution
 }
 
-# Count the distinct supplies and temperatures of a grid
-proc modelfit::spread {points what supplies temperatures} {
-    set vdds [lsort -unique -real [lmap point $points {lindex $point 0}]]
-    set temps [lsort -unique -real [lmap point $points {lindex $point 1}]]
-    if {[llength $vdds] < $supplies || [llength $temps] < $temperatures} {
-        error "modelfit: $what needs at least $supplies supplies and $temperatures temperatures,\
-            got [llength $vdds] and [llength $temps]"
+# Distinct values of one column of a grid
+proc modelfit::distinct {points column} {
+    return [llength [lsort -unique -real [lmap point $points {lindex $point $column}]]]
+}
+
+# Whether the grid holds two supplies at each of two temperatures
+# Only then does it fix the cross term of supply and temperature.
+proc modelfit::crossed {points} {
+    set supplies [dict create]
+    foreach point $points {
+        dict set supplies [format %.6g [lindex $point 1]] [format %.6g [lindex $point 0]] 1
     }
+    set rows 0
+    dict for {temp vdds} $supplies {
+        if {[dict size $vdds] >= 2} {
+            incr rows
+        }
+    }
+    return [expr {$rows >= 2}]
 }
 
 # Values of a fitted linear law at each row
@@ -221,62 +250,94 @@ proc modelfit::offsets {vdd temp} {
     return [list [expr {($vdd - $vdd_nominal) / $vdd_scale}] [expr {($temp - $temp_nominal) / $temp_scale}]]
 }
 
+# Fit a linear law over the terms that the grid supports
+# terms holds each parameter's name, whether the grid fixes it, its column as
+# an expression in v, x and c, and its scale. The others are held at zero.
+proc modelfit::fit_terms {points values terms what} {
+    variable code_scale
+    set used {}
+    set held {}
+    foreach {name supported column scale} $terms {
+        if {$supported} {
+            lappend used $name $column $scale
+        } else {
+            lappend held $name
+        }
+    }
+    set rows {}
+    foreach point $points {
+        lassign $point vdd temp
+        lassign [offsets $vdd $temp] v x
+        set c [expr {[llength $point] > 3 ? [lindex $point 2] / $code_scale : 0.0}]
+        lappend rows [lmap {name column scale} $used {expr $column}]
+    }
+    set coefficients [least_squares $rows $values $what]
+    set fit [dict create]
+    foreach {name column scale} $used coefficient $coefficients {
+        dict set fit $name [expr {$coefficient / $scale}]
+    }
+    foreach name $held {
+        dict set fit $name 0.0
+    }
+    return [list $fit $rows $values $coefficients $held]
+}
+
 # Fit VREF / I = r * (1 + tc1 * dT + tc2 * dT^2 + r_vdd * dV)
+# A temperature term needs two temperatures, its square three, and the supply
+# term two supplies.
 proc modelfit::fit_resistance {vref points} {
     variable vdd_scale
     variable temp_scale
-    spread $points "the current" 2 3
-    set rows {}
-    set values {}
-    foreach point $points {
-        lassign $point vdd temp current
-        lassign [offsets $vdd $temp] v x
-        lappend rows [list 1.0 $x [expr {$x * $x}] $v]
-        lappend values [expr {$vref / $current}]
+    set supplies [distinct $points 0]
+    set temperatures [distinct $points 1]
+    set terms [list \
+        r 1 {1.0} 1.0 \
+        tc1 [expr {$temperatures >= 2}] {$x} $temp_scale \
+        tc2 [expr {$temperatures >= 3}] {$x * $x} [expr {$temp_scale * $temp_scale}] \
+        r_vdd [expr {$supplies >= 2}] {$v} $vdd_scale]
+    set values [lmap point $points {expr {$vref / [lindex $point 2]}}]
+    lassign [fit_terms $points $values $terms "the resistance law"] fit rows values coefficients held
+    set base [dict get $fit r]
+    foreach name {tc1 tc2 r_vdd} {
+        dict set fit $name [expr {[dict get $fit $name] / $base}]
     }
-    set coefficients [least_squares $rows $values "the resistance law"]
-    lassign $coefficients base linear square supply
-    set fit [dict create r $base \
-        tc1 [expr {$linear / $temp_scale / $base}] \
-        tc2 [expr {$square / ($temp_scale * $temp_scale) / $base}] \
-        r_vdd [expr {$supply / $vdd_scale / $base}]]
 
     # Worst residual in percent of R
     set worst 0.0
     foreach value $values law [evaluate $rows $coefficients] {
         set worst [expr {max($worst, abs($value / $law - 1.0))}]
     }
-    return [list $fit [expr {100.0 * $worst}]]
+    return [list $fit [expr {100.0 * $worst}] $held]
 }
 
-# Fit t_d as a second-order polynomial in supply and temperature
+# Fit t_d as a polynomial in supply, temperature and code
+# Each supply and temperature term needs as many distinct values as its order
+# plus one, the cross term two supplies at each of two temperatures, and the
+# code term two codes.
 proc modelfit::fit_delay {points} {
     variable vdd_scale
     variable temp_scale
-    spread $points "t_d" 3 3
-    set rows {}
-    set values {}
-    foreach point $points {
-        lassign $point vdd temp delay
-        lassign [offsets $vdd $temp] v x
-        lappend rows [list 1.0 $v $x [expr {$v * $v}] [expr {$x * $x}] [expr {$v * $x}]]
-        lappend values $delay
-    }
-    set coefficients [least_squares $rows $values "the t_d polynomial"]
-    lassign $coefficients base supply linear supply_square square cross
-    set fit [dict create t_d $base \
-        t_d_vdd [expr {$supply / $vdd_scale}] \
-        t_d_temp [expr {$linear / $temp_scale}] \
-        t_d_vdd2 [expr {$supply_square / ($vdd_scale * $vdd_scale)}] \
-        t_d_temp2 [expr {$square / ($temp_scale * $temp_scale)}] \
-        t_d_vdd_temp [expr {$cross / ($vdd_scale * $temp_scale)}]]
+    variable code_scale
+    set supplies [distinct $points 0]
+    set temperatures [distinct $points 1]
+    set codes [distinct $points 2]
+    set terms [list \
+        t_d 1 {1.0} 1.0 \
+        t_d_vdd [expr {$supplies >= 2}] {$v} $vdd_scale \
+        t_d_temp [expr {$temperatures >= 2}] {$x} $temp_scale \
+        t_d_vdd2 [expr {$supplies >= 3}] {$v * $v} [expr {$vdd_scale * $vdd_scale}] \
+        t_d_temp2 [expr {$temperatures >= 3}] {$x * $x} [expr {$temp_scale * $temp_scale}] \
+        t_d_vdd_temp [crossed $points] {$v * $x} [expr {$vdd_scale * $temp_scale}] \
+        t_d_code [expr {$codes >= 2}] {$c} $code_scale]
+    set values [lmap point $points {lindex $point 3}]
+    lassign [fit_terms $points $values $terms "the t_d polynomial"] fit rows values coefficients held
 
     # Worst residual in seconds
     set worst 0.0
     foreach value $values law [evaluate $rows $coefficients] {
         set worst [expr {max($worst, abs($value - $law))}]
     }
-    return [list $fit $worst]
+    return [list $fit $worst $held]
 }
 
 # Read C_R, C_TH and C_U from the comparator's netlist
@@ -309,6 +370,8 @@ proc modelfit::capacitors {netlist {subckt fgcomp} {node fg}} {
 }
 
 # Fit every parameter from the block results and the netlist's array
+# The card's C_eff is the ramp's own times the swing, the threshold's measured
+# swing over the law's, so that the law's ramp time is the circuit's.
 proc modelfit::fit {results netlist {subckt fgcomp}} {
     variable names
     lassign [capacitors $netlist $subckt] capacitance bit_error
@@ -316,18 +379,27 @@ proc modelfit::fit {results netlist {subckt fgcomp}} {
         [expr {[dict get $capacitance c_r] / [dict get $capacitance c_u]}] \
         [expr {[dict get $capacitance c_th] / [dict get $capacitance c_u]}] [dict get $capacitance c_u] $bit_error]
 
-    lassign [fit_resistance [dict get $results vref] [dict get $results current]] resistance residual
+    lassign [fit_resistance [dict get $results vref] [dict get $results current]] resistance residual held
     puts [format "modelfit: R %.5g Ohm, TC1 %.4g ppm/K, TC2 %.4g ppm/K2, supply %.4g %%/V, residual %.4f%%" \
         [dict get $resistance r] [expr {[dict get $resistance tc1] * 1e6}] \
         [expr {[dict get $resistance tc2] * 1e6}] [expr {[dict get $resistance r_vdd] * 100}] $residual]
+    if {[llength $held] > 0} {
+        puts "modelfit: the current's grid does not fix [join $held {, }], held at zero"
+    }
 
-    lassign [fit_delay [dict get $results t_d]] delay worst
-    puts [format "modelfit: t_d %.5g ns, %.4g ps/V, %.4g ps/K, residual %.3f ps" \
+    lassign [fit_delay [dict get $results t_d]] delay worst held
+    puts [format "modelfit: t_d %.5g ns, %.4g ps/V, %.4g ps/K, %.4g ps/code, residual %.3f ps" \
         [expr {[dict get $delay t_d] * 1e9}] [expr {[dict get $delay t_d_vdd] * 1e12}] \
-        [expr {[dict get $delay t_d_temp] * 1e12}] [expr {$worst * 1e12}]]
+        [expr {[dict get $delay t_d_temp] * 1e12}] [expr {[dict get $delay t_d_code] * 1e12}] \
+        [expr {$worst * 1e12}]]
+    if {[llength $held] > 0} {
+        puts "modelfit: the t_d grid does not fix [join $held {, }], held at zero"
+    }
 
-    puts [format "modelfit: C_eff %.5g pF" [expr {[dict get $results c_eff] * 1e12}]]
-    set parameters [dict merge $capacitance $resistance $delay [dict create c_eff [dict get $results c_eff]]]
+    set c_eff [expr {[dict get $results c_eff] * [dict get $results swing]}]
+    puts [format "modelfit: C_eff %.5g pF, the ramp's %.5g pF times the swing %.5f" [expr {$c_eff * 1e12}] \
+        [expr {[dict get $results c_eff] * 1e12}] [dict get $results swing]]
+    set parameters [dict merge $capacitance $resistance $delay [dict create c_eff $c_eff]]
     return [dict create {*}[concat {*}[lmap name $names {list $name [dict get $parameters $name]}]]]
 }
 

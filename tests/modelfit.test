@@ -11,26 +11,42 @@ set known {
     c_r 1.47256e-12 c_th 2.07928e-12 c_u 6.32e-15 c_eff 2.05e-12
     r 10.2e3 tc1 -85e-6 tc2 0.55e-6 r_vdd 0.004
     t_d 2.45e-9 t_d_vdd -0.6e-9 t_d_temp 2.6e-12 t_d_vdd2 0.8e-9 t_d_temp2 3e-15 t_d_vdd_temp -4e-12
+    t_d_code 1.3e-12
 }
 
-# Write block results from the parameters on a supply and temperature grid
-# The laws are typed out here again, apart from the script's own.
-proc write_blocks {parameters vdds temps} {
+# Every combination of the given lists
+proc grid {args} {
+    set points {{}}
+    foreach values $args {
+        set points [concat {*}[lmap point $points {lmap value $values {concat $point $value}}]]
+    }
+    return $points
+}
+
+# Write block results from the parameters at the given points
+# The laws are typed out here again, apart from the script's own. The ramp's
+# C_eff is written as the card's over the swing.
+proc write_blocks {parameters currents delays {swing 0.99}} {
     dict with parameters {}
     set handle [file tempfile path .txt]
     puts $handle "# Made-up block results from known parameters"
     puts $handle "vref 0.4"
-    puts $handle "c_eff $c_eff"
-    foreach vdd $vdds {
-        foreach temp $temps {
-            set dv [expr {$vdd - 1.2}]
-            set dt [expr {$temp - 27.0}]
-            set resistance [expr {$r * (1.0 + $tc1 * $dt + $tc2 * $dt * $dt + $r_vdd * $dv)}]
-            puts $handle [format "current %g %g %.12g" $vdd $temp [expr {0.4 / $resistance}]]
-            set delay [expr {$t_d + $t_d_vdd * $dv + $t_d_temp * $dt + $t_d_vdd2 * $dv * $dv
-                + $t_d_temp2 * $dt * $dt + $t_d_vdd_temp * $dv * $dt}]
-            puts $handle [format "t_d %g %g %.12g" $vdd $temp $delay]
-        }
+    puts $handle "c_eff [expr {$c_eff / $swing}]"
+    puts $handle "swing $swing"
+    foreach point $currents {
+        lassign $point vdd temp
+        set dv [expr {$vdd - 1.2}]
+        set dt [expr {$temp - 27.0}]
+        set resistance [expr {$r * (1.0 + $tc1 * $dt + $tc2 * $dt * $dt + $r_vdd * $dv)}]
+        puts $handle [format "current %g %g %.12g" $vdd $temp [expr {0.4 / $resistance}]]
+    }
+    foreach point $delays {
+        lassign $point vdd temp code
+        set dv [expr {$vdd - 1.2}]
+        set dt [expr {$temp - 27.0}]
+        set delay [expr {$t_d + $t_d_vdd * $dv + $t_d_temp * $dt + $t_d_vdd2 * $dv * $dv
+            + $t_d_temp2 * $dt * $dt + $t_d_vdd_temp * $dv * $dt + $t_d_code * $code}]
+        puts $handle [format "t_d %g %g %d %.12g" $vdd $temp $code $delay]
     }
     close $handle
     return $path
@@ -40,35 +56,71 @@ proc write_blocks {parameters vdds temps} {
 proc misses {fitted known} {
     set missed {}
     dict for {name value} $known {
-        if {abs([dict get $fitted $name] / $value - 1.0) > 1e-3} {
+        if {$value == 0.0 ? [dict get $fitted $name] != 0.0 : abs([dict get $fitted $name] / $value - 1.0) > 1e-3} {
             lappend missed $name
         }
     }
     return $missed
 }
 
-# Known answer from the grid of the trim bench
-test fit-known {every parameter comes back within 0.1% from made-up block data} -body {
-    set path [write_blocks $known {1.08 1.2 1.32} {-40 27 125}]
-    set fitted [modelfit::fit [modelfit::read_results $path] [file join $here .. cells fgcomp.spice]]
+proc fit_blocks {parameters currents delays} {
+    set path [write_blocks $parameters $currents $delays]
+    set fitted [modelfit::fit [modelfit::read_results $path] [file join $::here .. cells fgcomp.spice]]
     file delete $path
-    misses $fitted $known
+    return $fitted
+}
+
+# Known answer from a full grid
+test fit-known {every parameter comes back within 0.1% from made-up block data} -body {
+    misses [fit_blocks $known [grid {1.08 1.2 1.32} {-40 27 125}] [grid {1.08 1.2 1.32} {-40 27 125} {0 127}]] $known
 } -result {} -match glob -output {*residual 0.0000%*}
 
 test fit-larger-grid {a five by four grid gives the same parameters} -body {
-    set path [write_blocks $known {1.08 1.14 1.2 1.26 1.32} {-40 0 60 125}]
-    set fitted [modelfit::fit [modelfit::read_results $path] [file join $here .. cells fgcomp.spice]]
-    file delete $path
-    misses $fitted $known
+    misses [fit_blocks $known [grid {1.08 1.14 1.2 1.26 1.32} {-40 0 60 125}] \
+        [grid {1.08 1.14 1.2 1.26 1.32} {-40 0 60 125} {0 64 127}]] $known
 } -result {} -match glob -output {*}
 
 test fit-scaled {a second set, twice the resistance and half the delay, comes back too} -body {
     set other [dict merge $known {r 20.4e3 t_d 1.225e-9 tc1 -170e-6 t_d_temp 1.3e-12}]
-    set path [write_blocks $other {1.08 1.2 1.32} {-40 27 125}]
+    misses [fit_blocks $other [grid {1.08 1.2 1.32} {-40 27 125}] [grid {1.08 1.2 1.32} {-40 27 125} {64 96}]] $other
+} -result {} -match glob -output {*}
+
+# The model bench's grid at slow_cold
+# t_d at codes 0 and 127 at the corner's point and at code 64 one step towards
+# 1.2 V and 27 C in each, which fixes t_d, its supply, temperature and code terms
+set bench_delays {{1.08 -40 0} {1.08 -40 127} {1.2 -40 64} {1.08 27 64}}
+set linear [dict merge $known {t_d_vdd2 0.0 t_d_temp2 0.0 t_d_vdd_temp 0.0}]
+test fit-bench-grid {the bench's four t_d points give the linear terms and hold the rest at zero} -body {
+    misses [fit_blocks $linear [grid {1.08 1.2 1.32} {-40 27 125}] $bench_delays] $linear
+} -result {} -match glob -output {*the t_d grid does not fix t_d_vdd2, t_d_temp2, t_d_vdd_temp, held at zero*}
+
+test fit-bench-grid-curved {on a curved t_d the bench's grid still gives t_d at its own points} -body {
+    set fitted [fit_blocks $known [grid {1.08 1.2 1.32} {-40 27 125}] $bench_delays]
+    set worst 0.0
+    foreach point $bench_delays {
+        lassign $point vdd temp code
+        set fit [modelfit::frequency $fitted $code $vdd $temp]
+        set law [modelfit::frequency $known $code $vdd $temp]
+        set worst [expr {max($worst, abs($fit / $law - 1.0))}]
+    }
+    expr {$worst < 1e-9}
+} -result 1 -match glob -output {*}
+
+test fit-one-supply {a current at one supply holds the supply term at zero} -body {
+    set flat [dict merge $known {r_vdd 0.0}]
+    misses [fit_blocks $flat [grid {1.2} {-40 27 125}] [grid {1.08 1.2 1.32} {-40 27 125} {0 127}]] $flat
+} -result {} -match glob -output {*does not fix r_vdd, held at zero*}
+
+test fit-swing {the card's C_eff is the ramp's times the swing} -body {
+    set path [write_blocks $known [grid {1.08 1.2 1.32} {-40 27 125}] [grid {1.2} {27} {0 127}] 0.98]
     set fitted [modelfit::fit [modelfit::read_results $path] [file join $here .. cells fgcomp.spice]]
     file delete $path
-    misses $fitted $other
-} -result {} -match glob -output {*}
+    format %.6g [dict get $fitted c_eff]
+} -result 2.05e-12 -match glob -output {*times the swing 0.98000*}
+
+test fit-singular {t_d whose codes change only with the supply fails} -body {
+    fit_blocks $known [grid {1.08 1.2 1.32} {-40 27 125}] {{1.08 27 0} {1.14 27 30} {1.2 27 60} {1.26 27 90}}
+} -returnCodes error -result {modelfit: the points do not fix every term of the t_d polynomial} -match glob -output {*}
 
 # Command line, on typed block results
 test main-card {the command line writes a card with the given C_eff and the circuit's C_TH} -body {
@@ -152,28 +204,50 @@ test results-no-delay {results with no t_d points fail} -body {
     modelfit::read_results [file join $cases model_blocks_no_delay.txt]
 } -returnCodes error -result {modelfit: model_blocks_no_delay.txt holds no t_d points}
 
-test results-two-temperatures {t_d at two temperatures cannot fix its square term} -body {
+test results-two-temperatures {t_d at two temperatures holds its square term at zero} -body {
     set results [modelfit::read_results [file join $cases model_blocks_two_temperatures.txt]]
-    modelfit::fit $results [file join $here .. cells fgcomp.spice]
-} -returnCodes error -result {modelfit: t_d needs at least 3 supplies and 3 temperatures, got 3 and 2} -match glob -output {*}
+    dict get [modelfit::fit $results [file join $here .. cells fgcomp.spice]] t_d_temp2
+} -result 0.0 -match glob -output {*does not fix t_d_temp2, t_d_code, held at zero*}
+
+test results-no-swing {results with no swing fail} -body {
+    modelfit::read_results [file join $cases model_blocks_no_swing.txt]
+} -returnCodes error -result {modelfit: model_blocks_no_swing.txt holds no swing}
+
+test results-delay-no-code {a t_d line without its code fails with its line} -body {
+    set handle [file tempfile path .txt]
+    puts $handle "vref 0.4\nc_eff 2e-12\nswing 0.99\ncurrent 1.2 27 4e-5\nt_d 1.2 27 2.4e-9"
+    close $handle
+    catch {modelfit::read_results $path} message
+    file delete $path
+    set message
+} -match glob -result {modelfit: * line 5: t_d takes a supply, a temperature, a code and a value: t_d 1.2 27 2.4e-9}
+
+test results-delay-bad-code {a t_d line at code 128 fails} -body {
+    set handle [file tempfile path .txt]
+    puts $handle "vref 0.4\nc_eff 2e-12\nswing 0.99\ncurrent 1.2 27 4e-5\nt_d 1.2 27 128 2.4e-9"
+    close $handle
+    catch {modelfit::read_results $path} message
+    file delete $path
+    set message
+} -match glob -result {modelfit: * line 5: t_d at code 128, which is no trim code}
 
 test results-duplicate {a grid point given twice fails} -body {
     set handle [file tempfile path .txt]
-    puts $handle "vref 0.4\nc_eff 2e-12\ncurrent 1.2 27 4e-5\ncurrent 1.2 27.0 4.1e-5"
+    puts $handle "vref 0.4\nc_eff 2e-12\nswing 0.99\ncurrent 1.2 27 4e-5\ncurrent 1.2 27.0 4.1e-5"
     close $handle
     catch {modelfit::read_results $path} message
     file delete $path
     set message
-} -match glob -result {modelfit: * line 4: current at 1.2 V and 27 C is given twice}
+} -match glob -result {modelfit: * line 5: current at 1.2 V and 27 C is given twice}
 
 test results-negative {a negative current fails} -body {
     set handle [file tempfile path .txt]
-    puts $handle "vref 0.4\nc_eff 2e-12\ncurrent 1.2 27 -4e-5"
+    puts $handle "vref 0.4\nc_eff 2e-12\nswing 0.99\ncurrent 1.2 27 -4e-5"
     close $handle
     catch {modelfit::read_results $path} message
     file delete $path
     set message
-} -match glob -result {modelfit: * line 3: the current must be positive*}
+} -match glob -result {modelfit: * line 4: the current must be positive*}
 
 test results-nan {NaN is no number} -body {
     set handle [file tempfile path .txt]
