@@ -3,7 +3,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TCLSH ?= tclsh
 
-.PHONY: all sim test check signoff pending lock clean mismatch-blocks crossings layout logic model
+.PHONY: all sim test check signoff pending lock clean mismatch-blocks crossings layout logic model model-cards
 
 all: check
 
@@ -53,6 +53,14 @@ crossings:
 # Compile the Verilog-A model and check it against its law, outside CI
 model:
 	$(TCLSH) benches/modelcheck.tcl
+
+# Copy the model bench's fitted cards from a sign-off run into model/cards
+# signoff sim empties its folder on every run, so run this after each corner's
+# run with that corner, for example make model-cards MODEL_CORNERS=slow_cold.
+MODEL_RUN ?= build/signoff/andolin.sim.model
+MODEL_CORNERS ?=
+model-cards:
+	$(TCLSH) scripts/modelcards.tcl -run $(MODEL_RUN) $(MODEL_CORNERS)
 
 # Print the open items
 pending:
