@@ -122,6 +122,8 @@ proc bench::delay_run {array vdd temp code} {
     set half [expr {$vdd / 2.0}]
     set vb [dict get $waves vb]
     set swings {}
+    set laws {}
+    set rises {}
     set holds {}
     set ramp_times {}
     foreach side {a b} {
@@ -140,7 +142,10 @@ proc bench::delay_run {array vdd temp code} {
             set held [dict get $release held]
             set level [measure::value_at [dict get $waves $side ramp] $crossing]
             set vref [measure::value_at [dict get $waves vrefin] $crossing]
-            lappend swings [expr {($level - $held) / [law_swing $array $code $vref]}]
+            set law [law_swing $array $code $vref]
+            lappend swings [expr {($level - $held) / $law}]
+            lappend laws $law
+            lappend rises [expr {$level - $held}]
             lappend holds $held
             lappend ramp_times [list [expr {$crossing - $begin}] [expr {$level - $held}] $vref]
         }
@@ -152,7 +157,8 @@ proc bench::delay_run {array vdd temp code} {
     set swing [toggles::mean $swings]
     say [format "t_d %.4f ns over %d toggles, swing %.5f of the law's over %d ramps, held at %.2f mV" \
         [expr {$delay * 1e9}] [llength $delays] $swing [llength $swings] [expr {[toggles::mean $holds] * 1e3}]]
-    return [dict create delay $delay swing $swing held [toggles::mean $holds] ramps $ramp_times]
+    return [dict create delay $delay swing $swing law [toggles::mean $laws] rise [toggles::mean $rises] \
+        held [toggles::mean $holds] ramps $ramp_times]
 }
 
 # Ramp current over its swing at one supply and temperature
@@ -346,6 +352,7 @@ set delay_points [list [list $vdd $temp 0] [list $vdd $temp 127] \
     [list $supply_step $temp $bench::middle] [list $vdd $temp_step $bench::middle]]
 set delays {}
 set swings {}
+set thresholds {}
 set holds {}
 set in_place {}
 foreach point $delay_points {
@@ -354,6 +361,7 @@ foreach point $delay_points {
     lappend delays [list $point_vdd $point_temp $code [dict get $result delay]]
     if {$point_vdd == $vdd && $point_temp == $temp} {
         lappend swings [dict get $result swing]
+        lappend thresholds [list $code [dict get $result law] [dict get $result rise]]
         lappend holds [dict get $result held]
         lappend in_place {*}[dict get $result ramps]
     }
@@ -387,7 +395,9 @@ set handle [open $results w]
 puts $handle "# Block results of the model bench, $corner"
 puts $handle [format "vref %.6g" $vref]
 puts $handle [format "c_eff %.8g" $c_eff]
-puts $handle [format "swing %.8g" $swing]
+foreach point $thresholds {
+    puts $handle [format "swing %d %.8g %.8g" {*}$point]
+}
 foreach point $currents {
     puts $handle [format "current %g %g %.10g" {*}$point]
 }
@@ -407,7 +417,9 @@ foreach ramp $in_place {
         + [dict get $parameters tc2] * ($temp - 27.0) ** 2 + [dict get $parameters r_vdd] * ($vdd - 1.2))}]
     lappend ratios [expr {$level / $resistance * $time / $rise}]
 }
-bench::say [format "ramp capacitance read off the whole circuit's ramps %.5f pF" [expr {[toggles::mean $ratios] * 1e12}]]
+set c_circuit [toggles::mean $ratios]
+bench::say [format "ramp capacitance read off the whole circuit's ramps %.5f pF, %+.3f%% from the ramp bench's" \
+    [expr {$c_circuit * 1e12}] [expr {100.0 * ($c_circuit / $c_eff - 1.0)}]]
 
 # Compile the model
 bench::say "compiling model/andolin.va"
@@ -450,6 +462,8 @@ dict for {code frequency} $transistors {
 }
 puts [format "freq_error_max_pct = %.4f" $worst]
 puts [format "code_target = %d" $target]
+puts [format "c_eff_pf = %.5f" [expr {$c_eff * 1e12}]]
+puts [format "c_eff_circuit_pct = %.4f" [expr {100.0 * ($c_circuit / $c_eff - 1.0)}]]
 
 # Report the code law of the model
 bench::say "these figures come from the model's sweep of all 128 codes, not from the transistors"

@@ -13,8 +13,9 @@ module andolin(VDD, VSS, VREF, EN, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, TRIM5, TRI
     parameter real c_th = 2.07928e-12 from (0:inf);
     parameter real c_u = 6.32e-15 from (0:inf);
 
-    // Ramp capacitance
+    // Ramp capacitance and the threshold's offset at the ramp
     parameter real c_eff = 2.042e-12 from (0:inf);
+    parameter real v_os = 0.0;
 
     // Reference resistor about 1.2 V and 27 C
     parameter real r = 9965.46 from (0:inf);
@@ -71,7 +72,7 @@ module andolin(VDD, VSS, VREF, EN, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, TRIM5, TRI
             + t_d_temp2 * dtemp * dtemp + t_d_vdd_temp * dvdd * dtemp + t_d_code * code;
 
         // Half period of the threshold law
-        half_period = c_eff * reference * (c_th - code * c_u) / (c_r * current) + delay;
+        half_period = c_eff * (reference * (c_th - code * c_u) / c_r + v_os) / current + delay;
         frequency = 0.5 / half_period;
 
         // Integrate the phase in cycles

@@ -6,7 +6,7 @@ source [file join [file dirname [file normalize [info script]]] fgic.tcl]
 namespace eval modelfit {
     # Parameters of model/andolin.va, in the order of its .model card
     variable names {
-        c_r c_th c_u c_eff r tc1 tc2 r_vdd
+        c_r c_th c_u c_eff v_os r tc1 tc2 r_vdd
         t_d t_d_vdd t_d_temp t_d_vdd2 t_d_temp2 t_d_vdd_temp t_d_code
     }
 
@@ -18,7 +18,7 @@ namespace eval modelfit {
     # code 64, typical, rising 2.6 ps/K (Design notes, "Temperature slope from
     # the delay").
     variable defaults {
-        c_r 1.47256e-12 c_th 2.07928e-12 c_u 6.32e-15 c_eff 2.042e-12
+        c_r 1.47256e-12 c_th 2.07928e-12 c_u 6.32e-15 c_eff 2.042e-12 v_os 0.0
         r 9965.46 tc1 -109.6e-6 tc2 0.576e-6 r_vdd 0.0
         t_d 2.4167e-9 t_d_vdd 0.0 t_d_temp 2.6e-12 t_d_vdd2 0.0 t_d_temp2 0.0 t_d_vdd_temp 0.0
         t_d_code 0.0
@@ -51,7 +51,7 @@ proc modelfit::frequency {parameters code vdd temp {vref 0.4}} {
     set current [expr {$reference / $resistance}]
     set delay [expr {$t_d + $t_d_vdd * $dvdd + $t_d_temp * $dtemp + $t_d_vdd2 * $dvdd * $dvdd
         + $t_d_temp2 * $dtemp * $dtemp + $t_d_vdd_temp * $dvdd * $dtemp + $t_d_code * $code}]
-    set half [expr {$c_eff * $reference * ($c_th - $code * $c_u) / ($c_r * $current) + $delay}]
+    set half [expr {$c_eff * ($reference * ($c_th - $code * $c_u) / $c_r + $v_os) / $current + $delay}]
     return [expr {0.5 / $half}]
 }
 
@@ -64,7 +64,8 @@ proc modelfit::value {text where} {
 }
 
 # Read the block results
-# Each line is a name and its figures: vref VALUE, c_eff VALUE, swing VALUE,
+# Each line is a name and its figures: vref VALUE and c_eff VALUE once,
+# swing CODE LAW MEASURED for each code whose threshold swing was measured,
 # current VDD TEMP VALUE for each point of the current's grid and
 # t_d VDD TEMP CODE VALUE for each point of the delay's.
 proc modelfit::read_results {path} {
@@ -74,7 +75,7 @@ proc modelfit::read_results {path} {
     set handle [open $path r]
     set text [read $handle]
     close $handle
-    set results [dict create current {} t_d {}]
+    set results [dict create current {} t_d {} swing {}]
     set seen [dict create]
     set number 0
     foreach line [split $text \n] {
@@ -85,7 +86,7 @@ proc modelfit::read_results {path} {
         set name [lindex $fields 0]
         set where "[file tail $path] line $number"
         switch -- $name {
-            vref - c_eff - swing {
+            vref - c_eff {
                 if {[llength $fields] != 2} {
                     error "modelfit: $where: $name takes one value: $line"
                 }
@@ -97,6 +98,24 @@ proc modelfit::read_results {path} {
                     error "modelfit: $where: $name must be positive: $line"
                 }
                 dict set results $name $value
+            }
+            swing {
+                if {[llength $fields] != 4} {
+                    error "modelfit: $where: swing takes a code, the law's swing and the measured one: $line"
+                }
+                lassign [lmap field [lrange $fields 1 3] {value $field "$where, swing"}] code law measured
+                if {$code != round($code) || $code < 0 || $code > 127} {
+                    error "modelfit: $where: swing at code [lindex $fields 1], which is no trim code"
+                }
+                set point [format "swing %d" [expr {round($code)}]]
+                if {[dict exists $seen $point]} {
+                    error "modelfit: $where: the swing at code [expr {round($code)}] is given twice"
+                }
+                dict set seen $point 1
+                if {$law <= 0 || $measured <= 0} {
+                    error "modelfit: $where: a swing must be positive: $line"
+                }
+                dict lappend results swing [list [expr {round($code)}] $law $measured]
             }
             current {
                 if {[llength $fields] != 4} {
@@ -136,12 +155,12 @@ proc modelfit::read_results {path} {
             }
         }
     }
-    foreach name {vref c_eff swing} {
+    foreach name {vref c_eff} {
         if {![dict exists $results $name]} {
             error "modelfit: [file tail $path] holds no $name"
         }
     }
-    foreach name {current t_d} {
+    foreach name {swing current t_d} {
         if {[llength [dict get $results $name]] == 0} {
             error "modelfit: [file tail $path] holds no $name points"
         }
@@ -282,7 +301,28 @@ proc modelfit::fit_terms {points values terms what} {
     return [list $fit $rows $values $coefficients $held]
 }
 
-# Fit VREF / I = r * (1 + tc1 * dT + tc2 * dT^2 + r_vdd * dV)
+# Fit the measured threshold swing as gain * (law + v_os)
+# Two codes or more fix the offset, and one code only the gain, with v_os held
+# at zero.
+proc modelfit::fit_threshold {points} {
+    set codes [llength [lsort -unique -integer [lmap point $points {lindex $point 0}]]]
+    set rows [lmap point $points {
+        if {$codes >= 2} {list [lindex $point 1] 1.0} else {list [lindex $point 1]}
+    }]
+    set values [lmap point $points {lindex $point 2}]
+    set coefficients [least_squares $rows $values "the threshold swing"]
+    lassign $coefficients gain offset
+    if {$codes < 2} {
+        set offset 0.0
+    }
+    set worst 0.0
+    foreach value $values law [evaluate $rows $coefficients] {
+        set worst [expr {max($worst, abs($value - $law))}]
+    }
+    return [list $gain [expr {$offset / $gain}] $worst [expr {$codes < 2}]]
+}
+
+# Fit VREF / I = r * (1 * dT + tc2 * dT^2 + r_vdd * dV)
 # A temperature term needs two temperatures, its square three, and the supply
 # term two supplies.
 proc modelfit::fit_resistance {vref points} {
@@ -370,8 +410,9 @@ proc modelfit::capacitors {netlist {subckt fgcomp} {node fg}} {
 }
 
 # Fit every parameter from the block results and the netlist's array
-# The card's C_eff is the ramp's own times the swing, the threshold's measured
-# swing over the law's, so that the law's ramp time is the circuit's.
+# The card's C_eff is the ramp's own times the threshold's gain, the measured
+# swing over the law's, and v_os the swing's offset, so that the law's ramp time
+# is the circuit's.
 proc modelfit::fit {results netlist {subckt fgcomp}} {
     variable names
     lassign [capacitors $netlist $subckt] capacitance bit_error
@@ -396,10 +437,15 @@ proc modelfit::fit {results netlist {subckt fgcomp}} {
         puts "modelfit: the t_d grid does not fix [join $held {, }], held at zero"
     }
 
-    set c_eff [expr {[dict get $results c_eff] * [dict get $results swing]}]
-    puts [format "modelfit: C_eff %.5g pF, the ramp's %.5g pF times the swing %.5f" [expr {$c_eff * 1e12}] \
-        [expr {[dict get $results c_eff] * 1e12}] [dict get $results swing]]
-    set parameters [dict merge $capacitance $resistance $delay [dict create c_eff $c_eff]]
+    lassign [fit_threshold [dict get $results swing]] gain offset worst held
+    set c_eff [expr {[dict get $results c_eff] * $gain}]
+    puts [format "modelfit: C_eff %.5g pF, the ramp's %.5g pF times the threshold's gain %.5f" [expr {$c_eff * 1e12}] \
+        [expr {[dict get $results c_eff] * 1e12}] $gain]
+    puts [format "modelfit: threshold offset %.4f mV at the ramp, residual %.4f mV" [expr {$offset * 1e3}] [expr {$worst * 1e3}]]
+    if {$held} {
+        puts "modelfit: the swing at one code does not fix v_os, held at zero"
+    }
+    set parameters [dict merge $capacitance $resistance $delay [dict create c_eff $c_eff v_os $offset]]
     return [dict create {*}[concat {*}[lmap name $names {list $name [dict get $parameters $name]}]]]
 }
 

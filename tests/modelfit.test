@@ -8,7 +8,7 @@ set model [file join $here .. model andolin.va]
 
 # Made-up parameters, every term non-zero
 set known {
-    c_r 1.47256e-12 c_th 2.07928e-12 c_u 6.32e-15 c_eff 2.05e-12
+    c_r 1.47256e-12 c_th 2.07928e-12 c_u 6.32e-15 c_eff 2.05e-12 v_os -1.5e-3
     r 10.2e3 tc1 -85e-6 tc2 0.55e-6 r_vdd 0.004
     t_d 2.45e-9 t_d_vdd -0.6e-9 t_d_temp 2.6e-12 t_d_vdd2 0.8e-9 t_d_temp2 3e-15 t_d_vdd_temp -4e-12
     t_d_code 1.3e-12
@@ -25,14 +25,18 @@ proc grid {args} {
 
 # Write block results from the parameters at the given points
 # The laws are typed out here again, apart from the script's own. The ramp's
-# C_eff is written as the card's over the swing.
-proc write_blocks {parameters currents delays {swing 0.99}} {
+# C_eff is written as the card's over the threshold's gain, and the swing is
+# measured at the given codes.
+proc write_blocks {parameters currents delays {gain 0.99} {codes {0 127}}} {
     dict with parameters {}
     set handle [file tempfile path .txt]
     puts $handle "# Made-up block results from known parameters"
     puts $handle "vref 0.4"
-    puts $handle "c_eff [expr {$c_eff / $swing}]"
-    puts $handle "swing $swing"
+    puts $handle "c_eff [expr {$c_eff / $gain}]"
+    foreach code $codes {
+        set law [expr {0.37 * ($c_th - $code * $c_u) / $c_r}]
+        puts $handle [format "swing %d %.12g %.12g" $code $law [expr {$gain * ($law + $v_os)}]]
+    }
     foreach point $currents {
         lassign $point vdd temp
         set dv [expr {$vdd - 1.2}]
@@ -111,12 +115,20 @@ test fit-one-supply {a current at one supply holds the supply term at zero} -bod
     misses [fit_blocks $flat [grid {1.2} {-40 27 125}] [grid {1.08 1.2 1.32} {-40 27 125} {0 127}]] $flat
 } -result {} -match glob -output {*does not fix r_vdd, held at zero*}
 
-test fit-swing {the card's C_eff is the ramp's times the swing} -body {
+test fit-swing {the card's C_eff is the ramp's times the threshold's gain} -body {
     set path [write_blocks $known [grid {1.08 1.2 1.32} {-40 27 125}] [grid {1.2} {27} {0 127}] 0.98]
     set fitted [modelfit::fit [modelfit::read_results $path] [file join $here .. cells fgcomp.spice]]
     file delete $path
-    format %.6g [dict get $fitted c_eff]
-} -result 2.05e-12 -match glob -output {*times the swing 0.98000*}
+    list [format %.6g [dict get $fitted c_eff]] [format %.6g [dict get $fitted v_os]]
+} -result {2.05e-12 -0.0015} -match glob -output {*threshold's gain 0.98000*threshold offset -1.5000 mV*}
+
+test fit-swing-one-code {a swing at one code gives the gain and holds the offset at zero} -body {
+    set flat [dict merge $known {v_os 0.0}]
+    set path [write_blocks $flat [grid {1.08 1.2 1.32} {-40 27 125}] [grid {1.2} {27} {0 127}] 0.98 {64}]
+    set fitted [modelfit::fit [modelfit::read_results $path] [file join $here .. cells fgcomp.spice]]
+    file delete $path
+    list [format %.6g [dict get $fitted c_eff]] [dict get $fitted v_os]
+} -result {2.05e-12 0.0} -match glob -output {*does not fix v_os, held at zero*}
 
 test fit-singular {t_d whose codes change only with the supply fails} -body {
     fit_blocks $known [grid {1.08 1.2 1.32} {-40 27 125}] {{1.08 27 0} {1.14 27 30} {1.2 27 60} {1.26 27 90}}
@@ -168,9 +180,17 @@ test law-hot {temperature enters through R and t_d} -body {
     format %.4f [expr {[modelfit::frequency $modelfit::defaults 64 1.08 125] * 1e-6}]
 } -result 19.4589
 
-test law-vref {VREF cancels} -body {
-    expr {abs([modelfit::frequency $known 64 1.2 27 0.38] / [modelfit::frequency $known 64 1.2 27 0.42] - 1.0) < 1e-12}
+test law-vref {VREF cancels without a threshold offset} -body {
+    set plain [dict merge $known {v_os 0.0}]
+    expr {abs([modelfit::frequency $plain 64 1.2 27 0.38] / [modelfit::frequency $plain 64 1.2 27 0.42] - 1.0) < 1e-12}
 } -result 1
+
+# The offset's time, C_eff * v_os * R / VREF, at code 64, 1.2 V and 27 C:
+# 2.05 pF * -1.5 mV * 10.2 kOhm / 0.4 V = -78.4125 ps
+test law-offset {the threshold offset adds its time to the half period} -body {
+    set plain [dict merge $known {v_os 0.0}]
+    format %.4f [expr {(0.5 / [modelfit::frequency $known 64 1.2 27 0.4] - 0.5 / [modelfit::frequency $plain 64 1.2 27 0.4]) * 1e12}]
+} -result -78.4125
 
 # Parameter set round trip
 test parameters-round-trip {a written .model card reads back to 10 digits} -body {
@@ -184,7 +204,7 @@ test parameters-round-trip {a written .model card reads back to 10 digits} -body
 
 test parameters-missing {a card without the temperature terms fails} -body {
     set handle [file tempfile path .lib]
-    puts $handle ".model andolin_test andolin c_r=1p c_th=2p c_u=6f c_eff=2p r=10k"
+    puts $handle ".model andolin_test andolin c_r=1p c_th=2p c_u=6f c_eff=2p v_os=0 r=10k"
     close $handle
     catch {modelfit::read_parameters $path} message
     file delete $path
@@ -211,11 +231,20 @@ test results-two-temperatures {t_d at two temperatures holds its square term at 
 
 test results-no-swing {results with no swing fail} -body {
     modelfit::read_results [file join $cases model_blocks_no_swing.txt]
-} -returnCodes error -result {modelfit: model_blocks_no_swing.txt holds no swing}
+} -returnCodes error -result {modelfit: model_blocks_no_swing.txt holds no swing points}
+
+test results-swing-garbled {a swing line without its code fails with its line} -body {
+    set handle [file tempfile path .txt]
+    puts $handle "vref 0.4\nc_eff 2e-12\nswing 0.99"
+    close $handle
+    catch {modelfit::read_results $path} message
+    file delete $path
+    set message
+} -match glob -result {modelfit: * line 3: swing takes a code, the law's swing and the measured one: swing 0.99}
 
 test results-delay-no-code {a t_d line without its code fails with its line} -body {
     set handle [file tempfile path .txt]
-    puts $handle "vref 0.4\nc_eff 2e-12\nswing 0.99\ncurrent 1.2 27 4e-5\nt_d 1.2 27 2.4e-9"
+    puts $handle "vref 0.4\nc_eff 2e-12\nswing 64 0.45 0.44\ncurrent 1.2 27 4e-5\nt_d 1.2 27 2.4e-9"
     close $handle
     catch {modelfit::read_results $path} message
     file delete $path
@@ -224,7 +253,7 @@ test results-delay-no-code {a t_d line without its code fails with its line} -bo
 
 test results-delay-bad-code {a t_d line at code 128 fails} -body {
     set handle [file tempfile path .txt]
-    puts $handle "vref 0.4\nc_eff 2e-12\nswing 0.99\ncurrent 1.2 27 4e-5\nt_d 1.2 27 128 2.4e-9"
+    puts $handle "vref 0.4\nc_eff 2e-12\nswing 64 0.45 0.44\ncurrent 1.2 27 4e-5\nt_d 1.2 27 128 2.4e-9"
     close $handle
     catch {modelfit::read_results $path} message
     file delete $path
@@ -233,7 +262,7 @@ test results-delay-bad-code {a t_d line at code 128 fails} -body {
 
 test results-duplicate {a grid point given twice fails} -body {
     set handle [file tempfile path .txt]
-    puts $handle "vref 0.4\nc_eff 2e-12\nswing 0.99\ncurrent 1.2 27 4e-5\ncurrent 1.2 27.0 4.1e-5"
+    puts $handle "vref 0.4\nc_eff 2e-12\nswing 64 0.45 0.44\ncurrent 1.2 27 4e-5\ncurrent 1.2 27.0 4.1e-5"
     close $handle
     catch {modelfit::read_results $path} message
     file delete $path
@@ -242,7 +271,7 @@ test results-duplicate {a grid point given twice fails} -body {
 
 test results-negative {a negative current fails} -body {
     set handle [file tempfile path .txt]
-    puts $handle "vref 0.4\nc_eff 2e-12\nswing 0.99\ncurrent 1.2 27 -4e-5"
+    puts $handle "vref 0.4\nc_eff 2e-12\nswing 64 0.45 0.44\ncurrent 1.2 27 -4e-5"
     close $handle
     catch {modelfit::read_results $path} message
     file delete $path
