@@ -184,36 +184,63 @@ and CLK is a steep tanh of the cosine of that phase, scaled to VDD and driven th
 uses no event operator, since OpenVAF compiles those and gets them wrong. The frequency
 follows the threshold law of the design,
 
-    T/2 = C_eff * VREF * (C_TH - code * C_U) / (C_R * I) + t_d,    I = VREF / R
+    T/2 = C_eff * (VREF * (C_TH - code * C_U) / C_R + V_OS) / I + t_d,    I = VREF / R
 
 with R = r * (1 + tc1 * dT + tc2 * dT^2 + r_vdd * dV) and t_d a second-order polynomial in
-dV and dT, both taken from 1.2 V and 27 C. The trim code and EN are read with a smooth
+dV and dT, both taken from 1.2 V and 27 C, plus a term linear in the code. V_OS is the
+threshold's offset referred to the ramp, so the ramp's swing to the crossing is
+VREF * (C_TH - code * C_U) / C_R + V_OS. The trim code and EN are read with a smooth
 threshold at VDD/2, and EN low holds the phase.
 
 | Parameter | Meaning | Default |
 |---|---|---|
 | c_r, c_th, c_u | floating-gate coupling from the ramp, the threshold input and one trim unit | 1.47256 pF, 2.07928 pF, 6.32 fF |
-| c_eff | ramp capacitance, timing capacitor plus the array seen from RAMP | 2.042 pF |
+| c_eff | ramp capacitance, timing capacitor plus the array seen from RAMP, times the threshold's gain in a fitted card | 2.042 pF |
+| v_os | threshold offset at the ramp | 0 |
 | r, tc1, tc2 | R at 27 C and its temperature coefficients | 9965.46 Ohm, -109.6 ppm/K, 0.576 ppm/K2 |
 | r_vdd | supply coefficient of VREF/I, per volt | 0 |
-| t_d | crossing-to-release delay at 1.2 V and 27 C | 2.4167 ns |
+| t_d | crossing-to-release delay at 1.2 V and 27 C, at code 0 where t_d_code is given | 2.4167 ns |
 | t_d_vdd, t_d_temp, t_d_vdd2, t_d_temp2, t_d_vdd_temp | terms of the t_d polynomial | 0, 2.6 ps/K, 0, 0, 0 |
+| t_d_code | rise of t_d per code | 0 |
 | logic_width | width of the smooth threshold on EN and TRIM | 20 mV |
 | sharpness | gain of the tanh that shapes CLK | 40 |
 | r_out | CLK output resistance | 1 kOhm |
 | phase_scale, hold_time | scale of the phase node and time constant of its hold leak | 1e-9, 1 s |
 
-The array defaults are the circuit's own 233, 329 and 1 units of the 2 x 2 um cap_cmim. R
-and its coefficients come from the resistor bench at typical, read at -40, 27 and 125 C.
-C_eff gives the period slope of 0.1747 ns a code that the typical .ic starts use, and t_d
-is the timing bench's figure at code 64, rising 2.6 ps/K (Design notes, "Temperature slope
-from the delay").
+The defaults are a first estimate, and the cards in `model/cards/` are the fitted sets to
+use. The array defaults are the circuit's own 233, 329 and 1 units of the 2 x 2 um
+cap_cmim. R and its coefficients come from the resistor bench at typical, read at -40, 27
+and 125 C. C_eff gives the period slope of 0.1747 ns a code that the typical .ic starts
+use, and t_d is the timing bench's figure at code 64, rising 2.6 ps/K (Design notes,
+"Temperature slope from the delay").
 
 The phase node's only DC path is the hold leak, so the operating point must be taken with
 EN low. Start every deck with EN low and raise it with an edge. CLK is low at phase zero,
 so the first rising edge comes a quarter period after EN rises. The model leaves out the
 converter's start-up and READY, jitter and duty-cycle error, and it takes a change of TRIM
 at once rather than at the next preparation of each half.
+
+### Corner cards
+
+`model/cards/typical.lib`, `slow_cold.lib` and `fast_hot.lib` hold the model bench's fit at
+each corner's process, as `.model` cards named andolin_typical, andolin_slow_cold and
+andolin_fast_hot. Include one and place the model with it:
+
+    .include model/cards/typical.lib
+    n1 vdd 0 vref en t0 t1 t2 t3 t4 t5 t6 clk andolin_typical
+
+Each card holds at its corner's supply and temperature and about them. The current's
+terms are fitted over the whole range of 1.08 to 1.32 V and -40 to 125 C, but t_d only
+from the corner's point and one step towards 1.2 V and 27 C in supply and in temperature,
+so away from those points t_d is a straight-line extrapolation. The cards are generated
+by `scripts/modelcards.tcl` (`make model-cards`), which copies each corner's card from a
+sign-off run folder and writes the run and commit above it. `signoff sim` empties its
+folder on every run, so run the script after each corner's run:
+
+    signoff sim signoff/andolin.toml model --corner slow_cold
+    make model-cards MODEL_CORNERS=slow_cold
+
+For a whole `signoff run`, give `MODEL_RUN=build/signoff/andolin` and no corner.
 
 ### Fitting the parameters
 
@@ -224,22 +251,113 @@ at once rather than at the next preparation of each half.
 
 It reads C_R, C_TH and C_U from the comparator's floating gate through `scripts/fgic.tcl`,
 with C_U the total of the seven trim inputs over 127, and prints the worst bit weight
-against it. R is fitted to VREF/I and t_d to its polynomial by least squares, and each
-fit's worst residual is printed. The block results file holds one figure a line, with `#`
-comments:
+against it. R is fitted to VREF/I, t_d to its polynomial and the measured swing to
+gain * (law + V_OS) by least squares, and each fit's worst residual is printed. The card's
+C_eff is the ramp capacitance times that gain. The block results file holds one figure a
+line, with `#` comments:
 
 | Line | Contents |
 |---|---|
 | `vref VALUE` | VREF of the current runs, in V |
 | `c_eff VALUE` | ramp capacitance, in F |
+| `swing CODE LAW MEASURED` | the law's threshold swing at the run's VREF and the ramp's measured rise to the crossing, in V |
 | `current VDD TEMP VALUE` | ramp current at that supply (V) and temperature (C), in A |
-| `t_d VDD TEMP VALUE` | crossing-to-release delay, in s |
+| `t_d VDD TEMP CODE VALUE` | crossing-to-release delay at that supply, temperature and code, in s |
 
-The current must be given at two supplies or more and t_d at three, each at three
-temperatures or more, and each point once. A missing figure, a value that is no number, a
-repeated point, a current that is not positive, or a grid too small for its law fails with
-the file and line. So does a netlist whose gate has no capacitor from RAMP, TH or one of
-T0 to T6.
+Each term is fitted only when the grid fixes it, and the others are held at zero and
+named in the output. A supply or temperature term needs one value more than its order
+(two supplies for r_vdd or t_d_vdd, three temperatures for tc2 or t_d_temp2), the cross
+term two supplies at each of two temperatures, t_d_code two codes, and V_OS swings at two
+codes. A missing figure, a value that is no number, a repeated point, a current or swing
+that is not positive, a code outside 0 to 127, or points that leave a term unfixed fail
+with the file and line. So does a netlist whose gate has no capacitor from RAMP, TH or one
+of T0 to T6.
+
+### Model bench
+
+`benches/model.tcl` (the sign-off bench model) fits a card at each corner and checks it
+against the transistors. It runs at the corner's process and, apart from the current's
+grid, at the corner's supply and temperature:
+
+1. Four short whole-circuit runs from .ic starts, two periods each, give t_d by the timing
+   bench's own measurement (`benches/lib/toggles.tcl`), the mean over four toggles. They
+   run codes 0 and 127 at the corner's point and code 64 one step towards 1.2 V and 27 C,
+   0.12 V in supply and 67 or 98 C in temperature (upwards from typical). The ramps
+   released after the first period give the threshold swing, the ramp's rise from its held
+   level to the gate's crossing of VB, against the law's swing at the filtered VREF of
+   that moment.
+2. A DC sweep of one converter output at each of 1.08, 1.2 and 1.32 V and -40, 27 and
+   125 C, with the other output at the held level, gives the ramp current as the mean of
+   1/I over code 64's swing, at the VREF that the running circuit gives the converter.
+3. A transient of the converter, one ramp and one comparator gives the ramp capacitance.
+   The comparator is refreshed with TH at VREF, TH falls and code 64's trims rise, and the
+   ramp is released, so C_eff is the DC current times the time to code 64's swing over
+   that swing.
+4. The block results go through `scripts/modelfit.tcl` into `andolin_CORNER.lib` in the
+   run folder, OpenVAF compiles the model there, and the model runs in its own plain
+   ngspice deck at the corner's supply and temperature, first over all 128 codes, then at
+   codes 0, 32, 96, 127 and the code nearest 20 MHz on its sweep.
+5. The transistors run the same five codes from .ic starts, each sized from the model's
+   period with 2% to spare, and the frequency is taken over three periods after the first
+   as in the code range bench.
+
+Every whole-circuit run uses gear at reltol=1e-3, which the trim bench found within 0.03%
+of reltol=1e-4 on the period. The bench prints each code's error as `error_CODE_pct`, the
+largest as `freq_error_max_pct` (the model_agreement row, at most 1%), the model's code
+law from its sweep as `model_step_max_pct` (the model_trim_step row, at most 0.5%),
+`model_inl_lsb`, `model_dnl_lsb`, `model_n_minus_127` and `model_code_20mhz`, and its cost
+as `sim_transients`, `sim_dc_runs`, `sim_iterations`, `sim_timepoints` and `sim_seconds`.
+It also prints the ramp bench's C_eff and how far the whole circuit's own ramps put it
+from that (`c_eff_pf`, `c_eff_circuit_pct`). Any failed simulation or fit stops the bench
+with an error.
+
+The bench gave these figures in `signoff sim signoff/andolin.toml model --corner CORNER`,
+one corner at a time, on commit f2353bc. The cards in `model/cards/` are the fits of
+these runs.
+
+| Figure | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| error at code 0 | +0.107% | +0.010% | +0.324% |
+| error at code 32 | +0.020% | -0.038% | +0.185% |
+| error at the code of 20 MHz | -0.117% (72) | -0.141% (123) | +0.295% (7) |
+| error at code 96 | -0.161% | -0.188% | -0.028% |
+| error at code 127 | -0.117% | -0.068% | +0.093% |
+| freq_error_max_pct (model_agreement, at most 1%) | 0.161% | 0.188% | 0.324% |
+| model's largest step (model_trim_step, at most 0.5%) | 0.428% | 0.437% | 0.412% |
+| model's nonlinearity, integral and differential | 0.0044, 0.0061 LSB | 0.0031, 0.0050 LSB | 0.0061, 0.0107 LSB |
+| model's N - 127 | 233.0 | 227.9 | 243.9 |
+| model's code of 20 MHz | 71.94 | 122.63 | 7.11 |
+| ramp bench's C_eff, and the whole circuit's ramps against it | 2.0852 pF, +0.10% | 2.2847 pF, -0.06% | 1.8836 pF, +0.46% |
+| threshold gain and V_OS | 0.98817, -1.64 mV | 0.98927, -2.31 mV | 0.98680, -2.86 mV |
+| t_d at code 0, and its rise per code | 2.339 ns, 1.32 ps | 2.540 ns, 1.20 ps | 2.466 ns, 1.61 ps |
+| transients (nine of the whole circuit, one of the ramp bench), DC runs | 10, 10 | 10, 10 | 10, 10 |
+| Newton iterations, time points | 71613, 23114 | 77038, 25767 | 68176, 20698 |
+| seconds of simulation, one at a time | 199 | 241 | 186 |
+
+The errors are the model's frequency over the transistors' less one. The model's code law
+comes from its own 128-code sweep at a 200 ps step, whose numerical floor moves the
+largest step by about 0.002% (it falls into code 126 where the law puts it into 127).
+The kit simulations, one at a time on one core, are nearly all of the bench's time, 3.1
+to 4.0 core-minutes a corner, of which the nine whole-circuit transients take all but a
+few seconds.
+
+The first cut fitted the threshold with one gain, the mean of the swing's ratio to the
+law at codes 0 and 127, and missed by 0.236%, 0.191% and 0.554% (the same command on
+commits c11f1b0 and c1a57f5), too fast at code 0 and too slow at code 127, since the
+ratio falls with the code (0.98511 at code 0 and 0.98275 at code 127 at typical). A gain
+and an offset, V_OS, took out that tilt. The ramp current's fall over the swing is no
+cause here: at typical the DC current falls 0.02% from 0 to 0.4 V, and the mean of 1/I is
+taken all the same. What is left is mostly the ramp capacitance at fast_hot, where the
+whole circuit's own ramps, with the DC current at their filtered VREF, read 0.46% more
+than the ramp bench. Three causes were looked at and ruled out: VREF at the converter
+moves under 0.1% within a ramp, the current follows VREF within 0.002% (0.3625 against
+0.3745 V), and a bench whose other output falls from 0.41 V to the held level at the
+release, as the other ramp does, moved C_eff by -0.08%. The whole circuit's ramp at
+typical runs about 0.2% ahead of the bench's over its first 0.1 V and 0.26% behind it at
+0.4 V, so the current in the running circuit sags during the ramp for a reason not found
+yet. The card keeps the ramp bench's C_eff, so that the model stays a prediction from the
+blocks. The errors also bow by about 0.15% at the middle codes, since the model's law is
+linear in the code and the circuit's is not quite.
 
 ### Checking the model
 
@@ -265,10 +383,10 @@ With the default parameters it gave these model figures at 1.2 V and 27 C:
 | N - 127 | 229.67 |
 | code of 20 MHz | 70.42 |
 
-These figures describe the model and its numerical floor, not the circuit. The model's
-agreement with the transistors (the specification's 1% row) needs the model bench, which
-fits each corner from block simulations in CI and is not built yet (`signoff/pending`,
-model_agreement).
+These figures describe the model and its numerical floor, not the circuit. The model
+bench above gives the model's agreement with the transistors. With the typical card
+(`-parameters model/cards/typical.lib`, whose v_os and t_d_code are not zero) every check
+passed as well, with a worst error of 0.0018% against the law over the 128-code sweep.
 
 ## Using it
 
@@ -285,6 +403,7 @@ that the project needs, and only a run whose last line is SIGNOFF PASS is signed
 | `make mismatch-blocks` | draws mismatch in one block at a time at typical and prints each block's frequency spread, outside CI |
 | `make crossings` | runs every block's own benches at four crossed corners (`benches/crossings.toml`), outside CI |
 | `make model` | compiles the Verilog-A model and checks it against its law in plain ngspice, outside CI (see Behavioural model) |
+| `make model-cards` | copies the model bench's fitted card of each corner from a sign-off run into `model/cards/` |
 | `make pending` | prints the open items |
 
 `.ci/run` installs the system packages that the tests use and then runs `make check`.
@@ -298,6 +417,8 @@ every process that it ran. The run named under Results is that of commit 1289789
 | `scripts/fgic.tcl` | computes each floating gate's voltage, VFG = (sum of Ck*Vk + Q0)/CT, from a netlist's capacitances, and writes the .ic lines |
 | `scripts/modelfit.tcl` | fits the Verilog-A model's parameters from block results and the comparator's array, and writes them as a .model card |
 | `benches/modelcheck.tcl` | runs the compiled model against its law at five points, through a hold of EN and over all 128 codes, and prints the model's code-law figures |
+| `benches/model.tcl` | fits the model at a corner from block runs and short whole-circuit runs, and checks it against the transistors at five codes |
+| `scripts/modelcards.tcl` | copies each corner's fitted card from a sign-off run folder into `model/cards/`, with the run above it |
 | `scripts/trim.tcl` | the production trim search: two anchor codes give the linear period law, the code nearest the prediction is measured and kept when the law puts the target within 0.4 codes of it, otherwise its neighbour towards the target is measured and the nearer kept, and a binary search takes over when the prediction misses by more than two codes |
 | `benches/trim.tcl` | runs the trim on the transistors and the trimmed frequency over supply and temperature |
 | `benches/lib/jitter.tcl`, `benches/jitter.tcl` | the period jitter estimate from .noise, four terms |
