@@ -47,9 +47,6 @@ proc bench::say {message} {
 
 # Run a kit deck, timing it and counting a transient's effort
 proc bench::run {name text {transient 0}} {
-    variable transients
-    variable iterations
-    variable timepoints
     variable seconds
     variable dc_runs
     set started [clock milliseconds]
@@ -281,17 +278,15 @@ proc bench::capacitance {vdd temp vref code low high current} {
 # Run the model in plain ngspice at the given codes and return their frequencies
 # Each code has its own run with EN rising at 10 ns, as in modelcheck, long
 # enough for count periods after from at the law's lowest frequency of them.
+# The deck loads the compiled model itself, so that the kit decks in the same
+# folder never see it.
 proc bench::model_runs {name card codes vdd temp step count from} {
-    set directory [file join [decks::environment SIGNOFF_DIR] model_runs]
-    file mkdir $directory
-    set handle [open [file join $directory .spiceinit] w]
-    puts $handle "set num_threads=1"
-    puts $handle "osdi [file join [decks::environment SIGNOFF_DIR] andolin.osdi]"
-    close $handle
+    set directory [decks::environment SIGNOFF_DIR]
     lassign [modelfit::read_parameters $card] model parameters
     set slowest [tcl::mathfunc::min {*}[lmap code $codes {modelfit::frequency $parameters $code $vdd $temp}]]
     set stop [format %.0fn [expr {ceil(($from + ($count + 2) / $slowest) * 1e8) * 10}]]
     set lines [list "Andolin model, [llength $codes] codes at $vdd V and $temp C" \
+        ".control" "pre_osdi [file join $directory andolin.osdi]" ".endc" \
         ".include $card" ".temp $temp" "vdd vdd 0 $vdd" "vrefsrc vrefsrc 0 0.4" "rref vrefsrc vref 1k" \
         "ven ensrc 0 pwl(0 0 10n 0 10.1n $vdd)" "ren ensrc en 1k"]
     for {set bit 0} {$bit < 7} {incr bit} {
@@ -316,7 +311,7 @@ proc bench::model_runs {name card codes vdd temp step count from} {
     set log [read $handle]
     close $handle
     foreach line [split $log \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such device|unknown model} $line]} {
+        if {[regexp -nocase {^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such device|unknown model|could not load} $line]} {
             error "model: ngspice failed in the model deck $name: [string trim $line]"
         }
     }
@@ -433,14 +428,14 @@ set codes {}
 for {set code 0} {$code < 128} {incr code} {
     lappend codes $code
 }
-set sweep [bench::model_runs sweep $card $codes $vdd $temp $bench::sweep_step 10 100e-9]
+set sweep [bench::model_runs model_sweep $card $codes $vdd $temp $bench::sweep_step 10 100e-9]
 set law [modelfit::code_law [dict values $sweep]]
 set target [expr {max(0, min(127, round([dict get $law code_target])))}]
 
 # Run the model and the transistors at five codes
 set checked [lsort -integer -unique [list 0 32 $target 96 127]]
 bench::say "model at codes [join $checked {, }]"
-set model [bench::model_runs codes $card $checked $vdd $temp $bench::model_step 30 200e-9]
+set model [bench::model_runs model_codes $card $checked $vdd $temp $bench::model_step 30 200e-9]
 set guesses [dict create]
 dict for {code frequency} $model {
     dict set guesses $code [expr {1.0 / $frequency}]

@@ -356,7 +356,10 @@ release, as the other ramp does, moved C_eff by -0.08%. The whole circuit's ramp
 typical runs about 0.2% ahead of the bench's over its first 0.1 V and 0.26% behind it at
 0.4 V, so the current in the running circuit sags during the ramp for a reason not found
 yet. The card keeps the ramp bench's C_eff, so that the model stays a prediction from the
-blocks. The errors also bow by about 0.15% at the middle codes, since the model's law is
+blocks. The model's VREF is its pin's, while the circuit's converter and drivers run at
+VREF less the sag that the drivers' charge draws through the outside 1 kOhm (0.345 to
+0.374 V at typical), so V_OS takes about 8% less time in the model than in the circuit,
+under 0.03% of the period. The errors also bow by about 0.15% at the middle codes, since the model's law is
 linear in the code and the circuit's is not quite.
 
 ### Checking the model
