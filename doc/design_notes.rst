@@ -749,6 +749,30 @@ Magic flags MIM.e on every kit MIM unit
    a 'tool:' row for it. The sign-off's own DRC of fgcomp runs the kit's KLayout
    deck and passes.
 
+Behavioural model
+-----------------
+
+Threshold swing short of the law
+   In the running circuit the ramp rises 1.5 to 2.3% less than the law's swing
+   VREF * (C_TH - code * C_U) / C_R before the gate crosses VB, and the shortfall
+   grows towards code 127 (0.98511 of the law at code 0 and 0.98275 at code 127 at
+   typical, model bench). The first fit took one gain, the mean of the two, and the
+   model missed by 0.236%, 0.191% and 0.554% at the three corners, too fast at code
+   0 and too slow at code 127. The swing is now fitted as a gain and an offset
+   (V_OS, -1.6 to -2.9 mV at the ramp), and the model misses by 0.161%, 0.188% and
+   0.324% (`signoff sim` of model on commit bf168b5).
+
+Ramp slower in the running circuit than in the ramp bench
+   At fast_hot the whole circuit's ramps, taken with the converter's DC current at
+   their filtered VREF, read a ramp capacitance 0.46% above the ramp bench's (0.10%
+   at typical and -0.06% at slow_cold), which leaves the model 0.3% fast at code 0.
+   VREF at the converter moves under 0.1% within a ramp, the DC current follows
+   VREF within 0.002%, and a ramp bench whose other converter output falls from
+   0.41 V to the held level at the release moved the figure by -0.08%, so none of
+   these is the cause. The running ramp leads the bench's over its first 0.1 V and
+   lags it at 0.4 V (typical), so its current sags during the ramp. The cause is
+   not found yet, and the card keeps the ramp bench's figure.
+
 Testbenches
 -----------
 

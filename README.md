@@ -312,8 +312,9 @@ from that (`c_eff_pf`, `c_eff_circuit_pct`). Any failed simulation or fit stops 
 with an error.
 
 The bench gave these figures in `signoff sim signoff/andolin.toml model --corner CORNER`,
-one corner at a time, on commit f2353bc. The cards in `model/cards/` are the fits of
-these runs.
+one corner at a time, on commit bf168b5. The cards in `model/cards/` are the fits of
+these runs, and the runs on commit f2353bc, which differ only in where the model's decks
+run, gave the same figures.
 
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
@@ -332,14 +333,16 @@ these runs.
 | t_d at code 0, and its rise per code | 2.339 ns, 1.32 ps | 2.540 ns, 1.20 ps | 2.466 ns, 1.61 ps |
 | transients (nine of the whole circuit, one of the ramp bench), DC runs | 10, 10 | 10, 10 | 10, 10 |
 | Newton iterations, time points | 71613, 23114 | 77038, 25767 | 68176, 20698 |
-| seconds of simulation, one at a time | 199 | 241 | 186 |
+| seconds of kit simulation (`sim_seconds`) | 227 | 193 | 169 |
+| core-minutes of the run folder (`.ci/cost.tcl`) | 3.8 | 3.3 | 2.9 |
 
 The errors are the model's frequency over the transistors' less one. The model's code law
 comes from its own 128-code sweep at a 200 ps step, whose numerical floor moves the
 largest step by about 0.002% (it falls into code 126 where the law puts it into 127).
-The kit simulations, one at a time on one core, are nearly all of the bench's time, 3.1
-to 4.0 core-minutes a corner, of which the nine whole-circuit transients take all but a
-few seconds.
+The bench runs one simulation at a time on one core, and the nine whole-circuit
+transients take nearly all of its 3 to 4 core-minutes a corner. The seconds vary by
+about 20% with the machine's load (199, 241 and 186 s in the runs on commit f2353bc), so
+the counts are the figures to compare.
 
 The first cut fitted the threshold with one gain, the mean of the swing's ratio to the
 law at codes 0 and 127, and missed by 0.236%, 0.191% and 0.554% (the same command on
