@@ -299,7 +299,7 @@ grid, at the corner's supply and temperature:
    codes 0, 32, 96, 127 and the code nearest 20 MHz on its sweep.
 5. The transistors run the same five codes from .ic starts, each sized from the model's
    period with 2% to spare, and the frequency is taken over three periods after the first
-   as in the code range bench.
+   (the start library's default; the code range bench takes five for its steps).
 
 Every whole-circuit run uses gear at reltol=1e-3, which the trim bench found within 0.03%
 of reltol=1e-4 on the period. The bench prints each code's error as `error_CODE_pct`, the
