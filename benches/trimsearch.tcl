@@ -31,8 +31,9 @@ namespace eval search {
 
     # Targets, as code positions: on a code or midway between two
     # Each corner takes its 20 MHz code, midway above it, and one target near
-    # each end.
-    variable positions {centre centre+0.5 2 125.5}
+    # each end. Where 20 MHz itself lies near code 0, the low target moves to
+    # mid-scale so that no case is run twice.
+    variable positions {centre centre+0.5 low 125.5}
 
     variable cards [file join $root model cards]
 }
@@ -161,8 +162,9 @@ foreach corner $search::corners {
         $corner $centre [expr {100.0 * $step}] [expr {[lindex $frequencies 0] * 1e-6}] \
         [expr {[lindex $frequencies end] * 1e-6}]]
 
+    set low [expr {$centre < 10 ? 64 : 2}]
     foreach position $search::positions {
-        set position [expr [string map [list centre $centre] $position]]
+        set position [expr [string map [list centre $centre low $low] $position]]
         if {$position == int($position)} {
             set label "on code [expr {int($position)}]"
         } else {
