@@ -93,34 +93,36 @@ by hand on the same cards, showed both: the search for code 73 read the same sev
 with a cap of 0.3 ns, at 28 times the time points, and 100 us with the load took 9 times
 the time points of 100 us without it.
 
-Figures of `signoff sim signoff/andolin.toml trimsearch --corner typical`, run on an export
-of commit eb48688 with temporary model cards in `model/cards`. The cards hold the model's
-defaults with r and t_d moved so that 20 MHz falls near codes 73, 110 and 20 (r of 9965.46,
-10962.0 and 8769.6 Ohm, t_d of 2.642, 3.961 and 1.251 ns). They are not the fitted cards.
+Figures of `signoff sim signoff/andolin.toml trimsearch --corner typical` on commit
+16cf9d9, with the corner cards that the model bench fitted (`model/cards`). The model runs
+at 1.2 V and 27 C, so 20 MHz lies at code 72 on the typical card, 120 on the slow_cold
+card and 2 on the fast_hot card. At fast_hot the low target therefore moves to code 64.
 
 | Corner | Target | Counts | Cycles | Final | Best |
 |---|---|---|---|---|---|
-| typical | on code 73 | 720 | 36 | 73 | 73 |
-| typical | between 73 and 74 | 721 | 36 | 73 | 73 |
-| typical | on code 2 | 721 | 45 | 2 | 2 |
-| typical | between 125 and 126 | 735 | 30 | 125 | 126 |
-| slow_cold | on code 110 | 740 | 37 | 110 | 110 |
-| slow_cold | between 110 and 111 | 741 | 37 | 110 | 110 |
-| slow_cold | on code 2 | 749 | 53 | 2 | 2 |
-| slow_cold | between 125 and 126 | 744 | 35 | 125 | 125 |
-| fast_hot | on code 20 | 700 | 35 | 20 | 20 |
-| fast_hot | between 20 and 21 | 701 | 35 | 20 | 20 |
-| fast_hot | on code 2 | 701 | 37 | 2 | 2 |
-| fast_hot | between 125 and 126 | 710 | 24 | 125 | 125 |
+| typical | on code 72 | 720 | 36 | 72 | 72 |
+| typical | between 72 and 73 | 721 | 36 | 72 | 72 |
+| typical | on code 2 | 724 | 45 | 2 | 2 |
+| typical | between 125 and 126 | 737 | 30 | 125 | 125 |
+| slow_cold | on code 120 | 720 | 36 | 120 | 120 |
+| slow_cold | between 120 and 121 | 721 | 36 | 120 | 120 |
+| slow_cold | on code 2 | 719 | 54 | 2 | 2 |
+| slow_cold | between 125 and 126 | 716 | 35 | 126 | 125 |
+| fast_hot | on code 2 | 741 | 37 | 2 | 2 |
+| fast_hot | between 2 and 3 | 742 | 37 | 2 | 3 |
+| fast_hot | on code 64 | 749 | 31 | 64 | 64 |
+| fast_hot | between 125 and 126 | 729 | 24 | 126 | 126 |
 
-That run gave failures = 0 and nearest_codes = 11 of 12 cases, in 12 transients of 28326
-to 49193 time points, 452976 in all, with 2256394 Newton iterations and 22 s of wall time
+That run gave failures = 0 and nearest_codes = 10 of 12 cases. The two others end one code
+from the best, both on targets midway between two codes. It took 12 transients and 461471 time points in all,
+with 2315091 Newton iterations and 20 s of wall time
 on one core. The trimreset bench gave unknown_outputs = 0 and reset_value_errors = 0 over
-8 checks (`signoff sim signoff/andolin.toml trimreset --corner typical`, same commit).
+8 checks (`signoff sim signoff/andolin.toml trimreset --corner typical` on an export of
+commit eb48688).
 
 ### Planted fault
 
 `tests/faults/trim_compare.patch` inverts the comparison of the count with the target, so a
-trial bit is kept when the count is at or above the target. On the same export and cards
-with the patch applied, the trimsearch bench gave failures = 12 of 12 cases, each search
+trial bit is kept when the count is at or above the target. On an export of commit eb48688
+with the patch applied, run on temporary cards before the fitted ones existed, the trimsearch bench gave failures = 12 of 12 cases, each search
 ending at code 0, 1 or 127, and the row trim_search_bench failed.
