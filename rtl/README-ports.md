@@ -123,6 +123,6 @@ commit eb48688).
 ### Planted fault
 
 `tests/faults/trim_compare.patch` inverts the comparison of the count with the target, so a
-trial bit is kept when the count is at or above the target. On an export of commit eb48688
-with the patch applied, run on temporary cards before the fitted ones existed, the trimsearch bench gave failures = 12 of 12 cases, each search
+trial bit is kept when the count is at or above the target. On an export of commit 16cf9d9
+with the patch applied and the fitted cards, the trimsearch bench gave failures = 12 of 12 cases, each search
 ending at code 0, 1 or 127, and the row trim_search_bench failed.
