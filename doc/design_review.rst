@@ -104,8 +104,12 @@ review of the revision after the drawn comparator.
        on the model
      - one trim run timed with signoff sim; the whole sign-off timed in CI
      - run; the period over three periods from .ic starts in the trim and duty
-       benches and five in coderange; the CI run of commit 1289789 took
-       56 minutes and 418 core-minutes on 8 cores, against the 30 minute aim
+       benches and five in coderange; cycle counting runs only on the model, in the
+       trimsearch bench (12 searches, 0.4 core-minutes); the model bench runs five
+       codes from .ic starts, about 3 to 4 core-minutes a corner (``signoff sim`` of
+       model); the faults rerun fgstep at typical, vtoi_loop and trimsearch; the CI
+       run of commit 1289789, before the model, the trim search and the faults,
+       took 56 minutes and 418 core-minutes on 8 cores, against the 30 minute aim
        (pending, ci_time)
    * - 10
      - The NMOS pass devices to VREF have about 0.1 V of overdrive at slow_cold.

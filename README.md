@@ -95,8 +95,15 @@ half B's phase.
 | resistor residual after the best line | at most 0.45% | 0.26% | 0.27% | 0.25% | met |
 | fgcomp alone, extracted: trip shift | at most 50 ps | 19.2 ps | 17.8 ps | 20.7 ps | met, SIGNOFF PASS |
 | fgcomp layout: the kit's KLayout DRC, netgen LVS, the own rule checks | clean | clean | | | met; Magic DRC is clean except for MIM.e, 3220 boxes, which Magic's full rules flag on every kit cap_cmim unit while the KLayout deck passes the same rule (signoff/pending, magic_mim_e) |
+| model_agreement, model against the transistors at five codes | at most 1% | 0.161% | 0.188% | 0.324% | met on the model and the schematic (`signoff sim` of model, commit bf168b5) |
+| model_trim_step, the model's largest step over 128 codes | at most 0.5% | 0.428% | 0.437% | 0.412% | met on the model (same runs) |
+| trim_search_bench, searches more than one code from the best | none | 0 of 12, on the three corners' cards | | | met on the model (`signoff sim` of trimsearch, commit 16cf9d9) |
+| trim_search_reset, unknown outputs after reset | none | 0 | | | met in Icarus (`signoff sim` of trimreset, export of commit eb48688) |
+| trim_search_setup and trim_search_hold, worst slack over the flow's slow and fast corners with a 5% derate | at least 0 ns | 1.591 ns setup, 0.087 ns hold | | | met on the routed block (`signoff sim` of trimflow, commit 82636c8) |
+| trim_search_routing, routing and DRC violations | none | 0, with 10 chip-level density markers counted apart | | | met on the routed block (same run) |
 
-Every figure in this table comes from one run of `.ci/run` on a clean clone of commit
+The rows of the model, the trim search and its flow come from the runs that they name.
+Every other figure in this table comes from one run of `.ci/run` on a clean clone of commit
 1289789, the tree whose code range runs the highest step of each kind and whose runs are
 sized from the periods already measured (56 minutes and 418 core-minutes on 8 cores,
 SIGNOFF OPEN). The figures that the change moved are these, before (the CI run of
@@ -124,6 +131,24 @@ simulations.
 
 The rows not met, and every part not built yet, are listed in `signoff/pending`, which CI
 prints.
+
+## Planted faults
+
+Each fault is a patch in `tests/faults/` that the sign-off applies to a copy of the
+project, and each must fail the row that its entry names.
+
+| Fault | Slip | Row it fails | Figure under the fault |
+|---|---|---|---|
+| trim_bit6 | bit 6 of the trim array has the 32 units of bit 5 | trim_step_mismatch | the step into code 64 falls by 9.8 to 10.2% in all 10 samples |
+| vtoi_miller | the converter's Miller capacitor is drawn 5 um square instead of 50 um | vtoi_stability | phase margin of -79, -89 and -61 deg |
+| trim_compare | the trim search keeps a trial bit when the count is at or above the target | trim_search_bench | 12 of 12 searches fail, ending at code 0, 1 or 127 |
+| layout_ties (fgcomp) | the substrate tie beside the comparator's input pair is left out | Magic's LU.b check in `make layout` | LU.b reported (faults check of fgcomp in the CI run of commit 00afea5) |
+
+The first two figures come from `signoff run signoff/andolin.toml --only faults -j 2` on
+commit 58ac8e0, the third from `signoff sim` of trimsearch on a patched export of commit
+16cf9d9. Under trim_bit6 the model's C_U, which the model bench reads from the netlist as
+the total of the seven trim inputs over 127, falls by a quarter, so the fault also moves
+every code-law figure of the model.
 
 ## Where the time goes
 
@@ -393,6 +418,30 @@ These figures describe the model and its numerical floor, not the circuit. The m
 bench above gives the model's agreement with the transistors. With the typical card
 (`-parameters model/cards/typical.lib`, whose v_os and t_d_code are not zero) every check
 passed as well, with a worst error of 0.0018% against the law over the 128-code sweep.
+
+## Trim search
+
+`rtl/trimsearch.sv` finds the trim code on a tester. It counts CLK over a window of the
+tester clock, compares the count with a target and sets the code by successive
+approximation from the MSB, then asserts done. Its sequence, clock domains, benches and
+figures are described in `rtl/README-ports.md`, and its flow in the next section.
+
+| Port | Direction | Width | Description |
+|---|---|---|---|
+| clock | input | 1 | tester clock, on whose rising edge start, target and window are sampled |
+| reset | input | 1 | active high and asynchronous, clears trim, count and done to 0; release it on a falling edge of clock |
+| start | input | 1 | a rising edge starts a search, taken only while no search runs |
+| target | input | WIDTH | CLK cycles that the target frequency gives over one window, held during a search |
+| window | input | WIDTH | length of one count in tester clock cycles, 1 or more, held during a search |
+| oscillator | input | 1 | the macro's CLK |
+| trim | output | 7 | code for TRIM6 to TRIM0, the code under test during a search and the chosen code once done is asserted |
+| count | output | WIDTH | CLK cycles counted in the last window |
+| done | output | 1 | asserted when the search ends, cleared by the next start or by reset |
+
+| Parameter | Default | Description |
+|---|---|---|
+| WIDTH | 16 | width of target, window, count and the CLK counter |
+| SETTLE | 16 | tester clock cycles between a new code and the start of its count |
 
 ## Trim search flow
 

@@ -5,22 +5,7 @@ cycles over a window of the tester clock, compares the count with a target, and 
 7-bit code by successive approximation from the MSB. Its rule is that of the production
 trim (`trim::search` in `scripts/trim.tcl`), with counts in place of frequencies.
 
-| Port | Direction | Width | Description |
-|---|---|---|---|
-| clock | input | 1 | tester clock, on whose rising edge start, target and window are sampled |
-| reset | input | 1 | active high and asynchronous, clears trim, count and done to 0; release it on a falling edge of clock |
-| start | input | 1 | a rising edge starts a search, taken only while no search runs |
-| target | input | WIDTH | CLK cycles that the target frequency gives over one window, held during a search |
-| window | input | WIDTH | length of one count in tester clock cycles, 1 or more, held during a search |
-| oscillator | input | 1 | the macro's CLK |
-| trim | output | 7 | code for TRIM6 to TRIM0, the code under test during a search and the chosen code once done is asserted |
-| count | output | WIDTH | CLK cycles counted in the last window |
-| done | output | 1 | asserted when the search ends, cleared by the next start or by reset |
-
-| Parameter | Default | Description |
-|---|---|---|
-| WIDTH | 16 | width of target, window, count and the CLK counter |
-| SETTLE | 16 | tester clock cycles between a new code and the start of its count |
+The ports and parameters are given in the README's section on the trim search.
 
 ### How a search runs
 
