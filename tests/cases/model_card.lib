@@ -7,3 +7,4 @@
 + t_d=2.4167e-09 t_d_vdd=0
 + t_d_temp=2.6e-12 t_d_vdd2=0
 + t_d_temp2=0 t_d_vdd_temp=0
++ v_os=0 t_d_code=0
