@@ -87,7 +87,8 @@ proc bench::tag {vdd temp} {
 
 # Threshold swing of the law at a code and VREF
 proc bench::law_swing {array code vref} {
-    return [expr {$vref * ([dict get $array c_th] - $code * [dict get $array c_u]) / [dict get $array c_r]}]
+    set units [modelfit::units $array $code]
+    return [expr {$vref * ([dict get $array c_th] - $units * [dict get $array c_u]) / [dict get $array c_r]}]
 }
 
 # Supply and temperature one step from the corner's point towards 1.2 V and 27 C

@@ -13,6 +13,15 @@ module andolin(VDD, VSS, VREF, EN, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, TRIM5, TRI
     parameter real c_th = 2.07928e-12 from (0:inf);
     parameter real c_u = 6.32e-15 from (0:inf);
 
+    // Each trim bit's coupling in units of c_u
+    parameter real w0 = 1.0 from [0:inf);
+    parameter real w1 = 2.0 from [0:inf);
+    parameter real w2 = 4.0 from [0:inf);
+    parameter real w3 = 8.0 from [0:inf);
+    parameter real w4 = 16.0 from [0:inf);
+    parameter real w5 = 32.0 from [0:inf);
+    parameter real w6 = 64.0 from [0:inf);
+
     // Ramp capacitance and the threshold's offset at the ramp
     parameter real c_eff = 2.042e-12 from (0:inf);
     parameter real v_os = 0.0;
@@ -44,7 +53,8 @@ module andolin(VDD, VSS, VREF, EN, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, TRIM5, TRI
     parameter real phase_scale = 1e-9 from (0:inf);
     parameter real hold_time = 1.0 from (0:inf);
 
-    real supply, dvdd, dtemp, code, enable, reference, resistance, current, delay;
+    real supply, dvdd, dtemp, enable, reference, resistance, current, delay;
+    real bit0, bit1, bit2, bit3, bit4, bit5, bit6, code, weight;
     real half_period, frequency, level;
 
     analog begin
@@ -53,13 +63,15 @@ module andolin(VDD, VSS, VREF, EN, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, TRIM5, TRI
         dtemp = $temperature - `P_CELSIUS0 - 27.0;
 
         // Read the trim code and EN
-        code = 0.5 * (1.0 + tanh((V(TRIM0, VSS) - 0.5 * supply) / logic_width))
-            + 1.0 * (1.0 + tanh((V(TRIM1, VSS) - 0.5 * supply) / logic_width))
-            + 2.0 * (1.0 + tanh((V(TRIM2, VSS) - 0.5 * supply) / logic_width))
-            + 4.0 * (1.0 + tanh((V(TRIM3, VSS) - 0.5 * supply) / logic_width))
-            + 8.0 * (1.0 + tanh((V(TRIM4, VSS) - 0.5 * supply) / logic_width))
-            + 16.0 * (1.0 + tanh((V(TRIM5, VSS) - 0.5 * supply) / logic_width))
-            + 32.0 * (1.0 + tanh((V(TRIM6, VSS) - 0.5 * supply) / logic_width));
+        bit0 = 0.5 * (1.0 + tanh((V(TRIM0, VSS) - 0.5 * supply) / logic_width));
+        bit1 = 0.5 * (1.0 + tanh((V(TRIM1, VSS) - 0.5 * supply) / logic_width));
+        bit2 = 0.5 * (1.0 + tanh((V(TRIM2, VSS) - 0.5 * supply) / logic_width));
+        bit3 = 0.5 * (1.0 + tanh((V(TRIM3, VSS) - 0.5 * supply) / logic_width));
+        bit4 = 0.5 * (1.0 + tanh((V(TRIM4, VSS) - 0.5 * supply) / logic_width));
+        bit5 = 0.5 * (1.0 + tanh((V(TRIM5, VSS) - 0.5 * supply) / logic_width));
+        bit6 = 0.5 * (1.0 + tanh((V(TRIM6, VSS) - 0.5 * supply) / logic_width));
+        code = bit0 + 2.0 * bit1 + 4.0 * bit2 + 8.0 * bit3 + 16.0 * bit4 + 32.0 * bit5 + 64.0 * bit6;
+        weight = w0 * bit0 + w1 * bit1 + w2 * bit2 + w3 * bit3 + w4 * bit4 + w5 * bit5 + w6 * bit6;
         enable = 0.5 * (1.0 + tanh((V(EN, VSS) - 0.5 * supply) / logic_width));
 
         // Ramp current and delay
@@ -72,7 +84,7 @@ module andolin(VDD, VSS, VREF, EN, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, TRIM5, TRI
             + t_d_temp2 * dtemp * dtemp + t_d_vdd_temp * dvdd * dtemp + t_d_code * code;
 
         // Half period of the threshold law
-        half_period = c_eff * (reference * (c_th - code * c_u) / c_r + v_os) / current + delay;
+        half_period = c_eff * (reference * (c_th - weight * c_u) / c_r + v_os) / current + delay;
         frequency = 0.5 / half_period;
 
         // Integrate the phase in cycles

@@ -6,7 +6,7 @@ source [file join [file dirname [file normalize [info script]]] fgic.tcl]
 namespace eval modelfit {
     # Parameters of model/andolin.va, in the order of its .model card
     variable names {
-        c_r c_th c_u c_eff v_os r tc1 tc2 r_vdd
+        c_r c_th c_u w0 w1 w2 w3 w4 w5 w6 c_eff v_os r tc1 tc2 r_vdd
         t_d t_d_vdd t_d_temp t_d_vdd2 t_d_temp2 t_d_vdd_temp t_d_code
     }
 
@@ -18,7 +18,8 @@ namespace eval modelfit {
     # code 64, typical, rising 2.6 ps/K (Design notes, "Temperature slope from
     # the delay").
     variable defaults {
-        c_r 1.47256e-12 c_th 2.07928e-12 c_u 6.32e-15 c_eff 2.042e-12 v_os 0.0
+        c_r 1.47256e-12 c_th 2.07928e-12 c_u 6.32e-15
+        w0 1.0 w1 2.0 w2 4.0 w3 8.0 w4 16.0 w5 32.0 w6 64.0 c_eff 2.042e-12 v_os 0.0
         r 9965.46 tc1 -109.6e-6 tc2 0.576e-6 r_vdd 0.0
         t_d 2.4167e-9 t_d_vdd 0.0 t_d_temp 2.6e-12 t_d_vdd2 0.0 t_d_temp2 0.0 t_d_vdd_temp 0.0
         t_d_code 0.0
@@ -36,6 +37,18 @@ namespace eval modelfit {
     variable bits 7
 }
 
+# Trim units that a code puts on the gate, each bit by its own weight
+proc modelfit::units {parameters code} {
+    variable bits
+    set units 0.0
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        if {($code >> $bit) & 1} {
+            set units [expr {$units + [dict get $parameters w$bit]}]
+        }
+    }
+    return $units
+}
+
 # Half period and frequency of the model's law
 proc modelfit::frequency {parameters code vdd temp {vref 0.4}} {
     variable names
@@ -51,7 +64,8 @@ proc modelfit::frequency {parameters code vdd temp {vref 0.4}} {
     set current [expr {$reference / $resistance}]
     set delay [expr {$t_d + $t_d_vdd * $dvdd + $t_d_temp * $dtemp + $t_d_vdd2 * $dvdd * $dvdd
         + $t_d_temp2 * $dtemp * $dtemp + $t_d_vdd_temp * $dvdd * $dtemp + $t_d_code * $code}]
-    set half [expr {$c_eff * ($reference * ($c_th - $code * $c_u) / $c_r + $v_os) / $current + $delay}]
+    set units [units $parameters $code]
+    set half [expr {$c_eff * ($reference * ($c_th - $units * $c_u) / $c_r + $v_os) / $current + $delay}]
     return [expr {0.5 / $half}]
 }
 
@@ -380,9 +394,10 @@ proc modelfit::fit_delay {points} {
     return [list $fit $worst $held]
 }
 
-# Read C_R, C_TH and C_U from the comparator's netlist
-# C_U is the seven trim inputs' total over 127, so that the law holds exactly at
-# codes 0 and 127. The worst bit's weight error against it is returned as well.
+# Read C_R, C_TH, C_U and each bit's weight from the comparator's netlist
+# C_U is the seven trim inputs' total over 127, and each bit's weight is its own
+# coupling in units of C_U, so a bit drawn with the wrong count shows in the
+# model's code law. The worst bit's weight error is returned as well.
 proc modelfit::capacitors {netlist {subckt fgcomp} {node fg}} {
     variable bits
     set inputs [list ramp th]
@@ -406,6 +421,9 @@ proc modelfit::capacitors {netlist {subckt fgcomp} {node fg}} {
         }
     }
     set capacitance [dict create c_r [dict get $couplings ramp] c_th [dict get $couplings th] c_u $unit]
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        dict set capacitance w$bit [expr {[dict get $couplings t$bit] / $unit}]
+    }
     return [list $capacitance [expr {abs($worst) < 1e-12 ? 0.0 : 100.0 * $worst}]]
 }
 

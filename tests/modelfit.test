@@ -9,6 +9,7 @@ set model [file join $here .. model andolin.va]
 # Made-up parameters, every term non-zero
 set known {
     c_r 1.47256e-12 c_th 2.07928e-12 c_u 6.32e-15 c_eff 2.05e-12 v_os -1.5e-3
+    w0 1.0 w1 2.0 w2 4.0 w3 8.0 w4 16.0 w5 32.0 w6 64.0
     r 10.2e3 tc1 -85e-6 tc2 0.55e-6 r_vdd 0.004
     t_d 2.45e-9 t_d_vdd -0.6e-9 t_d_temp 2.6e-12 t_d_vdd2 0.8e-9 t_d_temp2 3e-15 t_d_vdd_temp -4e-12
     t_d_code 1.3e-12
@@ -164,6 +165,17 @@ test array-uneven {the worst bit weight keeps its sign} -body {
     list [format %.5f [expr {[dict get $array c_u] * 1e15}]] [format %.5f $worst]
 } -result {6.04724 -0.78125}
 
+# Bit 6 at 65 units of 6 fF: w6 = 390 / 6.04724 = 64.4922, and bit 0 reads 6 / 6.04724
+test array-weights {each bit's weight is its coupling in units of C_U} -body {
+    lassign [modelfit::capacitors [file join $cases model_array_uneven.spice]] array worst
+    list [format %.4f [dict get $array w6]] [format %.5f [dict get $array w0]]
+} -result {64.4922 0.99219}
+
+test array-weights-circuit {the circuit's bits weigh 1 to 64 units} -body {
+    lassign [modelfit::capacitors [file join $here .. cells fgcomp.spice]] array worst
+    lmap bit {0 1 2 3 4 5 6} {format %.6f [dict get $array w$bit]}
+} -result {1.000000 2.000000 4.000000 8.000000 16.000000 32.000000 64.000000}
+
 test array-missing {a trim input with no capacitor fails by name} -body {
     modelfit::capacitors [file join $cases model_array_missing.spice]
 } -returnCodes error -result {fgic: no coupling capacitance from input t3 to the floating gate}
@@ -179,6 +191,13 @@ test law-typical {the defaults give 19.5611 MHz at code 64, 1.2 V and 27 C} -bod
 test law-hot {temperature enters through R and t_d} -body {
     format %.4f [expr {[modelfit::frequency $modelfit::defaults 64 1.08 125] * 1e-6}]
 } -result 19.4589
+
+# Bit 6 at 32 units puts 32 units on the gate at code 64 against 63 at code 63
+test law-bit-weight {a bit drawn with half its units makes the step into it fall} -body {
+    set short [dict merge $modelfit::defaults {w6 32.0}]
+    list [expr {[modelfit::frequency $short 64 1.2 27] < [modelfit::frequency $short 63 1.2 27]}] \
+        [expr {[modelfit::frequency $modelfit::defaults 64 1.2 27] > [modelfit::frequency $modelfit::defaults 63 1.2 27]}]
+} -result {1 1}
 
 test law-vref {VREF cancels without a threshold offset} -body {
     set plain [dict merge $known {v_os 0.0}]
@@ -204,7 +223,7 @@ test parameters-round-trip {a written .model card reads back to 10 digits} -body
 
 test parameters-missing {a card without the temperature terms fails} -body {
     set handle [file tempfile path .lib]
-    puts $handle ".model andolin_test andolin c_r=1p c_th=2p c_u=6f c_eff=2p v_os=0 r=10k"
+    puts $handle ".model andolin_test andolin c_r=1p c_th=2p c_u=6f w0=1 w1=2 w2=4 w3=8 w4=16 w5=32 w6=64 c_eff=2p v_os=0 r=10k"
     close $handle
     catch {modelfit::read_parameters $path} message
     file delete $path
