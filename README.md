@@ -95,7 +95,7 @@ half B's phase.
 | resistor residual after the best line | at most 0.45% | 0.26% | 0.27% | 0.25% | met |
 | fgcomp alone, extracted: trip shift | at most 50 ps | 19.2 ps | 17.8 ps | 20.7 ps | met, SIGNOFF PASS |
 | fgcomp layout: the kit's KLayout DRC, netgen LVS, the own rule checks | clean | clean | | | met; Magic DRC is clean except for MIM.e, 3220 boxes, which Magic's full rules flag on every kit cap_cmim unit while the KLayout deck passes the same rule (signoff/pending, magic_mim_e) |
-| model_agreement, model against the transistors at five codes | at most 1% | 0.161% | 0.188% | 0.324% | met on the model and the schematic (`signoff sim` of model, commit bf168b5) |
+| model_agreement, model against the transistors at five codes | at most 1% | 0.161% | 0.188% | 0.324% | met on the model and the schematic (`signoff sim` of model, commits bf168b5 and eba8055) |
 | model_trim_step, the model's largest step over 128 codes | at most 0.5% | 0.428% | 0.437% | 0.412% | met on the model (same runs) |
 | trim_search_bench, searches more than one code from the best | none | 0 of 12, on the three corners' cards | | | met on the model (`signoff sim` of trimsearch, commit 16cf9d9) |
 | trim_search_reset, unknown outputs after reset | none | 0 | | | met in Icarus (`signoff sim` of trimreset, export of commit eb48688) |
@@ -146,9 +146,11 @@ project, and each must fail the row that its entry names.
 
 The first two figures come from `signoff run signoff/andolin.toml --only faults -j 2` on
 commit 58ac8e0, the third from `signoff sim` of trimsearch on a patched export of commit
-16cf9d9. Under trim_bit6 the model's C_U, which the model bench reads from the netlist as
-the total of the seven trim inputs over 127, falls by a quarter, so the fault also moves
-every code-law figure of the model.
+16cf9d9. The model bench reads each bit's weight from the netlist, so under trim_bit6
+the model's w6 falls to 32 units of a C_U that is itself a quarter smaller, and the model's
+own code law shows the fault as well: on a patched export of commit eba8055, the model
+bench at typical gave a largest model step of 9.66% into code 64 (model_trim_step missed),
+while the model still agreed with the transistors within 0.35%.
 
 ## Where the time goes
 
@@ -209,12 +211,14 @@ and CLK is a steep tanh of the cosine of that phase, scaled to VDD and driven th
 uses no event operator, since OpenVAF compiles those and gets them wrong. The frequency
 follows the threshold law of the design,
 
-    T/2 = C_eff * (VREF * (C_TH - code * C_U) / C_R + V_OS) / I + t_d,    I = VREF / R
+    T/2 = C_eff * (VREF * (C_TH - W(code) * C_U) / C_R + V_OS) / I + t_d,    I = VREF / R
 
 with R = r * (1 + tc1 * dT + tc2 * dT^2 + r_vdd * dV) and t_d a second-order polynomial in
 dV and dT, both taken from 1.2 V and 27 C, plus a term linear in the code. V_OS is the
 threshold's offset referred to the ramp, so the ramp's swing to the crossing is
-VREF * (C_TH - code * C_U) / C_R + V_OS. The trim code and EN are read with a smooth
+VREF * (C_TH - W(code) * C_U) / C_R + V_OS. W(code) is the sum of the weights w0 to w6 of
+the bits that are set, each bit's coupling in units of C_U, so W(code) is the code itself
+when every bit has its binary count of units. The trim code and EN are read with a smooth
 threshold at VDD/2, and EN low holds the phase.
 
 | Parameter | Meaning | Default |
@@ -222,6 +226,7 @@ threshold at VDD/2, and EN low holds the phase.
 | c_r, c_th, c_u | floating-gate coupling from the ramp, the threshold input and one trim unit | 1.47256 pF, 2.07928 pF, 6.32 fF |
 | c_eff | ramp capacitance, timing capacitor plus the array seen from RAMP, times the threshold's gain in a fitted card | 2.042 pF |
 | v_os | threshold offset at the ramp | 0 |
+| w0 to w6 | each trim bit's coupling in units of c_u | 1, 2, 4, 8, 16, 32, 64 |
 | r, tc1, tc2 | R at 27 C and its temperature coefficients | 9965.46 Ohm, -109.6 ppm/K, 0.576 ppm/K2 |
 | r_vdd | supply coefficient of VREF/I, per volt | 0 |
 | t_d | crossing-to-release delay at 1.2 V and 27 C, at code 0 where t_d_code is given | 2.4167 ns |
@@ -275,8 +280,8 @@ For a whole `signoff run`, give `MODEL_RUN=build/signoff/andolin` and no corner.
     tclsh scripts/modelfit.tcl -results blocks.txt -netlist cells/fgcomp.spice -name andolin_typical -out typical.lib
 
 It reads C_R, C_TH and C_U from the comparator's floating gate through `scripts/fgic.tcl`,
-with C_U the total of the seven trim inputs over 127, and prints the worst bit weight
-against it. R is fitted to VREF/I, t_d to its polynomial and the measured swing to
+with C_U the total of the seven trim inputs over 127 and each bit's weight its own
+coupling over C_U, and prints the worst bit's weight error. R is fitted to VREF/I, t_d to its polynomial and the measured swing to
 gain * (law + V_OS) by least squares, and each fit's worst residual is printed. The card's
 C_eff is the ramp capacitance times that gain. The block results file holds one figure a
 line, with `#` comments:
@@ -337,9 +342,10 @@ from that (`c_eff_pf`, `c_eff_circuit_pct`). Any failed simulation or fit stops 
 with an error.
 
 The bench gave these figures in `signoff sim signoff/andolin.toml model --corner CORNER`,
-one corner at a time, on commit bf168b5. The cards in `model/cards/` are the fits of
-these runs, and the runs on commit f2353bc, which differ only in where the model's decks
-run, gave the same figures.
+one corner at a time, on commit bf168b5. The runs on commit f2353bc, which differ only in
+where the model's decks run, and on commit eba8055, which gives each bit its own weight,
+gave the same figures. The cards in `model/cards/` are the fits of the runs on commit
+eba8055.
 
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|

@@ -146,7 +146,9 @@ the chip-level density rules aside (`signoff sim` of trimflow on commit 82636c8)
 `model/andolin.va` is a Verilog-A model of the macro for OpenVAF, with the macro's pins. Its
 half period follows the same law as the circuit,
 
-    T/2 = C_eff * (VREF * (C_TH - code * C_U) / C_R + V_OS) / I + t_d,    I = VREF / R(T, VDD)
+    T/2 = C_eff * (VREF * (C_TH - W(code) * C_U) / C_R + V_OS) / I + t_d,    I = VREF / R(T, VDD)
+
+where W(code) adds each set bit's own coupling in units of C_U, as drawn in the netlist.
 
 Use it for long records and for the trim search's tests, where the transistors would take
 hours. Include the card of your corner from `model/cards/` and place the model with it:
@@ -171,7 +173,7 @@ from .ic starts at five codes.
 | Largest step over 128 codes | 0.428% | 0.437% | 0.412% |
 | Code of 20 MHz | 71.9 | 122.6 | 7.1 |
 
-These come from `signoff sim` of the model bench on commit bf168b5, one corner at a time.
+These come from `signoff sim` of the model bench on commit eba8055, one corner at a time.
 The errors at codes 0 and 127 are not independent of the fit, since t_d and the threshold's
 swing are measured on runs of those codes, while codes 32, 96 and the code of 20 MHz are.
 
