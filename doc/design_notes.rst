@@ -773,6 +773,16 @@ Ramp slower in the running circuit than in the ramp bench
    lags it at 0.4 V (typical), so its current sags during the ramp. The cause is
    not found yet, and the card keeps the ramp bench's figure.
 
+Model blind to a single bit's count
+   The first model took C_U as the seven trim inputs' total over 127 and the code
+   as the binary number, so a bit drawn with the wrong count of units only scaled
+   C_U and left the model's steps even. Each bit now has its own weight w0 to w6,
+   its coupling from the netlist in units of C_U. With the circuit's array the
+   weights are exactly 1 to 64 and every figure of the model bench is unchanged;
+   with bit 6 at 32 units the model's largest step reads 9.66% into code 64
+   (`signoff sim` of model at typical on a patched export of commit eba8055).
+   OpenVAF takes ``units`` as a keyword, so the model's sum is named ``weight``.
+
 Testbenches
 -----------
 
