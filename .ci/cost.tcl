@@ -30,6 +30,18 @@ proc run_seconds {folder} {
     return [list $seconds $count]
 }
 
+# Time a bench that runs no simulation from its command's own log
+# The trim search's flow and its reset test leave no ngspice logs, so their
+# command's wall time is counted, and the flow's two threads make its CPU time
+# up to twice that.
+proc command_seconds {folder} {
+    set log [file join $folder command.log]
+    if {![file exists $log] || ![file exists $log.cmd]} {
+        return {0 0}
+    }
+    return [list [expr {max(0, [file mtime $log] - [file mtime $log.cmd])}] 1]
+}
+
 if {[llength $argv] == 0} {
     fail "usage: cost.tcl RUN_FOLDER ..."
 }
@@ -50,11 +62,20 @@ foreach top $argv {
             incr seconds $run_seconds
             incr logs $count
         }
+        set kind ""
         if {$logs == 0} {
-            fail "[file tail $bench] in $top has no simulation logs"
+            foreach run $runs {
+                lassign [command_seconds $run] run_seconds count
+                incr seconds $run_seconds
+                incr logs $count
+            }
+            if {$logs == 0} {
+                fail "[file tail $bench] in $top has no simulation logs and no command log"
+            }
+            set kind " (command wall time, no simulation logs)"
         }
-        puts [format "%-16s %-14s %5d %6d %8.1f" [file tail $top] [file tail $bench] \
-            [llength $runs] $logs [expr {$seconds / 60.0}]]
+        puts [format "%-16s %-14s %5d %6d %8.1f%s" [file tail $top] [file tail $bench] \
+            [llength $runs] $logs [expr {$seconds / 60.0}] $kind]
         incr total $seconds
     }
 }
