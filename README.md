@@ -144,7 +144,8 @@ project, and each must fail the row that its entry names.
 | trim_compare | the trim search keeps a trial bit when the count is at or above the target | trim_search_bench | 12 of 12 searches fail, ending at code 0, 1 or 127 |
 | layout_ties (fgcomp) | the substrate tie beside the comparator's input pair is left out | Magic's LU.b check in `make layout` | LU.b reported (faults check of fgcomp in the CI run of commit 00afea5) |
 
-The first two figures come from `signoff run signoff/andolin.toml --only faults -j 2` on
+In the CI run of commit 23d1599 the faults check of andolin passed 3 of 3 and that of
+fgcomp 1 of 1. The first two figures come from `signoff run signoff/andolin.toml --only faults -j 2` on
 commit 58ac8e0, the third from `signoff sim` of trimsearch on a patched export of commit
 16cf9d9. The model bench reads each bit's weight from the netlist, so under trim_bit6
 the model's w6 falls to 32 units of a C_U that is itself a quarter smaller, and the model's
@@ -156,30 +157,37 @@ while the model still agreed with the transistors within 0.35%.
 
 `.ci/run` prints each bench's core-minutes (`.ci/cost.tcl`, from each simulation's
 start and end), its wall time and its total CPU time. Before any change, on commit
-1ffe9ea, each bench was timed alone at typical with `time` on this machine. The two
+1ffe9ea, each bench was timed alone at typical with `time` on this machine. The
 later columns are CI runs on a clean clone, where eight simulations run at once and each
 runs slower than alone: the timing deck's 360 ns run took 86.7 s in the run of commit
 eba6aa6, 78.3 s in the run of commit 1289789 and 65.6 s alone (`signoff sim` of timing
 at typical). Benches that the last change left alone, such as osc and fgleak, also
 read 10 to 20% less in the later run, which is the spread of such runs on this machine.
 
-| Bench | Runs in CI | Before, alone | CI, commit eba6aa6 | CI, commit 1289789 | What changed |
-|---|---|---|---|---|---|
-| trim | 30 samples | 19.3 a sample, about 580 | 306.6 | 246.1 | gear at reltol=1e-3; three periods, runs of 260 ns against 390; a neighbour only where the law leaves the code undecided; the leaner logic; then runs sized from the periods already measured |
-| coderange | 3 corners | 42.4 a corner, about 127 | 116.3 | 68.3 | the leaner logic; one run at a time; then 14 codes instead of 26, the highest step of each kind |
-| duty | 30 samples | 1.0 a sample, about 31 | 32.2 | 32.6 | gear at reltol=1e-3, three periods |
-| startup | 3 corners | 6.1 a corner, about 18 | 16.1 | 16.3 | gear at reltol=1e-3 |
-| osc | 3 corners | 3.4 a corner, about 10 | 10.8 | 9.6 | gear at reltol=1e-3 |
-| supply | typical | 3.3 | 3.7 | 2.5 | gear at reltol=1e-3 |
-| headroom | slow_cold | 3.2 | 2.9 | 2.0 | gear at reltol=1e-3 |
-| fgleak | 2 corners | 5.7 a corner, about 11 | 16.1 | 13.0 | the leaner logic |
-| timing | 3 corners | 3.5 a corner, about 10 | 11.9 | 10.4 | the leaner logic |
-| fgstep | 10 samples | 6.5 | 8.8 | 7.1 | the leaner drivers |
-| jitter | 3 corners | 1.4 a corner, about 4 | 4.4 | 5.2 | the leaner logic |
-| the rest: fgtrip, fgcomp_delay, latch, drvsettle, vtoi_loop, vtoi_start, rampleak, resistor, and fgcomp's own two | | a few | 10.9 | 8.8 | |
-| all simulations | | about 810 | 541 | 422 | |
-| CPU time of the whole CI run | | | 544 | 418 | |
-| wall time of the whole CI run | | | 76 minutes (4563 s) | 56 minutes (3373 s) | |
+| Bench | Runs in CI | Before, alone | CI, commit eba6aa6 | CI, commit 1289789 | CI, commit 23d1599 | What changed |
+|---|---|---|---|---|---|---|
+| trim | 30 samples | 19.3 a sample, about 580 | 306.6 | 246.1 | 236.2 | gear at reltol=1e-3; three periods, runs of 260 ns against 390; a neighbour only where the law leaves the code undecided; the leaner logic; then runs sized from the periods already measured |
+| coderange | 3 corners | 42.4 a corner, about 127 | 116.3 | 68.3 | 61.0 | the leaner logic; one run at a time; then 14 codes instead of 26, the highest step of each kind |
+| duty | 30 samples | 1.0 a sample, about 31 | 32.2 | 32.6 | 28.6 | gear at reltol=1e-3, three periods |
+| startup | 3 corners | 6.1 a corner, about 18 | 16.1 | 16.3 | 14.6 | gear at reltol=1e-3 |
+| osc | 3 corners | 3.4 a corner, about 10 | 10.8 | 9.6 | 8.5 | gear at reltol=1e-3 |
+| supply | typical | 3.3 | 3.7 | 2.5 | 2.3 | gear at reltol=1e-3 |
+| headroom | slow_cold | 3.2 | 2.9 | 2.0 | 2.1 | gear at reltol=1e-3 |
+| fgleak | 2 corners | 5.7 a corner, about 11 | 16.1 | 13.0 | 13.2 | the leaner logic |
+| timing | 3 corners | 3.5 a corner, about 10 | 11.9 | 10.4 | 11.3 | the leaner logic |
+| fgstep | 10 samples | 6.5 | 8.8 | 7.1 | 7.0 | the leaner drivers |
+| jitter | 3 corners | 1.4 a corner, about 4 | 4.4 | 5.2 | 4.5 | the leaner logic |
+| model | 3 corners | | | | 14.8 | new: block runs, four short and five sized whole-circuit runs a corner |
+| trimflow | once | | | | 6.9, wall time of the flow on two threads | new |
+| trimsearch, trimreset | once each | | | | 0.3 | new: 12 searches through d_cosim around the model |
+| the rest: fgtrip, fgcomp_delay, latch, drvsettle, vtoi_loop, vtoi_start, rampleak, resistor, and fgcomp's own two | | a few | 10.9 | 8.8 | 10.8 | |
+| all simulations | | about 810 | 541 | 422 | 420 | |
+| CPU time of the whole CI run, fault reruns included | | | 544 | 418 | 430 | |
+| wall time of the whole CI run | | | 76 minutes (4563 s) | 56 minutes (3373 s) | 58 minutes (3469 s) | |
+
+In the run of commit 23d1599, which adds the model, the trim search with its flow and the
+three new faults, the faults check took 160 s and passed 3 of 3. Nothing else ran on the
+machine during that run.
 
 During the run of commit 1289789, two helper tasks on the same machine ran Icarus,
 Yosys and ngspice jobs of a few seconds, one at a time, for part of the run.
@@ -525,7 +533,9 @@ figures. The flow took 319 s of wall time on two threads, 234 s of it in routing
 ## Using it
 
 You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45, OpenVAF, Tcl 8.6 with tcltest, GNU make,
-Magic, netgen, a Python with the klayout module in `$PYTHON_EXE`, and the sign-off command
+Magic, netgen, Icarus Verilog 13, Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts
+under `$FLOW_HOME`, a Python with the klayout module in `$PYTHON_EXE` (and matplotlib for the
+datasheet's plots, outside CI), and the sign-off command
 `signoff`. The project does not build `signoff`; it is a tool
 that the project needs, and only a run whose last line is SIGNOFF PASS is signed off.
 
@@ -538,6 +548,9 @@ that the project needs, and only a run whose last line is SIGNOFF PASS is signed
 | `make crossings` | runs every block's own benches at four crossed corners (`benches/crossings.toml`), outside CI |
 | `make model` | compiles the Verilog-A model and checks it against its law in plain ngspice, outside CI (see Behavioural model) |
 | `make model-cards` | copies the model bench's fitted card of each corner from a sign-off run into `model/cards/` |
+| `make logic` | runs the trim search's clock-model bench, reset test, Yosys check and d_cosim bench around the model (`rtl/README-ports.md`) |
+| `tclsh flow/run.tcl` | runs the trim search through the stock OpenROAD flow (see Trim search flow) |
+| `python3 doc/plots/plots.py RUN LABEL` | draws the datasheet's plots from a sign-off run folder, with matplotlib |
 | `make pending` | prints the open items |
 
 `.ci/run` installs the system packages that the tests use and then runs `make check`.
@@ -559,8 +572,9 @@ every process that it ran. The run named under Results is that of commit 1289789
 | `benches/timing.tcl` | the crossing-to-release delay, the preparation margin before the shortest half period, the ramp's settling at the refresh opening and the time of one 360 ns transient, from .ic starts |
 | `benches/lib/measure.tcl`, `benches/post.tcl` | period, duty cycle, start-up edge, code range and ramp droop from waveforms |
 | `layout/mim_pair.tcl` | draws one kit cap_cmim unit, or two 2.2 um apart, and counts Magic's full-rule DRC errors by rule (`tests/mim.test`) |
+| `doc/plots/plots.py` | draws the datasheet's plots (`doc/plots/*.png`, generated, each naming its run) from a sign-off run folder |
 | `.ci/cost.tcl` | adds up the core-minutes of each bench from the start and end of every simulation in a sign-off run's folders |
 
 The tests are in `tests/` (`tclsh tests/run.tcl`), with their inputs in `tests/cases/`.
-The design review's findings and their tests are in `doc/design_review.rst`, and the
+The datasheet is `doc/datasheet.md`. The design review's findings and their tests are in `doc/design_review.rst`, and the
 failures met on the way in `doc/design_notes.rst`.

@@ -39,7 +39,7 @@ is the ramp time plus the delay t_d from the crossing to the other ramp's releas
 |---|---|---|
 | VDD | supply | 1.08 to 1.32 V |
 | VSS | ground | |
-| VREF | input | 0.4 V reference, with a source impedance of 1 kOhm or less |
+| VREF | input | 0.4 V reference, driven through 1 kOhm |
 | EN | input | enable, active high; low stops the converter, resets the latch and refreshes both gates |
 | TRIM0 to TRIM6 | input | trim code, static CMOS levels; TRIM6 is the MSB |
 | CLK | output | clock, full swing, rated into 50 fF |
@@ -56,12 +56,13 @@ is the ramp time plus the delay t_d from the crossing to the other ramp's releas
 ## Electrical characteristics
 
 Each figure gives its run and its view. "Schematic" is the transistor schematic of every
-block, simulated with the kit's models, junction areas and estimated wire loads; "model" is
-the Verilog-A model. The corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V,
+block, simulated with the kit's models; its devices carry no junction areas yet, and the
+drawn comparator is 1.6 times slower than its schematic. "Model" is the Verilog-A model. The corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V,
 -40 C, worst-case resistors and capacitors) and fast_hot (ff, 1.32 V, 125 C, best-case).
 Min and max are over the three corners, and over 10 mismatch samples a corner where the
 row says so. Unless it says otherwise, a figure comes from the CI run of commit 00afea5 on
-the schematic.
+the schematic, and the CI run of commit 23d1599 gave every one of them again to the last
+digit printed. The plots come from the run of commit 00afea5.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | View |
 |---|---|---|---|---|---|---|
@@ -101,7 +102,9 @@ run, extracted).
 
 ## Driving VREF and EN
 
-Drive VREF from a 0.4 V reference with 1 kOhm of source impedance or less. The macro takes
+Drive VREF from a 0.4 V reference through 1 kOhm, as every bench does. The converter
+filters VREF with a time constant matched to that source, so that both ends of the
+threshold-to-current ratio move together after EN rises. The macro takes
 the period from the ratio of two capacitor charges that VREF sets alike, so VREF's own
 value cancels, but its noise from 1 to 10 MHz reaches the ramp current and adds jitter.
 The trim inputs go to VREF, never to VDD, so VREF must stay up whenever EN is high.
@@ -116,15 +119,15 @@ next preparation, so the period settles within one period of a change.
 
 ## Trimming
 
-Trim each part once at 1.2 V and 27 C. The target is 20.084 MHz, a little above 20 MHz, so
-that the drift over supply and temperature is centred on 20 MHz.
+Trim each part once at 1.2 V and 27 C. The target is 20.084 MHz, 0.42% above 20 MHz, which
+centres the typical part's drift over supply and temperature on 20 MHz.
 
 The production trim (`scripts/trim.tcl`) measures code 32 and code 96 and takes the linear
 period law T = a * (N - code) through them. It then measures the code nearest the law's
 prediction and keeps it when the law puts the target within 0.4 codes of it, or else
 measures its neighbour towards the target and keeps the nearer. A binary search takes over
 when the prediction misses by more than two codes. Three or four measurements a part are
-enough.
+usual.
 
 On a tester, the trim search (`rtl/trimsearch.sv`) does the same job in logic. It counts
 CLK over a window of the tester clock, compares the count with a target and sets the code
@@ -173,7 +176,8 @@ from .ic starts at five codes.
 | Largest step over 128 codes | 0.428% | 0.437% | 0.412% |
 | Code of 20 MHz | 71.9 | 122.6 | 7.1 |
 
-These come from `signoff sim` of the model bench on commit eba8055, one corner at a time.
+These come from `signoff sim` of the model bench on commit eba8055, one corner at a time,
+and the CI run of commit 23d1599 gave the same figures.
 The errors at codes 0 and 127 are not independent of the fit, since t_d and the threshold's
 swing are measured on runs of those codes, while codes 32, 96 and the code of 20 MHz are.
 
