@@ -783,6 +783,41 @@ Model blind to a single bit's count
    (`signoff sim` of model at typical on a patched export of commit eba8055).
    OpenVAF takes ``units`` as a keyword, so the model's sum is named ``weight``.
 
+Trim search
+-----------
+
+Search stopped seven codes from the best
+   The first d_cosim run counted CLK over 100 tester cycles of 10 ns, a target of
+   20 counts, so one count was 5% of the frequency against steps of 0.3 to 0.45%,
+   and the search ended at code 80 against a best code of 73. The window is now
+   sized by count, so that one count is at most half the card's smallest step
+   (about 720 to 750 counts), and every search ends on the best code or one code
+   from it (trimsearch bench, ``signoff sim`` on commit 16cf9d9).
+
+CLK counted twice through the input bridge
+   An input bridge with two thresholds leaves a level between them unknown, and
+   Icarus takes both 0 to X and X to 1 as rising edges, so each CLK edge and each
+   tester clock edge counted twice. The bridge has one threshold, at VDD/2.
+
+Time step cut at every edge of a loaded CLK
+   A 20 fF load on the model's 1 kOhm CLK output took 9 times the time points of
+   the same 100 us without it, and a 0.3 ns step cap took 28 times the points for
+   the same seven counts. The search bench leaves CLK unloaded and caps the step at
+   10 ns, since the count needs one time point in every half period (16.8 ns at
+   the fastest code).
+
+Synthesis missed the clock period
+   The platform's synthesis reads the clock period from the SDC with sed and found
+   none in a period set from a Tcl variable, so the flow's configuration gives
+   ABC_CLOCK_PERIOD_IN_PS itself.
+
+Density rules flagged on the routed block
+   The kit's KLayout deck flags 14 markers of the global density and coverage
+   rules on the routed trim search, and 10 after the flow's metal fill, since the
+   flow has no Activ fill. These rules are judged on the whole chip after its own
+   fill, so the trimflow bench counts them apart (density_markers) and judges every
+   other rule (trimflow, ``signoff sim`` on commit 82636c8).
+
 Testbenches
 -----------
 
