@@ -25,8 +25,9 @@ Frequency drifted for 600 ns after enable
    (osc, typical). The trim drivers draw about 25 uA on average from VREF, which
    sags through the 1 kOhm source with a 20 ns time constant, while the OTA saw VREF
    through a 94 ns low-pass. The low-pass was cut to 19 ns (5 kOhm), so that the
-   threshold and the current follow VREF together, and the frequency settles within
-   about 250 ns.
+   threshold and the current follow VREF together, and in that run the frequency
+   settled within about 250 ns. A slower settling still follows (Andolin datasheet,
+   "Driving VREF and EN").
 
 Simulation step limited by the print step
    ngspice takes the print step as its largest time step, so ``tran 50p`` cost 7

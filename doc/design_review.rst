@@ -3,13 +3,14 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by reviewers who read only the
 specification, the locked limits, the plan and the kit's model files, and who worked
-concrete cases through it by hand. Every finding below was fixed in the plan, and no
+concrete cases through it by hand. Findings 1 to 23 were fixed in the plan, and no
 limit was eased. Findings 11 to 15 come from the review of the revision after the
 first cut, and findings 16 to 18 from the review of an auto-zeroed refresh, which
 was dropped. The last column gives the state of the test or run that covers each
 finding in this tree: *run* (it runs in ``make check``), *pending* (it runs and its
 figure is on the pending list), or *not yet built*. Findings 19 to 23 come from the
-review of the revision after the drawn comparator.
+review of the revision after the drawn comparator, and finding 24 from a review of
+the whole circuit on the drawn comparator.
 
 .. list-table::
    :header-rows: 1
@@ -255,3 +256,10 @@ review of the revision after the drawn comparator.
        from measured periods), but the CI run of commit 1289789 took 56 minutes and
        418 core-minutes on 8 cores, 246 of them in the trim bench, and the CI time
        stays on the pending list (ci_time) after four attempts
+   * - 24
+     - Drawn comparator: 20 MHz above slow_cold's code range; model cards miss. Periods
+       settle slowly after EN or a code change.
+     - blocks trimmed_frequency, model_agreement
+     - redrawn comparator; documents state the settling
+     - coderange, trim, model benches, extracted comparator
+     - not yet built

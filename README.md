@@ -71,13 +71,13 @@ half B's phase.
 | vtoi_startup, settling to 1% | at most 1.5 us | 0.22 us | 0.33 us | 0.25 us | met |
 | duty_cycle, 10 samples | 47 to 53% | 49.66 to 50.85% | 49.72 to 50.82% | 49.57 to 50.95% | met on the schematic; the row asks for the extracted comparator |
 | code_range_low, lowest frequency | at most 20 MHz | 15.98 MHz | 13.09 MHz | 19.54 MHz | met |
-| code_range_high, highest frequency | at least 20 MHz | 24.75 MHz | 20.42 MHz | 29.80 MHz | met |
+| code_range_high, highest frequency | at least 20 MHz | 24.75 MHz | 20.42 MHz | 29.80 MHz | met on the schematic; fails with the drawn comparator at slow_cold |
 | trim_step, largest step | at most 0.5% | 0.43% | 0.44% | 0.40% | met |
 | largest step, 10 mismatch samples of one half | at most 0.5% | 0.45 to 0.48% | | | met |
 | code of 20 MHz on the fitted law | 73 within 3, 4 from either end | 71.8 | 122.1 | 8.1 | met |
 | N - 127 on the fitted law | at least 214 | 231.4 | 227.0 | 242.0 | met |
 | numerical error of the top step | at most 0.005% | 0.0002% | 0.0035% | 0.0030% | met |
-| trimmed_frequency, 10 samples | at most 2% | 0.35 to 0.64% | 0.40 to 1.33% | 0.53 to 0.79% | met on the schematic; the row asks for extracted transistors; the 1% stretch row is missed in slow_cold sample 9, where the trim runs out of codes |
+| trimmed_frequency, 10 samples | at most 2% | 0.35 to 0.64% | 0.40 to 1.33% | 0.53 to 0.79% | met on the schematic; fails with the drawn comparator at slow_cold; the row asks for extracted transistors; the 1% stretch row is missed in slow_cold sample 9, where the trim runs out of codes |
 | period_jitter, estimate | at most 25 ps | 47.5 ps | 51.1 ps | 46.7 ps | pending |
 | crossing-to-release delay t_d | at most 2.0 ns | 2.42 ns | | | pending |
 | preparation margin at code 127 | at least 3 ns | 7.5 ns | 8.0 ns | 5.6 ns | met |
@@ -95,7 +95,7 @@ half B's phase.
 | resistor residual after the best line | at most 0.45% | 0.26% | 0.27% | 0.25% | met |
 | fgcomp alone, extracted: trip shift | at most 50 ps | 19.2 ps | 17.8 ps | 20.7 ps | met, SIGNOFF PASS |
 | fgcomp layout: the kit's KLayout DRC, netgen LVS, the own rule checks | clean | clean | | | met; Magic DRC is clean except for MIM.e, 3220 boxes, which Magic's full rules flag on every kit cap_cmim unit while the KLayout deck passes the same rule (signoff/pending, magic_mim_e) |
-| model_agreement, model against the transistors at five codes | at most 1% | 0.161% | 0.188% | 0.324% | met on the model and the schematic (`signoff sim` of model, commits bf168b5 and eba8055) |
+| model_agreement, model against the transistors at five codes | at most 1% | 0.161% | 0.188% | 0.324% | met on the model and the schematic (`signoff sim` of model, commits bf168b5 and eba8055); fails with the drawn comparator at every corner |
 | model_trim_step, the model's largest step over 128 codes | at most 0.5% | 0.428% | 0.437% | 0.412% | met on the model (same runs) |
 | trim_search_bench, searches more than one code from the best | none | 0 of 12, on the three corners' cards | | | met on the model (`signoff sim` of trimsearch, commit 16cf9d9) |
 | trim_search_reset, unknown outputs after reset | none | 0 | | | met in Icarus (`signoff sim` of trimreset, export of commit eb48688) |
@@ -256,7 +256,7 @@ The phase node's only DC path is the hold leak, so the operating point must be t
 EN low. Start every deck with EN low and raise it with an edge. CLK is low at phase zero,
 so the first rising edge comes a quarter period after EN rises. The model leaves out the
 converter's start-up and READY, jitter and duty-cycle error, and it takes a change of TRIM
-at once rather than at the next preparation of each half.
+at once and leaves out the slow settling that follows it in the circuit.
 
 ### Corner cards
 

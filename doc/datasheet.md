@@ -112,10 +112,12 @@ The trim inputs go to VREF, never to VDD, so VREF must stay up whenever EN is hi
 Raise EN with a clean edge once VDD and VREF are up. While EN is low the converter draws no
 current, the latch is reset and both floating gates are refreshed to VB. After EN rises,
 the converter starts, READY rises, both halves prepare, and half A is released. The first
-full-swing CLK edge comes within 0.64 us at every corner. CLK is low while EN is low.
+full-swing CLK edge comes within 0.64 us at every corner. The frequency settles much later
+than the first edge, so let it settle before you count for the trim. CLK is low while EN
+is low.
 
-Hold TRIM0 to TRIM6 static while the macro runs. A new code is taken by each half at its
-next preparation, so the period settles within one period of a change.
+Hold TRIM0 to TRIM6 static while the macro runs. A change of code acts at once on the
+half that is running, and the period takes many periods to settle afterwards.
 
 ## Trimming
 
@@ -161,14 +163,15 @@ hours. Include the card of your corner from `model/cards/` and place the model w
 
 Take the operating point with EN low and raise EN with an edge, because the model's phase
 has no other DC path. The model leaves out the start-up, jitter and duty-cycle error, and
-it takes a new code at once.
+it takes a new code at once, without the slow settling that follows it in the circuit.
 
 Each card is fitted by the model bench from block simulations at its corner: the ramp
 current from the converter over supply and temperature, the capacitor ratios from the
 comparator's netlist, the ramp capacitance from a converter, ramp and comparator run, and
 t_d and the threshold's swing from short whole-circuit runs at codes 0 and 127 and at code
 64 one step towards 1.2 V and 27 C. The model then agrees with whole-circuit transistor runs
-from .ic starts at five codes.
+on the comparator's schematic from .ic starts at five codes. Against the drawn comparator
+its cards miss by far more than 1% at every corner.
 
 | Model figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
@@ -191,11 +194,11 @@ project's list of open items with their best figures:
 | Period jitter | 25 ps rms | 46.7 to 51.1 ps (estimate) | missed; the comparator's first stage integrates noise over a band near 1 GHz and the ramp current carries the converter's noise |
 | Period jitter, stretch | 12 ps rms | 46.7 to 51.1 ps | missed |
 | Trimmed frequency, stretch | 1% | 1.33% at slow_cold sample 9 | missed where the trim runs out of codes; the other 29 samples read 0.35 to 0.79% |
-| Trimmed frequency and duty cycle on extracted transistors | as above | met on the schematic | the whole circuit still runs the comparator's schematic, because the drawn comparator's wiring makes its largest step 0.543% against 0.5% |
+| Trimmed frequency and duty cycle on extracted transistors | as above | met on the schematic | missed with the drawn comparator: at slow_cold 20 MHz lies above its code range, so the trim fails there; the whole circuit still runs the comparator's schematic. The drawn comparator's wiring also makes its largest step 0.543% against 0.5% |
 | Crossing-to-release delay (own row) | 2.0 ns | 2.42 ns at typical | missed |
 | Comparator noise at FG (own row) | 0.065 mV | 0.161 mV at slow_cold | missed |
 
 Further rows of the project's own on the drift of t_d, VREF and the held ramp, on charge
 injection at the refresh switch and on the trip shift with mismatch are missed as well,
 each with its figure in the project's list of open items. They bound terms of the trimmed
-frequency, which itself is met.
+frequency, which itself is met on the comparator's schematic.
